@@ -1,0 +1,53 @@
+PYTHON_BASE ?= python3.11
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CELLS := $(sort $(notdir $(patsubst %/layout.py,%,$(wildcard cells/*/layout.py))))
+RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
+
+export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: all lib venv layout extract views tech test unit signoff clean
+
+all: lib
+
+lib: layout extract
+
+$(PYTHON): requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $(PYTHON)
+
+venv: $(PYTHON)
+
+layout: $(PYTHON)
+	$(RUN) -m efidle.layout --out build $(CELLS)
+
+extract: layout
+	signoff extract signoff/efidle.toml
+
+# committed views follow a rebuild; sign-off's rebuilt check holds them equal
+views: layout
+	mkdir -p lef
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+tech: $(PYTHON)
+	$(RUN) tech/take_rules.py
+	$(RUN) tech/measure_template.py
+
+unit: $(PYTHON)
+	$(RUN) -m pytest -q tests
+
+signoff: lib
+	signoff run signoff/efidle.toml
+
+# the pending list is printed whatever the verdict
+test: lib
+	$(RUN) -m pytest -q tests; unit=$$?; \
+	signoff run signoff/efidle.toml; verdict=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	test $$unit -eq 0 && test $$verdict -eq 0
+
+clean:
+	rm -rf build

@@ -1,0 +1,176 @@
+=============
+Design review
+=============
+
+This document follows Design review of the plan and keeps its findings R1 to
+R11 as a table. Each row gives the failing case, its severity, the fix that
+the plan (efidle architecture) takes for it and the test or run that covers
+it. The project is at its first issue. The cell template, the rule table, the
+primitives, the Metal1 channel router, the LEF writer and the cells efi_inv_1
+and efi_nand2_eq exist and go through sign-off's drc, abutment, lvs, pex, lef,
+original and rebuilt checks. The planted faults n1 cut, poly end-cap and pin
+off metal go through sign-off's faults check. Where the covering part comes
+later, the row says so, and the finding is held open in the pending list,
+signoff/pending, until that part is built.
+
+.. list-table:: Findings of the design review of the plan
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - Standby leakage was taken as the VDD current alone. The gate current
+       into a high input comes from its driver, which in a tied spare is a
+       tie cell fed from VDD, so the least-state selector picked the worst
+       state of efi_nand2_eq at -40 C and an L sweep picked a pair that leaks
+       more than efi_nand2_eq.
+     - High
+     - Standby power is the power delivered by all sources, VDD and every
+       input driver, and every terminal current is printed. Ranking, the
+       selectors, the L sweep and the tie polarity all use it.
+     - The leakage bench at tt and ss, sign-off's arcs check of Liberty
+       leakage and a hand check of one state against the sum of terminal
+       powers. These come later and are held open in the pending list,
+       signoff/pending.
+   * - R2
+     - The plan reported that the kit's Liberty and ngspice disagreed on
+       sg13g2_nand2_1 with both inputs low. The ngspice figure was a net of
+       two currents, because ngspice reads ``print -i(vdd) -i(va)`` as one
+       difference.
+     - High
+     - The sentence was removed from the plan. Each current is printed on its
+       own line.
+     - A unit test of the bench's output parser on a committed ngspice log.
+       It comes later with the leakage bench and is held open in the pending
+       list, signoff/pending.
+   * - R3
+     - A stack-order test on the VDD current fails where the stack effect
+       holds, because gate current hides the difference in pull-down current.
+       At -40 C every rival failed it and would have stayed pending for good.
+     - High
+     - The stack order is judged on i_pd, the VSS current less what the high
+       inputs feed in. A rival that still breaks it is listed as a miss. The
+       i_pd figure gets its own comparison with the transient tail at one
+       point.
+     - The leakage bench, with the operating point compared against the tail
+       at ss, state 00. This comes later and is held open in the pending
+       list, signoff/pending.
+   * - R4
+     - An input's poly contact on its own gate column, in the gap between the
+       rows, puts its Metal1 closer to the next diffusion column's Metal1
+       than M1.b allows. Every diffusion column of efi_inv_1 lies beside its
+       input, so no device order could be routed.
+     - High
+     - The poly jogs sideways to a contact pad at least 0.39 um from any
+       column that crosses the gap. The n1 contact of efi_nand2_eq sits low
+       in its column so that Y crosses above it.
+     - Sign-off's drc and lvs of efi_inv_1 and efi_nand2_eq.
+   * - R5
+     - OpenROAD-flow-scripts removes logic with no load before placement, so
+       a spare with an open output and its tie cells would vanish and the
+       routed check would fail. The platform also overrides the tie cell
+       variables, and efi_ant_1 had no place in the block.
+     - High
+     - A PRE_FLOORPLAN_TCL hook sets dont_touch on every inserted instance.
+       The tie cells are named on the make command line. One efi_ant_1 is
+       placed on a counter input.
+     - Sign-off's routed check. It comes later with the routed block and is
+       held open in the pending list, signoff/pending.
+   * - R6
+     - A dog-bone column on the contacted poly pitch brings the widened Activ
+       too close to the gate poly for Gat.d, and the kit's deck flags it.
+     - Medium
+     - Dog-bone columns use a 0.57 um pitch, and Gat.d is in the rule table.
+       efi_nand2_min still fits 4 sites.
+     - Sign-off's drc of efi_nand2_min. It comes later with that cell and is
+       held open in the pending list, signoff/pending.
+   * - R7
+     - ngspice runs two threads by default, so a pool of nproc workers
+       oversubscribes the cores. The L sweep and characterisation at both
+       corners would then exceed the CI budget on a 2-core machine.
+     - Medium
+     - Every deck's init sets num_threads=1. The L sweep screens by delay
+       first and runs as a make target with its result committed. CI prints
+       its core count.
+     - The core count in the CI log and the characterisation time in the
+       run's report. These come later with characterisation and are held
+       open in the pending list, signoff/pending.
+   * - R8
+     - The n1 cut fault allowed removing only the Metal1 pad of n1. NA and NB
+       then stay joined by diffusion, lvs still matches, and the fault goes
+       unnoticed.
+     - Medium
+     - The patch opens the Activ of n1 between the A and B gates, contact
+       included.
+     - The n1 cut ``[[fault]]`` entry, which is expected to fail lvs of
+       efi_nand2_eq.
+   * - R9
+     - The swapped selector patch changes the report writer, but the planned
+       tests exercised only the selector functions, so the fault would have
+       gone unnoticed.
+     - Medium
+     - The report test runs the writer on a committed table of unequal
+       figures in both orders and reads its worst and least columns.
+     - The swapped selector ``[[fault]]`` entry. It comes later with the
+       report writer and is held open in the pending list, signoff/pending.
+   * - R10
+     - The data flow and the corner table gave the Liberty files different
+       names, so a ``[[rebuilt]]`` pair for lib/ could never match.
+     - Medium
+     - Each corner has one name in build/lib and lib.
+     - The one naming of lib/efidle_typ_1p20V_25C.lib and
+       lib/efidle_slow_1p08V_125C.lib in signoff/efidle.toml settles it. The
+       ``[[rebuilt]]`` pair comes with characterisation and is held open in
+       the pending list, signoff/pending.
+   * - R11
+     - The pin rule assumed Metal2 tracks on a 0.48 um pitch, while the flow
+       lays Metal2 tracks on a 0.42 um pitch, so pins placed by that rule
+       could not be relied on for access.
+     - Medium
+     - Input pins are at least 0.26 by 0.36 um so that a Via1 lands on them,
+       and pin access is proven by the routed block.
+     - Sign-off's routed check. It comes later with the routed block and is
+       held open in the pending list, signoff/pending.
+
+Second review of the plan
+=========================
+
+Issue 5 records two further cases, found by reading the plan and its
+specification without simulation. The table gives each case as it holds for
+the plan, with the rule taken and its status.
+
+.. list-table:: Cases of issue 5
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Rule taken
+     - Status
+   * - 1
+     - efi_spare_c ties A and B inside the cell (the plan's section Cells,
+       row efi_spare_c). An ECO that drives A from a kit inverter fights the
+       tie's N device, which stays fully on. The level is degraded and a
+       static current flows far above the leakage the cell is meant to save.
+       Reusing the gate would need a Metal1 cut inside the cell rather than a
+       routing change alone.
+     - The spare brings the tie outputs out as their own pins and leaves A
+       and B undriven inside. The spare-insertion netlist joins them in block
+       routing, where an ECO can cut them. Standby power is measured with
+       them joined.
+     - Not built yet. The rule is written into the cell's description, and
+       the case is on the pending list, signoff/pending.
+   * - 2
+     - The tie start-up benches leave out ss at 1.08 V and -40 C with a
+       10 ns ramp. That is the one corner where schematic probes showed
+       efi_tielo_1 peaking at 0.45 V for 9 ns (the plan's sections Cells,
+       Corners and Sign-off configuration). A tie that extraction or a later
+       resize leaves near mid-rail there would pass every tie row.
+     - The tie cells' DC and supply-ramp benches also run in sign-off at that
+       corner, with ``[[spec]]`` limits on peak voltage and settling time.
+       The limits are set when the tie cells are drawn.
+     - Not built yet. The case is on the pending list, signoff/pending.

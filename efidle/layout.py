@@ -1,0 +1,141 @@
+import argparse
+import importlib.util
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+from efidle import lef, placer, router
+from efidle.placer import RAILS, Cell, Mos
+from efidle.primitives import LayoutError
+from efidle.router import RouteError
+from efidle.tech import ROOT, TechError, load_layers, load_rules, load_template
+
+__all__ = ["Cell", "Mos", "build", "read_ports"]
+
+
+def read_ports(path, name):
+    """Port order of the .subckt NAME in a SPICE file, continuation lines joined."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LayoutError(f"{path}: schematic missing") from None
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = [word for word in words[2:] if "=" not in word]
+            if not ports:
+                raise LayoutError(f"{path}: .subckt {name} has no ports")
+            return ports
+    raise LayoutError(f"{path}: no .subckt {name}")
+
+
+def load_cell(folder):
+    path = Path(folder) / "layout.py"
+    if not path.exists():
+        raise LayoutError(f"{path}: missing")
+    spec = importlib.util.spec_from_file_location(f"efidle_cell_{Path(folder).name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    cell = getattr(module, "CELL", None)
+    if not isinstance(cell, Cell):
+        raise LayoutError(f"{path}: defines no CELL")
+    return cell
+
+
+def _direction(net, terminals):
+    if net == "VDD":
+        return "INOUT", "POWER"
+    if net == "VSS":
+        return "INOUT", "GROUND"
+    kinds = {t.kind for t in terminals if t.net == net}
+    if kinds == {"gate"}:
+        return "INPUT", "SIGNAL"
+    return "OUTPUT", "SIGNAL"
+
+
+def _antenna(net, placement, direction):
+    if direction == "INPUT":
+        area = placement.gate_area.get(net, 0) / 1e6
+        return ["ANTENNAMODEL OXIDE1 ;", f"  ANTENNAGATEAREA {area:.4f} LAYER Metal1 ;"]
+    if direction == "OUTPUT":
+        area = placement.diffusion_area.get(net, 0) / 1e6
+        return [f"ANTENNADIFFAREA {area:.4f} LAYER Metal1 ;"]
+    return []
+
+
+def _write_atomic(path, write):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    os.close(handle)
+    try:
+        write(temporary)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def build(name, out=ROOT / "build", cells=ROOT / "cells"):
+    rules, template, layers = load_rules(), load_template(), load_layers()
+    folder = Path(cells) / name
+    cell = load_cell(folder)
+    ports = read_ports(folder / f"{name}.spice", name)
+    placement = placer.place(cell, rules, template)
+    routing = router.route(placement, rules, template, ports)
+
+    library = gdstk.Library("efidle", unit=1e-6, precision=1e-9)
+    top = library.new_cell(name)
+    drawing = placement.drawing
+    for net, boxes in routing.nets.items():
+        drawing.extend("Metal1", boxes)
+        if net in ports:
+            drawing.extend("Metal1.pin", boxes)
+    for net in list(ports) + list(cell.probes):
+        anchor = next(t.metal for t in placement.terminals if t.net == net) if net not in RAILS \
+            else routing.nets[net][0]
+        drawing.label("Metal1.text", net, *anchor.centre)
+    for layer, boxes in drawing.shapes.items():
+        number, datatype = layers[layer]
+        for box in boxes:
+            x0, y0, x1, y1 = box.um()
+            top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    for layer, text, x, y in drawing.labels:
+        number, texttype = layers[layer]
+        top.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=texttype))
+
+    pins = []
+    for port in ports:
+        direction, use = _direction(port, placement.terminals)
+        pins.append((port, direction, use, routing.pins[port], _antenna(port, placement, direction)))
+    obstructions = [box for net, boxes in routing.nets.items() if net not in ports for box in boxes]
+    text = lef.library([lef.macro(name, placement.width, template.height, template.site, pins, obstructions)])
+
+    _write_atomic(Path(out) / "gds" / f"{name}.gds", library.write_gds)
+    _write_atomic(Path(out) / "lef" / f"{name}.lef", lambda path: Path(path).write_text(text))
+    return placement, routing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m efidle.layout")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--out", default=str(ROOT / "build"))
+    args = parser.parse_args(argv)
+    names = args.cells or sorted(path.parent.name for path in (ROOT / "cells").glob("*/layout.py"))
+    for name in names:
+        try:
+            build(name, Path(args.out))
+        except (LayoutError, RouteError, TechError, lef.LefError) as error:
+            print(f"efidle.layout: {name}: {error}", file=sys.stderr)
+            return 1
+        print(f"efidle.layout: {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+from efidle.geometry import Rect
+
+
+class LefError(Exception):
+    pass
+
+
+def _um(value):
+    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
+def _rects(boxes, indent):
+    lines = []
+    for box in sorted(set(boxes)):
+        if not isinstance(box, Rect):
+            raise LefError(f"not a box: {box!r}")
+        lines.append(f"{indent}RECT {_um(box.x0)} {_um(box.y0)} {_um(box.x1)} {_um(box.y1)} ;")
+    return lines
+
+
+def macro(name, width, height, site, pins, obstructions=()):
+    """One MACRO; pins is a list of (name, direction, use, boxes, antenna) in port order."""
+    if not pins:
+        raise LefError(f"{name}: a cell with no pins")
+    lines = [
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {_um(width)} BY {_um(height)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {site} ;",
+    ]
+    for pin, direction, use, boxes, antenna in pins:
+        if not boxes:
+            raise LefError(f"{name}: pin {pin} has no shape")
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use in ("POWER", "GROUND"):
+            lines.append("    SHAPE ABUTMENT ;")
+        for line in antenna:
+            lines.append(f"    {line}")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += _rects(boxes, "        ")
+        lines += ["    END", f"  END {pin}"]
+    if obstructions:
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        lines += _rects(obstructions, "      ")
+        lines.append("  END")
+    lines.append(f"END {name}")
+    return lines
+
+
+def library(macros):
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    for block in macros:
+        lines += block + [""]
+    lines.append("END LIBRARY")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,179 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TECH = ROOT / "tech"
+
+# rules that the primitives, placer and router draw to, by their names in the kit's layout rules
+RULE_NAMES = (
+    "Act.a", "Act.b", "Act.d",
+    "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
+    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
+    "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e",
+    "V1.a", "V1.c", "V1.c1",
+    "pSD.c", "pSD.i", "pSD.j",
+    "NW.c", "NW.d", "NW.e",
+)
+
+
+class TechError(Exception):
+    pass
+
+
+def nm(value_um):
+    return round(value_um * 1000)
+
+
+def _read(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise TechError(f"{path}: missing; run make tech") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TechError(f"{path}: not readable TOML: {error}") from None
+
+
+class Rules:
+    """Rule values in integer nanometres (areas in square micrometres)."""
+
+    def __init__(self, values, grid):
+        self._values = values
+        self.grid = grid
+
+    def __getitem__(self, name):
+        try:
+            return self._values[name]
+        except KeyError:
+            raise TechError(f"rule {name} is not in tech/rules.toml") from None
+
+    def area(self, name):
+        return self[name]
+
+    def snap_up(self, value):
+        return -(-value // self.grid) * self.grid
+
+    def snap_down(self, value):
+        return (value // self.grid) * self.grid
+
+
+AREA_RULES = ("Act.d", "Gat.e", "M1.d")
+
+
+def load_rules(path=TECH / "rules.toml"):
+    data = _read(path)
+    table = data.get("rules")
+    if not isinstance(table, dict):
+        raise TechError(f"{path}: no [rules] table")
+    missing = [name for name in RULE_NAMES if name not in table]
+    if missing:
+        raise TechError(f"{path}: rules missing: {', '.join(missing)}")
+    values = {}
+    for name in RULE_NAMES:
+        value = table[name]
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise TechError(f"{path}: rule {name} is not a number")
+        values[name] = float(value) if name in AREA_RULES else nm(value)
+    grid = table.get("grid")
+    if not isinstance(grid, (int, float)) or isinstance(grid, bool) or not 0 < grid < 1:
+        raise TechError(f"{path}: no manufacturing grid")
+    return Rules(values, nm(grid))
+
+
+@dataclass(frozen=True)
+class Template:
+    height: int
+    site: str
+    site_width: int
+    rail_width: int
+    nwell_bottom: int
+    nwell_top: int
+    nwell_overhang: int
+    psd_pmos_bottom: int
+    psd_pmos_top: int
+    psd_pmos_overhang: int
+    psd_tie_bottom: int
+    psd_tie_top: int
+    psd_tie_overhang: int
+    ptap_activ_bottom: int
+    ptap_activ_top: int
+    ntap_activ_bottom: int
+    ntap_activ_top: int
+    tie_cont_x0: int
+    tie_cont_pitch: int
+    tie_cont_size: int
+    ptap_cont_bottom: int
+    ntap_cont_bottom: int
+    track_pitch: int
+    track_offset: int
+
+
+TEMPLATE_KEYS = {
+    "cell": ("height", "site", "site_width"),
+    "rail": ("width",),
+    "nwell": ("bottom", "top", "overhang"),
+    "psd_pmos": ("bottom", "top", "overhang"),
+    "psd_tie": ("bottom", "top", "overhang"),
+    "ptap": ("activ_bottom", "activ_top", "cont_bottom"),
+    "ntap": ("activ_bottom", "activ_top", "cont_bottom"),
+    "tie_cont": ("x0", "pitch", "size"),
+    "metal1": ("pitch", "offset"),
+}
+
+
+def load_template(path=TECH / "template.toml"):
+    data = _read(path)
+    flat = {}
+    for table, keys in TEMPLATE_KEYS.items():
+        section = data.get(table)
+        if not isinstance(section, dict):
+            raise TechError(f"{path}: no [{table}] table")
+        for key in keys:
+            if key not in section:
+                raise TechError(f"{path}: [{table}] has no {key}")
+            flat[f"{table}.{key}"] = section[key]
+    for name, value in flat.items():
+        if name != "cell.site" and (not isinstance(value, (int, float)) or isinstance(value, bool)):
+            raise TechError(f"{path}: {name} is not a number")
+
+    def length(name):
+        return nm(flat[name])
+
+    return Template(
+        height=length("cell.height"),
+        site=str(flat["cell.site"]),
+        site_width=length("cell.site_width"),
+        rail_width=length("rail.width"),
+        nwell_bottom=length("nwell.bottom"),
+        nwell_top=length("nwell.top"),
+        nwell_overhang=length("nwell.overhang"),
+        psd_pmos_bottom=length("psd_pmos.bottom"),
+        psd_pmos_top=length("psd_pmos.top"),
+        psd_pmos_overhang=length("psd_pmos.overhang"),
+        psd_tie_bottom=length("psd_tie.bottom"),
+        psd_tie_top=length("psd_tie.top"),
+        psd_tie_overhang=length("psd_tie.overhang"),
+        ptap_activ_bottom=length("ptap.activ_bottom"),
+        ptap_activ_top=length("ptap.activ_top"),
+        ntap_activ_bottom=length("ntap.activ_bottom"),
+        ntap_activ_top=length("ntap.activ_top"),
+        tie_cont_x0=length("tie_cont.x0"),
+        tie_cont_pitch=length("tie_cont.pitch"),
+        tie_cont_size=length("tie_cont.size"),
+        ptap_cont_bottom=length("ptap.cont_bottom"),
+        ntap_cont_bottom=length("ntap.cont_bottom"),
+        track_pitch=length("metal1.pitch"),
+        track_offset=length("metal1.offset"),
+    )
+
+
+def load_layers(path=TECH / "layers.toml"):
+    data = _read(path)
+    layers = {}
+    for name, pair in data.items():
+        if (not isinstance(pair, list) or len(pair) != 2
+                or not all(isinstance(number, int) for number in pair)):
+            raise TechError(f"{path}: layer {name} is not [layer, datatype]")
+        layers[name] = tuple(pair)
+    return layers
