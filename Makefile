@@ -13,15 +13,14 @@ all: lib
 
 lib: layout extract
 
-$(PYTHON): requirements.txt
-	rm -rf $(VENV)
-	$(PYTHON_BASE) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -r requirements.txt
-	touch $(PYTHON)
+# the venv is remade only when requirements.txt changes in content, not in date
+venv:
+	@cmp -s requirements.txt $(VENV)/requirements.txt || { \
+	  rm -rf $(VENV) && $(PYTHON_BASE) -m venv $(VENV) && \
+	  $(VENV)/bin/pip install --quiet -r requirements.txt && \
+	  cp requirements.txt $(VENV)/requirements.txt; }
 
-venv: $(PYTHON)
-
-layout: $(PYTHON)
+layout: venv
 	$(RUN) -m efidle.layout --out build $(CELLS)
 
 extract: layout
@@ -32,11 +31,11 @@ views: layout
 	mkdir -p lef
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 
-tech: $(PYTHON)
+tech: venv
 	$(RUN) tech/take_rules.py
 	$(RUN) tech/measure_template.py
 
-unit: $(PYTHON)
+unit: venv
 	$(RUN) -m pytest -q tests
 
 signoff: lib

@@ -2,16 +2,16 @@
 Design review
 =============
 
-This document follows Design review of the plan and keeps its findings R1 to
-R11 as a table. Each row gives the failing case, its severity, the fix that
-the plan (efidle architecture) takes for it and the test or run that covers
-it. The project is at its first issue. The cell template, the rule table, the
-primitives, the Metal1 channel router, the LEF writer and the cells efi_inv_1
-and efi_nand2_eq exist and go through sign-off's drc, abutment, lvs, pex, lef,
-original and rebuilt checks. The planted faults n1 cut, poly end-cap and pin
-off metal go through sign-off's faults check. Where the covering part comes
-later, the row says so, and the finding is held open in the pending list,
-signoff/pending, until that part is built.
+This document keeps the findings R1 to R11 of Design review of the plan as a
+table. Each row gives the failing case, its severity, the fix that the plan
+(efidle architecture) takes for it and the test or run that covers it. At
+present the cell template, the rule table, the primitives, the Metal1 channel
+router, the LEF writer and the cells efi_inv_1 and efi_nand2_eq are built and
+go through sign-off's drc, abutment, lvs, pex, lef, original and rebuilt
+checks, and the planted faults n1 cut, poly end-cap and pin off metal go
+through sign-off's faults check. Where the covering part comes later, the row
+says so, and the finding is held open in the pending list, signoff/pending,
+until that part is built.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -139,11 +139,11 @@ signoff/pending, until that part is built.
 Second review of the plan
 =========================
 
-Issue 5 records two further cases, found by reading the plan and its
-specification without simulation. The table gives each case as it holds for
-the plan, with the rule taken and its status.
+A second reading of the plan and its specification found two further cases.
+Nothing was simulated for them. The table gives each case as it holds for the
+plan, with the rule taken and its status.
 
-.. list-table:: Cases of issue 5
+.. list-table:: Cases of the second review
    :header-rows: 1
    :widths: 5 40 30 25
 

@@ -1,0 +1,53 @@
+import re
+
+import pytest
+
+from efidle import lef
+from efidle.geometry import Rect
+from efidle.layout import build
+from efidle.tech import nm
+
+
+def parse_pins(text):
+    pins, obstructions, current = {}, set(), None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            current = pins.setdefault(words[1], set())
+        elif words[:1] == ["OBS"]:
+            current = obstructions
+        elif words[:1] == ["END"] and len(words) == 2 and words[1] in pins:
+            current = None
+        elif words[:1] == ["RECT"]:
+            x0, y0, x1, y1 = (nm(float(value)) for value in words[1:5])
+            current.add(Rect(x0, y0, x1, y1))
+    return pins, obstructions
+
+
+@pytest.mark.parametrize("name", ["efi_inv_1", "efi_nand2_eq"])
+def test_lef_pins_are_the_routers_pin_shapes(name, tmp_path):
+    placement, routing = build(name, tmp_path)
+    pins, obstructions = parse_pins((tmp_path / "lef" / f"{name}.lef").read_text())
+    assert pins == {port: set(boxes) for port, boxes in routing.pins.items()}
+    inner = {box for net, boxes in routing.nets.items() if net not in routing.pins for box in boxes}
+    assert obstructions == inner
+
+
+def test_nand2_n1_is_an_obstruction_and_its_inputs_are_inputs(tmp_path):
+    build("efi_nand2_eq", tmp_path)
+    text = (tmp_path / "lef" / "efi_nand2_eq.lef").read_text()
+    assert re.search(r"PIN A\s+DIRECTION INPUT", text)
+    assert re.search(r"PIN Y\s+DIRECTION OUTPUT", text)
+    assert re.search(r"PIN VDD\s+DIRECTION INOUT ;\s+USE POWER", text)
+    assert "OBS" in text
+
+
+def test_pin_without_shapes_is_refused():
+    with pytest.raises(lef.LefError, match="pin A has no shape"):
+        lef.macro("x", 480, 3780, "CoreSite", [("A", "INPUT", "SIGNAL", [], [])])
+
+
+def test_coordinates_are_written_in_micrometres():
+    lines = lef.macro("x", 1440, 3780, "CoreSite", [("A", "INPUT", "SIGNAL", [Rect(-220, 1505, 595, 1860)], [])])
+    assert "        RECT -0.22 1.505 0.595 1.86 ;" in lines
+    assert "  SIZE 1.44 BY 3.78 ;" in lines

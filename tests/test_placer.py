@@ -1,0 +1,91 @@
+import dataclasses
+
+import pytest
+
+from efidle import placer
+from efidle.layout import load_cell
+from efidle.placer import Mos
+from efidle.primitives import LayoutError
+from efidle.tech import ROOT, load_rules, load_template
+
+RULES = load_rules()
+TEMPLATE = load_template()
+INVERTER = load_cell(ROOT / "cells" / "efi_inv_1")
+
+
+def inverter(wn=0.46, wp=0.92, sites=3):
+    return dataclasses.replace(INVERTER, sites=sites,
+                               nmos=["VSS", Mos("MN", "A", w=wn), "Y"],
+                               pmos=["VDD", Mos("MP", "A", w=wp), "Y"])
+
+
+def diffusion_columns(placement):
+    return sorted({t.metal.centre[0] for t in placement.terminals if t.kind != "gate"})
+
+
+@pytest.mark.parametrize("wn, wp", [(0.96, 0.92), (0.46, 1.24)])
+def test_widest_finger_fits_its_row(wn, wp):
+    placer.place(inverter(wn=wn, wp=wp), RULES, TEMPLATE)
+
+
+def test_poly_contact_squeezed_out_by_both_rows_is_refused():
+    # full-height contact stacks in both rows leave the gap too small for the input pad
+    with pytest.raises(LayoutError, match="does not fit between the rows"):
+        placer.place(inverter(wn=0.96, wp=1.24), RULES, TEMPLATE)
+
+
+@pytest.mark.parametrize("wn, wp", [(0.965, 0.92), (0.46, 1.245)])
+def test_finger_just_past_its_row_is_refused(wn, wp):
+    with pytest.raises(LayoutError, match="wider than the"):
+        placer.place(inverter(wn=wn, wp=wp), RULES, TEMPLATE)
+
+
+def test_contacted_pitch_and_dog_bone_pitch():
+    nand = load_cell(ROOT / "cells" / "efi_nand2_eq")
+    wide = placer.place(nand, RULES, TEMPLATE)
+    xs = diffusion_columns(wide)
+    assert [b - a for a, b in zip(xs, xs[1:])] == [510, 510]
+
+    narrow = dataclasses.replace(nand, nmos=["Y", Mos("NA", "A", w=0.15), "n1", Mos("NB", "B", w=0.15), "VSS"],
+                                 pmos=["VDD", Mos("PA", "A", w=0.15), "Y", Mos("PB", "B", w=0.15), "VDD"])
+    xs = diffusion_columns(placer.place(narrow, RULES, TEMPLATE))
+    assert [b - a for a, b in zip(xs, xs[1:])] == [570, 570]
+
+
+def test_dog_bone_keeps_the_drawn_width_under_the_gate():
+    placement = placer.place(inverter(wn=0.15, wp=0.15), RULES, TEMPLATE)
+    ties = (TEMPLATE.ptap_activ_bottom, TEMPLATE.ntap_activ_bottom)
+    heights = sorted(box.height for box in placement.drawing.on("Activ") if box.y0 not in ties)
+    assert heights == [150, 150, 300, 300, 300, 300]
+
+
+def test_cell_too_narrow_for_its_columns_is_refused():
+    with pytest.raises(LayoutError, match="too narrow"):
+        placer.place(inverter(sites=1), RULES, TEMPLATE)
+
+
+def test_gate_column_with_two_inputs_is_refused():
+    cell = dataclasses.replace(INVERTER, pmos=["VDD", Mos("MP", "B", w=0.92), "Y"])
+    with pytest.raises(LayoutError, match="two inputs"):
+        placer.place(cell, RULES, TEMPLATE)
+
+
+def test_garbled_row_is_refused():
+    cell = dataclasses.replace(INVERTER, nmos=["VSS", "Y"])
+    with pytest.raises(LayoutError, match="alternate"):
+        placer.place(cell, RULES, TEMPLATE)
+
+
+def test_input_pad_holds_a_via1_and_sits_over_a_strap_column():
+    placement = placer.place(INVERTER, RULES, TEMPLATE)
+    pad = next(t for t in placement.terminals if t.kind == "gate")
+    assert pad.metal.width >= 260 and pad.metal.height >= 360
+    strap = next(t for t in placement.terminals if t.kind == "n" and t.column == pad.column)
+    assert strap.net == "VSS"
+
+
+def test_gate_poly_passes_activ_by_gat_c():
+    placement = placer.place(INVERTER, RULES, TEMPLATE)
+    activ_bottom = TEMPLATE.psd_tie_top + RULES["pSD.j"]
+    lowest_poly = min(box.y0 for box in placement.drawing.on("GatPoly"))
+    assert activ_bottom - lowest_poly == RULES["Gat.c"]

@@ -1,0 +1,61 @@
+# efidle
+
+efidle is a cell library for IHP SG13G2 that sits beside sg13g2_stdcell. It
+holds spare gates and row-support cells for library maintainers who seed ECO
+spares, fillers and decaps, and it ranks rival NAND2 designs by their standby
+power while idle. Every cell is generated in Python from a hand-written
+schematic and a device order, wired by the project's Metal1 channel router,
+and written as GDS and LEF.
+
+The cells are described in doc/cells.rst, and the findings of the design
+review with the test that covers each are in doc/design_review.rst.
+
+## Requirements
+
+The machine needs the ihp-sg13g2 kit under `$PDK_ROOT`, Python 3.11, GNU make
+and `signoff`, the sign-off command, which judges DRC, abutment, LVS,
+extraction, LEF, originality and the committed views. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending, which CI prints after every run. The
+Python packages are installed into build/venv from requirements.txt.
+
+## Use
+
+Build the library:
+
+    make
+
+Run the tests and sign-off:
+
+    make test
+
+`make` writes build/gds/NAME.gds and build/lef/NAME.lef for every cell and the
+netlists that sign-off extracts into build/extracted. `make test` runs the unit
+tests, then `signoff run signoff/efidle.toml` with its planted faults, and
+prints the pending list. It fails when a unit test fails or sign-off says FAIL
+or ERROR.
+
+| target | result |
+|---|---|
+| `make layout` | GDS and LEF of every cell under build/ |
+| `make extract` | build/extracted/NAME.spice from `signoff extract` |
+| `make views` | copies the built LEF into lef/, which sign-off holds equal to a rebuild |
+| `make tech` | regenerates tech/rules.toml and tech/template.toml from the kit |
+| `make unit` | the unit tests alone |
+| `make signoff` | sign-off alone |
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| cells/NAME/ | the schematic NAME.spice, layout.py (device order and sizes) and the Verilog template NAME.v.in |
+| efidle/ | the Python package: primitives, placer, router, LEF writer and the layout driver |
+| tech/ | the rule table and cell template, generated from the kit by the scripts beside them, and the layer table |
+| lef/ | committed LEF views |
+| signoff/ | the sign-off configuration and the pending list |
+| tests/ | unit tests, with inputs written here in tests/cases and the planted faults in tests/faults |
+| doc/ | cell descriptions and the design review |
+
+Committed views, tech/rules.toml and tech/template.toml are generated files.
+After a change that moves them, run `make tech` or `make views` and commit the
+result.
