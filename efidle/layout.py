@@ -1,9 +1,7 @@
 import argparse
 import importlib.util
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 import gdstk
@@ -12,7 +10,7 @@ from efidle import lef, placer, router
 from efidle.placer import RAILS, Cell, Mos
 from efidle.primitives import LayoutError
 from efidle.router import RouteError
-from efidle.tech import ROOT, TechError, load_layers, load_rules, load_template
+from efidle.tech import ROOT, TechError, load_layers, load_rules, load_template, write_atomic
 
 __all__ = ["Cell", "Mos", "build", "read_ports"]
 
@@ -40,7 +38,10 @@ def load_cell(folder):
         raise LayoutError(f"{path}: missing")
     spec = importlib.util.spec_from_file_location(f"efidle_cell_{Path(folder).name}", path)
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    try:
+        spec.loader.exec_module(module)
+    except Exception as error:
+        raise LayoutError(f"{path}: {type(error).__name__}: {error}") from None
     cell = getattr(module, "CELL", None)
     if not isinstance(cell, Cell):
         raise LayoutError(f"{path}: defines no CELL")
@@ -68,19 +69,6 @@ def _antenna(net, placement, direction):
     return []
 
 
-def _write_atomic(path, write):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    os.close(handle)
-    try:
-        write(temporary)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-
-
 def build(name, out=ROOT / "build", cells=ROOT / "cells"):
     rules, template, layers = load_rules(), load_template(), load_layers()
     folder = Path(cells) / name
@@ -97,8 +85,12 @@ def build(name, out=ROOT / "build", cells=ROOT / "cells"):
         if net in ports:
             drawing.extend("Metal1.pin", boxes)
     for net in list(ports) + list(cell.probes):
-        anchor = next(t.metal for t in placement.terminals if t.net == net) if net not in RAILS \
-            else routing.nets[net][0]
+        if net in RAILS:
+            anchor = routing.nets[net][0]
+        else:
+            anchor = next((t.metal for t in placement.terminals if t.net == net), None)
+            if anchor is None:
+                raise LayoutError(f"{name}: net {net} has no metal to label")
         drawing.label("Metal1.text", net, *anchor.centre)
     for layer, boxes in drawing.shapes.items():
         number, datatype = layers[layer]
@@ -116,8 +108,8 @@ def build(name, out=ROOT / "build", cells=ROOT / "cells"):
     obstructions = [box for net, boxes in routing.nets.items() if net not in ports for box in boxes]
     text = lef.library([lef.macro(name, placement.width, template.height, template.site, pins, obstructions)])
 
-    _write_atomic(Path(out) / "gds" / f"{name}.gds", library.write_gds)
-    _write_atomic(Path(out) / "lef" / f"{name}.lef", lambda path: Path(path).write_text(text))
+    write_atomic(Path(out) / "gds" / f"{name}.gds", library.write_gds)
+    write_atomic(Path(out) / "lef" / f"{name}.lef", lambda path: Path(path).write_text(text))
     return placement, routing
 
 

@@ -55,6 +55,9 @@ def _split(row, name):
     for device in devices:
         if not isinstance(device, Mos):
             raise LayoutError(f"{name} row holds {device!r} where a device belongs")
+        for size in (device.w, device.l):
+            if not isinstance(size, (int, float)) or isinstance(size, bool):
+                raise LayoutError(f"{device.name}: W and L must be numbers in um, not {size!r}")
     return nets, devices
 
 

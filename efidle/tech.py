@@ -1,3 +1,5 @@
+import os
+import tempfile
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,6 +25,22 @@ class TechError(Exception):
 
 def nm(value_um):
     return round(value_um * 1000)
+
+
+def write_atomic(path, write, check=None):
+    """Write through a temporary file beside the target, so a failure leaves no partial file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    os.close(handle)
+    try:
+        write(temporary)
+        if check:
+            check(temporary)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
 
 
 def _read(path):

@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 # make runs this as a script, so put the package beside it on the path
 sys.path.insert(0, str(HERE.parent))
 
-from efidle.tech import TEMPLATE_KEYS, TechError, load_layers, load_template  # noqa: E402
+from efidle.tech import TEMPLATE_KEYS, TechError, load_layers, load_template, write_atomic  # noqa: E402
 
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 GDS_NAME = "gds/sg13g2_stdcell.gds"
@@ -327,18 +327,11 @@ def render(tables):
 
 
 def write_in_place(out, text):
-    # write beside the target and rename, so a failed run never leaves half a file
-    temporary = out.with_name(f".{out.name}.{os.getpid()}.tmp")
     try:
-        with open(temporary, "x", encoding="utf-8") as handle:
-            handle.write(text)
-        load_template(temporary)
-        os.replace(temporary, out)
+        write_atomic(out, lambda path: Path(path).write_text(text, encoding="utf-8"), check=load_template)
     except OSError as error:
-        temporary.unlink(missing_ok=True)
         raise Failure(f"{out}: cannot write: {error.strerror}") from None
     except TechError as error:
-        temporary.unlink(missing_ok=True)
         raise Failure(f"{out}: written file does not load: {error}") from None
 
 

@@ -55,3 +55,12 @@ def test_failed_cell_leaves_no_output(tmp_path, capsys):
 def test_command_line_names_the_failing_cell(tmp_path, capsys):
     assert main(["efi_missing", "--out", str(tmp_path)]) == 1
     assert "efi_missing" in capsys.readouterr().err
+
+
+def test_garbled_layout_file_names_itself(tmp_path):
+    cells = tmp_path / "cells" / "efi_bad"
+    cells.mkdir(parents=True)
+    (cells / "layout.py").write_text("CELL = Cell(sites=3,\n")
+    (cells / "efi_bad.spice").write_text(".subckt efi_bad A Y VDD VSS\n.ends\n")
+    with pytest.raises(LayoutError, match="layout.py: SyntaxError"):
+        build("efi_bad", tmp_path / "out", cells=tmp_path / "cells")

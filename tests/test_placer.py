@@ -89,3 +89,9 @@ def test_gate_poly_passes_activ_by_gat_c():
     activ_bottom = TEMPLATE.psd_tie_top + RULES["pSD.j"]
     lowest_poly = min(box.y0 for box in placement.drawing.on("GatPoly"))
     assert activ_bottom - lowest_poly == RULES["Gat.c"]
+
+
+def test_width_given_as_text_is_refused():
+    cell = dataclasses.replace(INVERTER, nmos=["VSS", Mos("MN", "A", w="0.46"), "Y"])
+    with pytest.raises(LayoutError, match="must be numbers"):
+        placer.place(cell, RULES, TEMPLATE)
