@@ -42,13 +42,18 @@ def test_ports_read_across_continuation_lines(tmp_path):
     assert read_ports(schematic, "efi_x") == ["A", "B", "Y", "VDD", "VSS"]
 
 
-def test_failed_cell_leaves_no_output(tmp_path, capsys):
-    cells = tmp_path / "cells" / "efi_bad"
-    cells.mkdir(parents=True)
-    (cells / "layout.py").write_text("CELL = None\n")
-    (cells / "efi_bad.spice").write_text(".subckt efi_bad A Y VDD VSS\n.ends\n")
+def bad_cell(tmp_path, description):
+    folder = tmp_path / "cells" / "efi_bad"
+    folder.mkdir(parents=True)
+    (folder / "layout.py").write_text(description)
+    (folder / "efi_bad.spice").write_text(".subckt efi_bad A Y VDD VSS\n.ends\n")
+    return tmp_path / "cells"
+
+
+def test_failed_cell_leaves_no_output(tmp_path):
+    cells = bad_cell(tmp_path, "CELL = None\n")
     with pytest.raises(LayoutError, match="defines no CELL"):
-        build("efi_bad", tmp_path / "out", cells=tmp_path / "cells")
+        build("efi_bad", tmp_path / "out", cells=cells)
     assert not (tmp_path / "out").exists()
 
 
@@ -58,9 +63,6 @@ def test_command_line_names_the_failing_cell(tmp_path, capsys):
 
 
 def test_garbled_layout_file_names_itself(tmp_path):
-    cells = tmp_path / "cells" / "efi_bad"
-    cells.mkdir(parents=True)
-    (cells / "layout.py").write_text("CELL = Cell(sites=3,\n")
-    (cells / "efi_bad.spice").write_text(".subckt efi_bad A Y VDD VSS\n.ends\n")
+    cells = bad_cell(tmp_path, "CELL = Cell(sites=3,\n")
     with pytest.raises(LayoutError, match="layout.py: SyntaxError"):
-        build("efi_bad", tmp_path / "out", cells=tmp_path / "cells")
+        build("efi_bad", tmp_path / "out", cells=cells)
