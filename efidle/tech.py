@@ -43,6 +43,16 @@ def write_atomic(path, write, check=None):
         raise
 
 
+def write_generated(path, text, check):
+    """Write a generated tech file and load it back before it replaces the old one."""
+    try:
+        write_atomic(path, lambda temporary: Path(temporary).write_text(text, encoding="utf-8"), check=check)
+    except OSError as error:
+        raise TechError(f"{path}: cannot write: {error.strerror}") from None
+    except TechError as error:
+        raise TechError(f"{path}: written file does not load: {error}") from None
+
+
 def _read(path):
     try:
         with open(path, "rb") as handle:

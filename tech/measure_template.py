@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 # make runs this as a script, so put the package beside it on the path
 sys.path.insert(0, str(HERE.parent))
 
-from efidle.tech import TEMPLATE_KEYS, TechError, load_layers, load_template, write_atomic  # noqa: E402
+from efidle.tech import TEMPLATE_KEYS, TechError, load_layers, load_template, write_generated  # noqa: E402
 
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 GDS_NAME = "gds/sg13g2_stdcell.gds"
@@ -326,15 +326,6 @@ def render(tables):
     return "\n".join(lines) + "\n"
 
 
-def write_in_place(out, text):
-    try:
-        write_atomic(out, lambda path: Path(path).write_text(text, encoding="utf-8"), check=load_template)
-    except OSError as error:
-        raise Failure(f"{out}: cannot write: {error.strerror}") from None
-    except TechError as error:
-        raise Failure(f"{out}: written file does not load: {error}") from None
-
-
 def kit_path(given, option, relative):
     if given is not None:
         return given
@@ -357,7 +348,7 @@ def main(argv=None):
     try:
         gds = kit_path(options.gds, "--gds", GDS_NAME)
         lef_dir = kit_path(options.lef_dir, "--lef-dir", "lef")
-        write_in_place(options.out, render(measure(gds, lef_dir)))
+        write_generated(options.out, render(measure(gds, lef_dir)), load_template)
     except (Failure, TechError) as error:
         print(f"measure_template.py: {error}", file=sys.stderr)
         return 1
