@@ -1,0 +1,98 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class SimulationError(Exception):
+    pass
+
+
+# the most time points that one transient may take; a run that needs more is stopped and fails
+POINT_LIMIT = 100000
+
+RESULT = re.compile(r"^result (\w+) (\S+)$")
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set; characterisation needs the ihp-sg13g2 kit")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SimulationError(f"{kit}: the ihp-sg13g2 kit is missing")
+    return kit
+
+
+def header(corner, netlists):
+    lines = [f".lib cornerMOSlv.lib mos_{corner.process}"]
+    lines += [f".include {Path(netlist).resolve()}" for netlist in netlists]
+    lines.append(f".temp {corner.temp:g}")
+    return lines
+
+
+def control(measures, names, limit=POINT_LIMIT, analysis="run"):
+    """A .control block that runs the analysis under the point limit and echoes each result on its own line."""
+    lines = [".control", f"stop after {limit}", analysis]
+    lines += measures
+    lines += [f'echo "result {name} $&{name}"' for name in names]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def run(folder, deck, names, limit=POINT_LIMIT):
+    """Run one ngspice deck in its own folder and return its named results as floats."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    kit = kit_root()
+    spiceinit = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    # ngspice starts two threads unless told otherwise, which oversubscribes a pool of one worker a core
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    simulator = environment.get("NGSPICE", "ngspice")
+    try:
+        done = subprocess.run([simulator, "-b", "deck.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SimulationError(f"{folder}: {simulator} is not on PATH") from None
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    return parse(log, names, folder, limit, done.returncode)
+
+
+def parse(log, names, folder, limit=POINT_LIMIT, returncode=0):
+    if "simulation interrupted" in log:
+        raise SimulationError(f"{folder}: stopped at the limit of {limit} time points")
+    errors = [line.strip() for line in log.splitlines()
+              if re.match(r"\s*(error|fatal)\b", line, re.I) or "failed!" in line]
+    if returncode != 0 or errors:
+        reason = errors[0] if errors else f"ngspice exited with {returncode}"
+        raise SimulationError(f"{folder}: {reason}")
+    results = {}
+    for line in log.splitlines():
+        if not line.startswith("result "):
+            continue
+        match = RESULT.match(line.strip())
+        if not match:
+            raise SimulationError(f"{folder}: unreadable result line: {line.strip()}")
+        name, text = match.groups()
+        if name in results:
+            raise SimulationError(f"{folder}: {name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(f"{folder}: {name} is not a number: {text}") from None
+        if value != value or value in (float("inf"), float("-inf")):
+            raise SimulationError(f"{folder}: {name} is not finite: {text}")
+        results[name] = value
+    missing = [name for name in names if name not in results]
+    if missing:
+        raise SimulationError(f"{folder}: no value for {', '.join(missing)}")
+    extra = [name for name in results if name not in names]
+    if extra:
+        raise SimulationError(f"{folder}: unexpected result {', '.join(extra)}")
+    return results

@@ -1,0 +1,288 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class LibertyError(Exception):
+    pass
+
+
+TOKEN = re.compile(r'"(?:[^"\\]|\\[\s\S])*"|\\\n|[(){}:;,]|[^\s(){}:;,"\\]+|\S')
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    source: str = "liberty"
+    line: int = 0
+    attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    @property
+    def where(self):
+        return f"{self.source}:{self.line}: {self.kind} ({', '.join(self.args)})"
+
+    def all(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def one(self, kind, name=None):
+        found = [group for group in self.all(kind) if name is None or group.args[:1] == [name]]
+        if len(found) != 1:
+            what = f"{kind} ({name})" if name else kind
+            raise LibertyError(f"{self.where}: {len(found)} groups {what}, one expected")
+        return found[0]
+
+    def value(self, name):
+        if name not in self.attributes:
+            raise LibertyError(f"{self.where}: no attribute {name}")
+        return self.attributes[name]
+
+    def number(self, name):
+        text = self.value(name)
+        try:
+            return float(text)
+        except ValueError:
+            raise LibertyError(f"{self.where}: {name} is not a number: {text}") from None
+
+
+def _unquote(token):
+    return token[1:-1] if token.startswith('"') else token
+
+
+def _tokens(text):
+    text = re.sub(r"/\*.*?\*/", lambda match: " " + "\n" * match.group().count("\n"), text, flags=re.S)
+    line, counted = 1, 0
+    for match in TOKEN.finditer(text):
+        token = match.group()
+        line += text.count("\n", counted, match.start())
+        counted = match.start()
+        if token == "\\\n":
+            continue
+        yield token, line
+
+
+def parse(text, source="liberty", stop=None):
+    """The top group of a Liberty text; stop names a group kind at which reading ends, for headers."""
+    tokens = list(_tokens(text)) if stop is None else _header_tokens(text, stop)
+    position = 0
+
+    def fail(message):
+        line = tokens[min(position, len(tokens) - 1)][1] if tokens else 1
+        raise LibertyError(f"{source}:{line}: {message}")
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(tokens):
+            fail(f"ends where {expected or 'more'} was expected")
+        token = tokens[position][0]
+        if expected and token != expected:
+            fail(f"'{token}' where '{expected}' was expected")
+        position += 1
+        return token
+
+    def arguments():
+        values = []
+        take("(")
+        while True:
+            token = take(None)
+            if token == ")":
+                return values
+            if token in "(){};:" or token == ",":
+                fail(f"'{token}' inside an argument list")
+            values.append(_unquote(token))
+            if position < len(tokens) and tokens[position][0] == ",":
+                take(",")
+
+    def group(kind, args, line):
+        node = Group(kind, args, source, line)
+        while True:
+            if position >= len(tokens):
+                fail(f"group {kind} is not closed")
+            if tokens[position][0] == "}":
+                take("}")
+                return node
+            line = tokens[position][1]
+            name = take()
+            if not re.fullmatch(r"[A-Za-z_][\w.]*", name):
+                fail(f"'{name}' is not an attribute or group name")
+            if tokens[position][0] == ":":
+                take(":")
+                node.attributes[name] = _unquote(take())
+                take(";")
+            elif tokens[position][0] == "(":
+                values = arguments()
+                if position < len(tokens) and tokens[position][0] == "{":
+                    take("{")
+                    node.groups.append(group(name, values, line))
+                else:
+                    node.complex.setdefault(name, []).append(values)
+                    take(";")
+            else:
+                fail(f"'{tokens[position][0]}' after {name}")
+
+    line = tokens[0][1] if tokens else 1
+    kind = take()
+    args = arguments()
+    take("{")
+    top = group(kind, args, line)
+    if position != len(tokens):
+        fail("text after the library group")
+    return top
+
+
+def _header_tokens(text, stop):
+    tokens = []
+    depth = 0
+    stream = _tokens(text)
+    for token, line in stream:
+        if depth == 1 and token == stop:
+            tokens.append(("}", line))
+            return tokens
+        depth += {"{": 1, "}": -1}.get(token, 0)
+        tokens.append((token, line))
+    return tokens
+
+
+def read(path, header_only=False):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: missing") from None
+    return parse(text, str(path), stop="cell" if header_only else None)
+
+
+def numbers(values, source):
+    """The numbers of an index or values attribute, rows joined."""
+    try:
+        return [float(item) for row in values for item in row.replace(",", " ").split()]
+    except ValueError:
+        raise LibertyError(f"{source}: a table entry is not a number") from None
+
+
+def table(group):
+    """(index_1, index_2, rows) of a 2-D table group."""
+    source = group.where
+    for name in ("index_1", "index_2", "values"):
+        if name not in group.complex:
+            raise LibertyError(f"{source}: no {name}")
+    index_1 = numbers(group.complex["index_1"][0], source)
+    index_2 = numbers(group.complex["index_2"][0], source)
+    rows = [numbers([row], source) for row in group.complex["values"][0]]
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise LibertyError(f"{source}: values are not {len(index_1)} by {len(index_2)}")
+    return index_1, index_2, rows
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _table(kind, template, grid, rows, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{",
+             f'{pad}  index_1 ("{", ".join(_number(value) for value in grid.slews)}");',
+             f'{pad}  index_2 ("{", ".join(_number(value) for value in grid.loads)}");',
+             f"{pad}  values ( \\"]
+    for number, row in enumerate(rows):
+        end = ", \\" if number < len(rows) - 1 else " \\"
+        lines.append(f'{pad}    "{", ".join(_number(value) for value in row)}"{end}')
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def write(corner, grid, cells, delay_template, energy_template):
+    """Liberty text of one corner; cells are the descriptions that efidle.characterise builds."""
+    name = corner.liberty.removesuffix(".lib")
+    lines = [
+        f"library ({name}) {{",
+        '  comment : "Generated by efidle.characterise from ngspice runs on the extracted netlists.";',
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.006;",
+        "  default_input_pin_cap : 0.006;",
+        "  default_output_pin_cap : 0;",
+        "  default_leakage_power_density : 0;",
+        f"  default_max_capacitance : {_number(grid.loads[-1])};",
+        f"  default_max_transition : {_number(grid.slews[-1])};",
+    ]
+    lines += [f"  {key} : {_number(value)};" for key, value in sorted(grid.thresholds.items())]
+    lines += [
+        "  slew_derate_from_library : 1;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {_number(corner.temp)};",
+        f"  nom_voltage : {_number(corner.vdd)};",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {_number(corner.temp)};",
+        f"    voltage : {_number(corner.vdd)};",
+        "  }",
+        f"  default_operating_conditions : {name};",
+        f"  lu_table_template ({delay_template}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{", ".join(_number(value) for value in grid.slews)}");',
+        f'    index_2 ("{", ".join(_number(value) for value in grid.loads)}");',
+        "  }",
+        f"  power_lut_template ({energy_template}) {{",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{", ".join(_number(value) for value in grid.slews)}");',
+        f'    index_2 ("{", ".join(_number(value) for value in grid.loads)}");',
+        "  }",
+    ]
+    for cell in cells:
+        leakage = [value for _, value in cell["leakage"]]
+        lines += [f"  cell ({cell['name']}) {{",
+                  f"    area : {_number(cell['area'])};",
+                  f"    cell_leakage_power : {_number(sum(leakage) / len(leakage))};"]
+        for when, value in cell["leakage"]:
+            lines += ["    leakage_power () {", f"      value : {_number(value)};"]
+            if when:
+                lines.append(f'      when : "{when}";')
+            lines.append("    }")
+        for pin, edges in cell["pins"].items():
+            rise, fall = edges["rise"], edges["fall"]
+            mean_rise, mean_fall = sum(rise) / len(rise), sum(fall) / len(fall)
+            lines += [f"    pin ({pin}) {{",
+                      '      direction : "input";',
+                      f"      max_transition : {_number(grid.slews[-1])};",
+                      f"      capacitance : {_number((mean_rise + mean_fall) / 2)};",
+                      f"      rise_capacitance : {_number(mean_rise)};",
+                      f"      rise_capacitance_range ({_number(min(rise))}, {_number(max(rise))});",
+                      f"      fall_capacitance : {_number(mean_fall)};",
+                      f"      fall_capacitance_range ({_number(min(fall))}, {_number(max(fall))});",
+                      "    }"]
+        for output, described in cell["outputs"].items():
+            lines += [f"    pin ({output}) {{",
+                      '      direction : "output";',
+                      f'      function : "{described["function"]}";',
+                      f"      max_capacitance : {_number(grid.loads[-1])};"]
+            for arc in described["arcs"]:
+                tables = arc["tables"]
+                lines += ["      timing () {",
+                          f'        related_pin : "{arc["pin"]}";',
+                          f"        timing_sense : {arc['sense']};",
+                          "        timing_type : combinational;"]
+                for kind, edge, figure in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
+                                           ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew")):
+                    lines += _table(kind, delay_template, grid, tables[edge][figure], 8)
+                lines.append("      }")
+            for arc in described["arcs"]:
+                tables = arc["tables"]
+                lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
+                lines += _table("rise_power", energy_template, grid, tables["rise"]["energy"], 8)
+                lines += _table("fall_power", energy_template, grid, tables["fall"]["energy"], 8)
+                lines.append("      }")
+            lines.append("    }")
+        lines.append("  }")
+    lines.append("}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,7 @@
+library (efidle_case) {
+  time_unit : "1ns";
+  cell (efi_inv_1) {
+    area : 5.4432
+    cell_leakage_power : 42.1;
+  }
+}

@@ -1,0 +1,73 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from efidle import function
+from efidle.function import FunctionError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def template(name):
+    return function.read(ROOT / "cells" / name / f"{name}.v.in", name)
+
+
+# templates
+
+@pytest.mark.parametrize("name, inputs, expression", [("efi_inv_1", ("A",), "!A"),
+                                                      ("efi_nand2_eq", ("A", "B"), "!(A&B)")])
+def test_template_ports_and_function(name, inputs, expression):
+    logic = template(name)
+    assert (logic.name, logic.inputs, logic.outputs) == (name, inputs, ("Y",))
+    assert logic.expression("Y") == expression
+
+
+def test_inverter_arc():
+    assert template("efi_inv_1").arcs("Y") == [("A", "negative_unate", [{}])]
+
+
+def test_nand2_arcs_hold_the_other_input_high():
+    assert template("efi_nand2_eq").arcs("Y") == [("A", "negative_unate", [{"B": True}]),
+                                                  ("B", "negative_unate", [{"A": True}])]
+
+
+def test_nand2_states_count_with_a_most_significant():
+    logic = template("efi_nand2_eq")
+    states = logic.states()
+    assert [(state["A"], state["B"]) for state in states] == [(False, False), (False, True),
+                                                             (True, False), (True, True)]
+    assert [logic.evaluate(state)["Y"] for state in states] == [True, True, True, False]
+
+
+def test_when_of_a_state():
+    assert function.when({"A": False, "B": True}) == "!A&B"
+    assert function.when({"A": True}) == "A"
+
+
+# faults
+
+def test_missing_template_is_named(tmp_path):
+    path = tmp_path / "efi_none.v.in"
+    with pytest.raises(FunctionError, match=rf"^{re.escape(str(path))}: missing$"):
+        function.read(path, "efi_none")
+
+
+@pytest.mark.parametrize("case, name, words", [
+    ("function_truncated.v.in", "efi_inv_1", "no module efi_inv_1"),
+    ("function_xor.v.in", "efi_xor2", "cannot read 'xor (Y, A, B)'"),
+    ("function_assign.v.in", "efi_inv_1", "cannot read 'assign Y = ~A'"),
+    ("function_read_early.v.in", "efi_buf_1", "not reads n1 before it is driven"),
+    ("function_undriven.v.in", "efi_inv_2", "Z is not driven"),
+])
+def test_unreadable_template_is_refused(case, name, words):
+    path = CASES / case
+    with pytest.raises(FunctionError, match=rf"^{re.escape(str(path))}: .*{re.escape(words)}"):
+        function.read(path, name)
+
+
+def test_net_driven_twice_is_refused():
+    path = CASES / "function_driven_twice.v.in"
+    with pytest.raises(FunctionError, match=re.escape(str(path))):
+        function.read(path, "efi_inv_1")
