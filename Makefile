@@ -2,16 +2,17 @@ PYTHON_BASE ?= python3.11
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := $(sort $(notdir $(patsubst %/layout.py,%,$(wildcard cells/*/layout.py))))
+LOGIC_CELLS := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.v.in)))))
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all lib venv layout extract views tech test unit signoff clean
+.PHONY: all lib venv layout extract characterise verilog views tech test unit signoff clean
 
 all: lib
 
-lib: layout extract
+lib: layout extract characterise verilog
 
 # the venv is remade only when requirements.txt changes in content, not in date
 venv:
@@ -26,10 +27,18 @@ layout: venv
 extract: layout
 	signoff extract signoff/efidle.toml
 
+characterise: extract
+	$(RUN) -m efidle.characterise $(LOGIC_CELLS)
+
+verilog: characterise
+	$(RUN) -m efidle.verilog $(LOGIC_CELLS)
+
 # committed views follow a rebuild; sign-off's rebuilt check holds them equal
-views: layout
-	mkdir -p lef
+views: lib
+	mkdir -p lef lib verilog
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	cp build/lib/efidle_*.lib lib/
+	cp $(foreach cell,$(LOGIC_CELLS),build/verilog/$(cell).v) verilog/
 
 tech: venv
 	$(RUN) tech/take_rules.py

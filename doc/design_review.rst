@@ -6,9 +6,9 @@ This document keeps the findings R1 to R11 of Design review of the plan as a
 table. Each row gives the failing case, its severity, the fix that the plan
 (efidle architecture) takes for it and the test or run that covers it. At
 present the cell template, the rule table, the primitives, the Metal1 channel
-router, the LEF writer and the cells efi_inv_1 and efi_nand2_eq are built and
-go through sign-off's drc, abutment, lvs, pex, lef, original and rebuilt
-checks, and the planted faults n1 cut, poly end-cap and pin off metal go
+router, the LEF writer, the characteriser and the cells efi_inv_1 and
+efi_nand2_eq are built and go through sign-off's drc, abutment, lvs, pex, lef,
+original, logic, liberty, arcs and rebuilt checks, and the planted faults n1 cut, poly end-cap and pin off metal go
 through sign-off's faults check. Where the covering part comes later, the row
 says so, and the finding is held open in the pending list, signoff/pending,
 until that part is built.
@@ -96,8 +96,9 @@ until that part is built.
      - Every deck's init sets num_threads=1. The L sweep screens by delay
        first and runs as a make target with its result committed. CI prints
        its core count.
-     - The core count in the CI log and the characterisation time in the
-       run's report. These come later with characterisation and are held
+     - .ci/run prints the core count, and ``make`` prints the number of
+       ngspice runs, the workers and the time of each corner's
+       characterisation into the CI log. The L sweep comes later and is held
        open in the pending list, signoff/pending.
    * - R8
      - The n1 cut fault allowed removing only the Metal1 pad of n1. NA and NB
@@ -122,10 +123,9 @@ until that part is built.
        names, so a ``[[rebuilt]]`` pair for lib/ could never match.
      - Medium
      - Each corner has one name in build/lib and lib.
-     - The one naming of lib/efidle_typ_1p20V_25C.lib and
-       lib/efidle_slow_1p08V_125C.lib in signoff/efidle.toml settles it. The
-       ``[[rebuilt]]`` pair comes with characterisation and is held open in
-       the pending list, signoff/pending.
+     - The characteriser takes each file's name from the corner's Liberty
+       file in signoff/efidle.toml, and sign-off's rebuilt check holds the
+       ``[[rebuilt]]`` pair of lib/ and build/lib equal.
    * - R11
      - The pin rule assumed Metal2 tracks on a 0.48 um pitch, while the flow
        lays Metal2 tracks on a 0.42 um pitch, so pins placed by that rule

@@ -1,0 +1,132 @@
+================
+Characterisation
+================
+
+efidle.characterise writes the Liberty view of every logic cell from ngspice
+runs on the cell's extracted netlist, build/extracted/NAME.spice. That is the
+netlist that ``signoff extract`` writes and that sign-off's arcs check
+simulates again, so the tables and the check see the same parasitics. The
+kit's cornerMOSlv.lib supplies the device models through the kit's
+.spiceinit, and every run's init sets num_threads=1.
+
+Corners
+=======
+
+The corners are read from the ``[[corner]]`` entries of signoff/efidle.toml,
+and each corner's Liberty file is named after the one listed there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - Supply
+     - Temperature
+     - Liberty file
+   * - tt
+     - mos_tt
+     - 1.20 V
+     - 25 C
+     - efidle_typ_1p20V_25C.lib
+   * - ss
+     - mos_ss
+     - 1.08 V
+     - 125 C
+     - efidle_slow_1p08V_125C.lib
+
+Grid and thresholds
+===================
+
+The index grids, the delay threshold and the slew thresholds are read from the
+kit's Liberty file of the same supply and temperature, sg13g2_stdcell_typ_1p20V_25C.lib
+for tt and sg13g2_stdcell_slow_1p08V_125C.lib for ss. The characteriser stops if
+that file's nominal supply or temperature differs from the corner's. The tables
+are 7 by 7, with input slews from 0.0186 to 2.5074 ns and loads from 0.001 to
+0.3 pF. Delay is measured at 50 % of the supply and slew from 20 to 80 %. The
+input is a straight ramp across the whole supply, whose time from 20 to 80 % is
+the table's slew.
+
+Runs
+====
+
+Each arc is simulated at every grid point in a transient of its own. The input
+rises, is held, and falls, with a capacitor to ground on the output as the
+load, so one run gives both output edges. Each half of the run lasts the input
+ramp plus 1 ns plus 100 ns for each pF of load. By the end of each half the
+output must be within 1 % of the supply from its rail, or the run fails.
+
+The side inputs of an arc are held in every state that lets the pin switch the
+output. At each grid point the state of greatest delay is written, with its own
+slew and energy. For a NAND2 input that state is the other input high, the only
+one in which the output follows the pin.
+
+Leakage is taken from one operating point for each input state.
+
+The runs of a corner are shared by a pool with one worker for each core. Each
+run has its own folder under build/characterise/CORNER/CELL/, which holds its
+deck, its .spiceinit and its ngspice log.
+
+Figures
+=======
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty figure
+     - Measurement
+   * - cell_rise, cell_fall
+     - From the input's 50 % crossing to the output's.
+   * - rise_transition, fall_transition
+     - The output's time from 20 to 80 % of the supply.
+   * - rise_power, fall_power
+     - The energy drawn from VDD in the half of the run that holds the output
+       edge, less the VDD leakage of the state that follows over that half.
+       When the output rises, the load's C times VDD squared is taken off too.
+   * - rise_capacitance, fall_capacitance
+     - The charge drawn from the input's source over that half, divided by the
+       supply. The figure is the mean over every run in which the pin
+       switches, and the range gives the least and the greatest.
+   * - capacitance
+     - The mean of the rise and fall capacitance.
+   * - leakage_power
+     - The power delivered by all sources in the state, the supply and every
+       input held high.
+   * - cell_leakage_power
+     - The mean over the input states.
+   * - area
+     - The cell's sites times the site width times the row height.
+
+Errors
+======
+
+A corner stops at its first failed run, and its Liberty file is neither written
+nor left from an earlier build. The message names the run's folder. A run fails
+when ngspice exits with an error or prints an error line, when a transient
+needs more than 100,000 time points, when a result is missing, printed twice or
+not a finite number, and when the output has not settled.
+
+Verilog
+=======
+
+efidle.verilog writes build/verilog/NAME.v from the cell's template
+cells/NAME/NAME.v.in. Each placeholder ``@PIN_OUTPUT_rise@`` or
+``@PIN_OUTPUT_fall@`` takes the cell_rise or cell_fall value of efidle_typ_1p20V_25C.lib
+at an input slew of 0.0966 ns and a load of 0.0234 pF, in ns to three decimals.
+A placeholder with no arc in Liberty, and an arc with no placeholder, stop the
+writer.
+
+Commands
+========
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Result
+   * - ``make characterise``
+     - Both corners of every cell that has a Verilog template.
+   * - ``make verilog``
+     - The Verilog models from the typical Liberty file.
+   * - ``python -m efidle.characterise CELL ... --corner tt``
+     - One corner. ``--workers N`` sets the pool and ``--limit N`` the time
+       points that a transient may take.

@@ -5,16 +5,20 @@ holds spare gates and row-support cells for library maintainers who seed ECO
 spares, fillers and decaps, and it ranks rival NAND2 designs by their standby
 power while idle. Every cell is generated in Python from a hand-written
 schematic and a device order, wired by the project's Metal1 channel router,
-and written as GDS and LEF.
+and written as GDS and LEF. Its extracted netlist is characterised in ngspice
+into Liberty at the typical and the slow corner, and its Verilog model takes
+its delays from that Liberty.
 
-The cells are described in doc/cells.rst, and the findings of the design
-review with the test that covers each are in doc/design_review.rst.
+The cells are described in doc/cells.rst, characterisation in
+doc/characterisation.rst, and the findings of the design review with the test
+that covers each in doc/design_review.rst.
 
 ## Requirements
 
-The machine needs the ihp-sg13g2 kit under `$PDK_ROOT`, Python 3.11, GNU make
-and `signoff`, the sign-off command, which judges DRC, abutment, LVS,
-extraction, LEF, originality and the committed views. Only a run whose last
+The machine needs the ihp-sg13g2 kit under `$PDK_ROOT`, Python 3.11, GNU make,
+ngspice with the kit's compiled models, and `signoff`, the sign-off command,
+which judges DRC, abutment, LVS, extraction, LEF, originality, the Liberty and
+Verilog views against fresh simulations, and the committed views. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which CI prints after every run. The
 Python packages are installed into build/venv from requirements.txt.
@@ -29,8 +33,12 @@ Run the tests and sign-off:
 
     make test
 
-`make` writes build/gds/NAME.gds and build/lef/NAME.lef for every cell and the
-netlists that sign-off extracts into build/extracted. `make test` runs the unit
+`make` writes build/gds/NAME.gds and build/lef/NAME.lef for every cell, the
+netlists that sign-off extracts into build/extracted, the Liberty files
+build/lib/efidle_typ_1p20V_25C.lib and build/lib/efidle_slow_1p08V_125C.lib,
+and build/verilog/NAME.v. Characterisation uses one ngspice run a worker and
+as many workers as the machine has cores, and it prints the time of each
+corner. `make test` runs the unit
 tests, then `signoff run signoff/efidle.toml` with its planted faults, and
 prints the pending list. It fails when a unit test fails or sign-off says FAIL
 or ERROR.
@@ -39,7 +47,9 @@ or ERROR.
 |---|---|
 | `make layout` | GDS and LEF of every cell under build/ |
 | `make extract` | build/extracted/NAME.spice from `signoff extract` |
-| `make views` | copies the built LEF into lef/, which sign-off holds equal to a rebuild |
+| `make characterise` | both Liberty files under build/lib, with each run's deck and log under build/characterise |
+| `make verilog` | build/verilog/NAME.v from the typical Liberty |
+| `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which sign-off holds equal to a rebuild |
 | `make tech` | regenerates tech/rules.toml and tech/template.toml from the kit |
 | `make unit` | the unit tests alone |
 | `make signoff` | sign-off alone |
@@ -49,12 +59,12 @@ or ERROR.
 | folder | holds |
 |---|---|
 | cells/NAME/ | the schematic NAME.spice, layout.py (device order and sizes) and the Verilog template NAME.v.in |
-| efidle/ | the Python package: primitives, placer, router, LEF writer and the layout driver |
+| efidle/ | the Python package: primitives, placer, router, LEF writer, layout driver, characteriser, Liberty reader and writer, and the Verilog writer |
 | tech/ | the rule table and cell template, generated from the kit by the scripts beside them, and the layer table |
-| lef/ | committed LEF views |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | the sign-off configuration and the pending list |
 | tests/ | unit tests, with inputs written here in tests/cases and the planted faults in tests/faults |
-| doc/ | cell descriptions and the design review |
+| doc/ | cell descriptions, characterisation and the design review |
 
 Committed views, tech/rules.toml and tech/template.toml are generated files.
 After a change that moves them, run `make tech` or `make views` and commit the
