@@ -82,6 +82,9 @@ Figures
      - The energy drawn from VDD in the half of the run that holds the output
        edge, less the VDD leakage of the state that follows over that half.
        When the output rises, the load's C times VDD squared is taken off too.
+       A falling output after a fast input edge can give a small negative
+       fall_power, because the input couples charge back into VDD through
+       the PMOS gate. The sum of the two is the energy of a full toggle.
    * - rise_capacitance, fall_capacitance
      - The charge drawn from the input's source over that half, divided by the
        supply. The figure is the mean over every run in which the pin
