@@ -72,6 +72,9 @@ def parse(text, source="liberty", stop=None):
         line = tokens[min(position, len(tokens) - 1)][1] if tokens else 1
         raise LibertyError(f"{source}:{line}: {message}")
 
+    def peek():
+        return tokens[position][0] if position < len(tokens) else None
+
     def take(expected=None):
         nonlocal position
         if position >= len(tokens):
@@ -89,38 +92,38 @@ def parse(text, source="liberty", stop=None):
             token = take(None)
             if token == ")":
                 return values
-            if token in "(){};:" or token == ",":
+            if token in ("(", "{", "}", ";", ":", ","):
                 fail(f"'{token}' inside an argument list")
             values.append(_unquote(token))
-            if position < len(tokens) and tokens[position][0] == ",":
+            if peek() == ",":
                 take(",")
 
     def group(kind, args, line):
         node = Group(kind, args, source, line)
         while True:
-            if position >= len(tokens):
+            if peek() is None:
                 fail(f"group {kind} is not closed")
-            if tokens[position][0] == "}":
+            if peek() == "}":
                 take("}")
                 return node
             line = tokens[position][1]
             name = take()
             if not re.fullmatch(r"[A-Za-z_][\w.]*", name):
                 fail(f"'{name}' is not an attribute or group name")
-            if tokens[position][0] == ":":
+            if peek() == ":":
                 take(":")
                 node.attributes[name] = _unquote(take())
                 take(";")
-            elif tokens[position][0] == "(":
+            elif peek() == "(":
                 values = arguments()
-                if position < len(tokens) and tokens[position][0] == "{":
+                if peek() == "{":
                     take("{")
                     node.groups.append(group(name, values, line))
                 else:
                     node.complex.setdefault(name, []).append(values)
                     take(";")
             else:
-                fail(f"'{tokens[position][0]}' after {name}")
+                fail(f"'{peek() or 'the end'}' after {name}")
 
     line = tokens[0][1] if tokens else 1
     kind = take()
@@ -135,8 +138,7 @@ def parse(text, source="liberty", stop=None):
 def _header_tokens(text, stop):
     tokens = []
     depth = 0
-    stream = _tokens(text)
-    for token, line in stream:
+    for token, line in _tokens(text):
         if depth == 1 and token == stop:
             tokens.append(("}", line))
             return tokens

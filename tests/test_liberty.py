@@ -96,6 +96,7 @@ def test_missing_file_is_named(tmp_path):
     ("liberty_missing_semicolon.lib", 5, "'cell_leakage_power' where ';' was expected"),
     ("liberty_unclosed_group.lib", 8, "group library is not closed"),
     ("liberty_text_after_library.lib", 7, "text after the library group"),
+    ("liberty_cut_after_name.lib", 2, "'the end' after delay_model"),
 ])
 def test_garbled_text_names_file_and_line(case, line, words):
     path = CASES / case

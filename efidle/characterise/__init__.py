@@ -180,7 +180,7 @@ def plan(device, corner, grid, work, limit):
     jobs = {}
     base = Path(work) / corner.name / device.name
     for state in device.logic.states():
-        lines, names, _ = decks.leakage(corner, device, state, limit)
+        lines, names = decks.leakage(corner, device, state, limit)
         jobs[("leakage", _label(state))] = Job(str(base / f"leakage_{_label(state)}"),
                                                tuple(lines), tuple(names), limit)
     for output in device.logic.outputs:

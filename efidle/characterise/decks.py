@@ -114,4 +114,4 @@ def leakage(corner, device, state, limit=spice.POINT_LIMIT):
     measures = [f"let current_{net} = i(v{net})" for net in sources]
     names = [f"current_{net}" for net in sources]
     lines += spice.control(measures, names, limit, analysis="op")
-    return lines, names, sources
+    return lines, names

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -86,7 +87,7 @@ def parse(log, names, folder, limit=POINT_LIMIT, returncode=0):
             value = float(text)
         except ValueError:
             raise SimulationError(f"{folder}: {name} is not a number: {text}") from None
-        if value != value or value in (float("inf"), float("-inf")):
+        if not math.isfinite(value):
             raise SimulationError(f"{folder}: {name} is not finite: {text}")
         results[name] = value
     missing = [name for name in names if name not in results]

@@ -1,0 +1,2 @@
+library (efi_cut) {
+  delay_model
