@@ -51,6 +51,28 @@ class Rect:
         return tuple(value / 1000 for value in (self.x0, self.y0, self.x1, self.y1))
 
 
+def union_area(rects):
+    """Area covered by a set of boxes, each overlap counted once."""
+    xs = sorted({x for box in rects for x in (box.x0, box.x1)})
+    ys = sorted({y for box in rects for y in (box.y0, box.y1)})
+    area = 0
+    for x0, x1 in zip(xs, xs[1:]):
+        for y0, y1 in zip(ys, ys[1:]):
+            if any(box.x0 <= x0 and x1 <= box.x1 and box.y0 <= y0 and y1 <= box.y1 for box in rects):
+                area += (x1 - x0) * (y1 - y0)
+    return area
+
+
+def clipped(rects, x_low, x_high):
+    """The parts of the boxes between two x positions."""
+    parts = []
+    for box in rects:
+        x0, x1 = max(box.x0, x_low), min(box.x1, x_high)
+        if x1 > x0:
+            parts.append(Rect(x0, box.y0, x1, box.y1))
+    return parts
+
+
 def centred(x, y, width, height):
     return Rect(x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from efidle import primitives
-from efidle.geometry import Drawing, Rect
+from efidle.geometry import Drawing, Rect, clipped, union_area
 from efidle.primitives import LayoutError
 from efidle.tech import nm
 
@@ -117,15 +117,16 @@ def place(cell, rules, template):
 
     # fingers and gate poly
     poly_n, poly_p = [], []
+    activ_n, activ_p = [], []
     for index, device in enumerate(devices_n):
         activ, poly = primitives.mos_finger(rules, gate_xs[index], nm(device.l), n_bottom,
                                             widths_n[index], xs[index], xs[index + 1])
-        drawing.add("Activ", activ)
+        activ_n.append(drawing.add("Activ", activ))
         poly_n.append(poly)
     for index, device in enumerate(devices_p):
         activ, poly = primitives.mos_finger(rules, gate_xs[index], nm(device.l), p_top - widths_p[index],
                                             widths_p[index], xs[index], xs[index + 1])
-        drawing.add("Activ", activ)
+        activ_p.append(drawing.add("Activ", activ))
         poly_p.append(poly)
     for lower, upper in zip(poly_n, poly_p):
         drawing.add("GatPoly", lower)
@@ -137,8 +138,8 @@ def place(cell, rules, template):
     placement = Placement(width=width, drawing=drawing)
     metal_n, metal_p = [], []
     for index in range(columns):
-        for row, nets, widths, column_metal in (("n", nets_n, widths_n, metal_n),
-                                                 ("p", nets_p, widths_p, metal_p)):
+        for row, nets, widths, column_metal, row_activ in (("n", nets_n, widths_n, metal_n, activ_n),
+                                                            ("p", nets_p, widths_p, metal_p, activ_p)):
             beside = [widths[k] for k in (index - 1, index) if 0 <= k < len(widths)]
             height = max(beside)
             net = nets[index]
@@ -147,8 +148,7 @@ def place(cell, rules, template):
             else:
                 activ = primitives.diffusion_column(rules, xs[index], p_top - height, height)
                 activ = activ.moved(0, p_top - activ.y1)
-            drawing.add("Activ", activ)
-            placement.diffusion_area[net] = placement.diffusion_area.get(net, 0) + activ.width * activ.height
+            row_activ.append(drawing.add("Activ", activ))
             low = net in cell.low
             contacts = primitives.contact_stack(rules, xs[index], activ.y0, activ.y1,
                                                 count=1 if low else None)
@@ -159,13 +159,21 @@ def place(cell, rules, template):
             column_metal.append(metal)
             placement.terminals.append(Terminal(net, metal, row, index))
 
+    # diffusion of each net between its gates
+    for nets, row_activ, row_poly in ((nets_n, activ_n, poly_n), (nets_p, activ_p, poly_p)):
+        for index, net in enumerate(nets):
+            x_low = row_poly[index - 1].x1 if index > 0 else min(box.x0 for box in row_activ)
+            x_high = row_poly[index].x0 if index < len(row_poly) else max(box.x1 for box in row_activ)
+            area = union_area(clipped(row_activ, x_low, x_high))
+            placement.diffusion_area[net] = placement.diffusion_area.get(net, 0) + area
+
     # poly contact pads
     gap_track = _gap_track(template, n_limit, p_limit)
     # a column is free in the gap where one side is a strap to its own rail
     crossing = [nets_n[index] != "VSS" and nets_p[index] != "VDD" for index in range(columns)]
     taken = set()
-    activ_n_top = max(n_bottom + w for w in widths_n)
-    activ_p_bottom = min(p_top - w for w in widths_p)
+    activ_n_top = max(box.y1 for box in activ_n)
+    activ_p_bottom = min(box.y0 for box in activ_p)
     for index, device in enumerate(devices_n):
         choices = [k for k in (index, index + 1) if not crossing[k] and k not in taken]
         if not choices:
@@ -175,7 +183,7 @@ def place(cell, rules, template):
         taken.add(pad_column)
         pad_x = xs[pad_column]
         cont, pad_poly, pad_metal = primitives.poly_contact(rules, pad_x, 0, *INPUT_PIN)
-        y = _pad_centre(rules, gap_track, cont, pad_poly, pad_metal, activ_n_top, metal_n,
+        y = _pad_centre(rules, gap_track, template.track_pitch, cont, pad_poly, pad_metal, activ_n_top, metal_n,
                         activ_p_bottom, metal_p, device.gate)
         cont, pad_poly, pad_metal = (box.moved(0, y) for box in (cont, pad_poly, pad_metal))
         drawing.add("Cont", cont)
@@ -198,12 +206,15 @@ def _gap_track(template, n_limit, p_limit):
     return inside[0]
 
 
-def _pad_centre(rules, track, cont, poly, metal, activ_n_top, metal_n, activ_p_bottom, metal_p, net):
+def _pad_centre(rules, track, pitch, cont, poly, metal, activ_n_top, metal_n, activ_p_bottom, metal_p, net):
     """Lowest pad centre at or above the gap track that keeps its rules to both rows."""
     metal_n_top = max(box.y1 for box in metal_n)
     metal_p_bottom = min(box.y0 for box in metal_p)
+    # the track below stays open for a trunk that passes under the pad, as Y does in a NAND2
+    trunk_top = track - pitch + rules["M1.a"] // 2
     lowest = max(
         track,
+        trunk_top + rules["M1.b"] - metal.y0,
         metal_n_top + rules["M1.b"] - metal.y0,
         activ_n_top + rules["Cnt.e"] - cont.y0,
         activ_n_top + rules["Gat.d"] - poly.y0,

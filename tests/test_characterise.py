@@ -6,11 +6,11 @@ import pytest
 
 from efidle import liberty
 from efidle.characterise import (CharacteriseError, Grid, Job, check_settled, characterise, kit_liberty,
-                                 plan, read_corners, read_device, read_grid, slowest)
+                                 plan, read_device, read_grid, slowest)
 from efidle.characterise import __main__ as command
-from efidle.characterise import spice
-from efidle.characterise.decks import Corner
-from efidle.characterise.spice import SimulationError
+from efidle import spice
+from efidle.corners import Corner, CornerError, read_corners
+from efidle.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -62,12 +62,12 @@ def test_corners_come_from_the_signoff_configuration():
 def test_bad_corner_tables_are_refused(tmp_path, text, message):
     config = tmp_path / "efidle.toml"
     config.write_text(text)
-    with pytest.raises(CharacteriseError, match=message):
+    with pytest.raises(CornerError, match=message):
         read_corners(config)
 
 
 def test_missing_configuration_is_refused(tmp_path):
-    with pytest.raises(CharacteriseError, match="missing"):
+    with pytest.raises(CornerError, match="missing"):
         read_corners(tmp_path / "none.toml")
 
 

@@ -6,7 +6,7 @@ import pytest
 
 from efidle import liberty
 from efidle.characterise import Grid
-from efidle.characterise.decks import Corner
+from efidle.corners import Corner
 from efidle.liberty import LibertyError
 
 CASES = Path(__file__).resolve().parent / "cases"

@@ -1,14 +1,13 @@
-import os
 import time
-import tomllib
-from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from efidle import function, liberty
-from efidle.characterise import decks, spice
-from efidle.characterise.decks import Corner, Device
-from efidle.characterise.spice import SimulationError
+from efidle import function, leakage, liberty
+from efidle import spice
+from efidle.characterise import decks
+from efidle.characterise.decks import Device
+from efidle.corners import workers
+from efidle.spice import SimulationError
 from efidle.layout import load_cell, read_ports
 from efidle.primitives import LayoutError
 from efidle.tech import ROOT, TechError, load_template, write_atomic
@@ -38,30 +37,6 @@ class Grid:
         """Delay, lower and upper slew thresholds as shares of the supply."""
         return tuple(self.thresholds[f"{name}_rise"] / 100
                      for name in ("input_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"))
-
-
-def workers():
-    return len(os.sched_getaffinity(0))
-
-
-def read_corners(config=ROOT / "signoff" / "efidle.toml"):
-    try:
-        with open(config, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CharacteriseError(f"{config}: missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{config}: not readable TOML: {error}") from None
-    corners = []
-    for entry in data.get("corner", []):
-        try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                  float(entry["temp"]), Path(entry["lib"][0]).name))
-        except (KeyError, IndexError, TypeError, ValueError):
-            raise CharacteriseError(f"{config}: a [[corner]] lacks name, process, vdd, temp or lib") from None
-    if not corners:
-        raise CharacteriseError(f"{config}: no [[corner]]")
-    return corners
 
 
 def kit_liberty(corner):
@@ -130,16 +105,15 @@ def read_device(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracte
 
 
 @dataclass(frozen=True)
-class Job:
-    folder: str
-    deck: tuple
-    names: tuple
-    limit: int
+class Job(spice.Job):
     vdd: float = 0.0
     levels: tuple = ()
     edges: tuple = ()
     span_s: float = 0.0
     load_pf: float = 0.0
+
+    def check(self, values):
+        check_settled(self, values)
 
 
 # share of the supply within which an output must have settled before the next edge
@@ -152,12 +126,6 @@ def check_settled(job, values):
         if abs(final - level) > SETTLED * job.vdd:
             raise SimulationError(f"{job.folder}: the output is at {final:.4g} V at the end of edge {number}, "
                                   f"not within {SETTLED:.0%} of the supply from {level:g} V")
-
-
-def _run(job):
-    values = spice.run(job.folder, list(job.deck), list(job.names), job.limit)
-    check_settled(job, values)
-    return values
 
 
 def slowest(candidates):
@@ -180,7 +148,7 @@ def plan(device, corner, grid, work, limit):
     jobs = {}
     base = Path(work) / corner.name / device.name
     for state in device.logic.states():
-        lines, names = decks.leakage(corner, device, state, limit)
+        lines, names = leakage.deck(corner, device, state, limit)
         jobs[("leakage", _label(state))] = Job(str(base / f"leakage_{_label(state)}"),
                                                tuple(lines), tuple(names), limit)
     for output in device.logic.outputs:
@@ -200,23 +168,10 @@ def plan(device, corner, grid, work, limit):
 
 
 def run_jobs(jobs, pool_size):
-    """Results of every job, or the first failure with its run folder; nothing comes back from a partial set."""
-    results = {}
-    with ProcessPoolExecutor(max_workers=pool_size) as pool:
-        futures = {pool.submit(_run, job): key for key, job in jobs.items()}
-        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [future for future in done if future.exception() is not None]
-        if failed:
-            for future in pending:
-                future.cancel()
-            error = failed[0].exception()
-            if isinstance(error, SimulationError):
-                raise CharacteriseError(str(error)) from None
-            folder = jobs[futures[failed[0]]].folder
-            raise CharacteriseError(f"{folder}: {type(error).__name__}: {error}") from None
-        for future, key in futures.items():
-            results[key] = future.result()
-    return results
+    try:
+        return spice.run_all(jobs, pool_size)
+    except SimulationError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def _edges(job, values, pin, side, vdd, supply_leak):
@@ -236,11 +191,9 @@ def describe(device, corner, grid, jobs, results, area):
     # leakage from every source
     supply_leak = {}
     for state in device.logic.states():
-        values = results[("leakage", _label(state))]
-        supply_leak[_label(state)] = -vdd * values["current_VDD"]
-        inputs = sum(vdd * values[f"current_{net}"] for net, level in state.items() if level)
-        cell["leakage"].append((function.when(state) if state else None,
-                                (supply_leak[_label(state)] - inputs) * 1e12))
+        reading = leakage.reading(corner, state, results[("leakage", _label(state))])
+        supply_leak[_label(state)] = reading.supply_power
+        cell["leakage"].append((function.when(state) if state else None, reading.power * 1e12))
 
     # delay, slew and energy of the slowest side state at each point
     charges = {pin: {"rise": [], "fall": []} for pin in device.logic.inputs}

@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from efidle.characterise import CharacteriseError, characterise, read_corners, workers
-from efidle.characterise.spice import POINT_LIMIT
+from efidle.characterise import CharacteriseError, characterise
+from efidle.corners import CornerError, read_corners, workers
+from efidle.spice import POINT_LIMIT
 from efidle.tech import ROOT
 
 
@@ -24,14 +25,14 @@ def main(argv=None):
         chosen = [corner for corner in corners if not args.corner or corner.name in args.corner]
         unknown = set(args.corner or ()) - {corner.name for corner in corners}
         if unknown:
-            raise CharacteriseError(f"{args.config}: no corner {', '.join(sorted(unknown))}")
+            raise CornerError(f"{args.config}: no corner {', '.join(sorted(unknown))}")
         for corner in chosen:
             target, runs, seconds = characterise(corner, args.cells, Path(args.out), Path(args.work),
                                                  Path(args.cells_dir), Path(args.extracted),
                                                  args.workers, args.limit)
             print(f"efidle.characterise: {corner.name}: {target}, {runs} ngspice runs "
                   f"in {seconds:.1f} s on {args.workers} workers")
-    except CharacteriseError as error:
+    except (CharacteriseError, CornerError) as error:
         print(f"efidle.characterise: {error}", file=sys.stderr)
         return 1
     return 0

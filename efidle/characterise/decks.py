@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
-from efidle.characterise import spice
+from efidle import spice
+from efidle.corners import Corner
 
 # the input starts its first edge here, after the operating point has been held for a while
 START_NS = 0.1
@@ -14,15 +15,6 @@ STEP_SHARE = 1 / 100
 STEP_MIN_NS = 0.0005
 EDGE_NS = 0.005
 EDGE_NS_PER_PF = 10.0
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    liberty: str
 
 
 @dataclass(frozen=True)
@@ -63,27 +55,21 @@ def point(pin, output, side, slew_ns, load_pf, fractions):
     return Point(pin, output, tuple(side.items()), fractions, slew_ns, load_pf, ramp, t1, t2, t2 + half, step)
 
 
-def _supplies(corner, device, levels):
-    lines = [f"vVDD VDD 0 {corner.vdd:g}", "vVSS VSS 0 0"]
-    for net, level in levels.items():
-        lines.append(f"v{net} {net} 0 {corner.vdd if level else 0:g}")
-    lines.append(f"xdut {' '.join(device.ports)} {device.name}")
-    return lines
-
-
 def transient(corner, device, at, limit=spice.POINT_LIMIT):
     """Deck and result names of one delay point; the pin's output moves at each edge."""
     vdd = corner.vdd
     side = dict(at.side)
     lines = [f"* {device.name} {at.pin} to {at.output}, slew {at.slew_ns:g} ns, load {at.load_pf:g} pF"]
     lines += spice.header(corner, [device.netlist])
-    lines += _supplies(corner, device, side)
+    lines += spice.supplies(corner, device, side)
     t1, t2, ramp = at.t1, at.t2, at.ramp_ns
     lines.append(f"v{at.pin} {at.pin} 0 pwl(0 0 {t1:.6g}n 0 {t1 + ramp:.6g}n {vdd:g} "
                  f"{t2:.6g}n {vdd:g} {t2 + ramp:.6g}n 0)")
     lines.append(f"cload {at.output} 0 {at.load_pf:g}p")
-    # the run goes a few steps past the last window so that a measure at its end is inside the data
-    lines.append(f".tran {at.step:.6g}n {at.stop + 4 * at.step:.6g}n 0 {at.step:.6g}n")
+    # the run goes a few steps past the last window so that a measure at its end is inside the data;
+    # the stop sits half a step off the step grid, because ngspice fails with a step too small when its
+    # last step lands within rounding of the stop time
+    lines.append(f".tran {at.step:.6g}n {at.stop + 4.5 * at.step:.6g}n 0 {at.step:.6g}n")
 
     rising = not device.logic.evaluate({**side, at.pin: True})[at.output]
     edges = ("fall", "rise") if rising else ("rise", "fall")
@@ -103,15 +89,3 @@ def transient(corner, device, at, limit=spice.POINT_LIMIT):
         names += [f"delay{number}", f"slew{number}", f"charge{number}", f"supply{number}", f"level{number}"]
     lines += spice.control(measures, names, limit)
     return lines, names, edges
-
-
-def leakage(corner, device, state, limit=spice.POINT_LIMIT):
-    """Deck and result names of one operating point; power is summed from every source."""
-    lines = [f"* {device.name} leakage, state {' '.join(f'{net}={int(value)}' for net, value in state.items())}"]
-    lines += spice.header(corner, [device.netlist])
-    lines += _supplies(corner, device, state)
-    sources = ["VDD", *state]
-    measures = [f"let current_{net} = i(v{net})" for net in sources]
-    names = [f"current_{net}" for net in sources]
-    lines += spice.control(measures, names, limit, analysis="op")
-    return lines, names

@@ -3,6 +3,8 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from dataclasses import dataclass
 from pathlib import Path
 
 
@@ -96,4 +98,49 @@ def parse(log, names, folder, limit=POINT_LIMIT, returncode=0):
     extra = [name for name in results if name not in names]
     if extra:
         raise SimulationError(f"{folder}: unexpected result {', '.join(extra)}")
+    return results
+
+
+def supplies(corner, device, levels):
+    lines = [f"vVDD VDD 0 {corner.vdd:g}", "vVSS VSS 0 0"]
+    for net, level in levels.items():
+        lines.append(f"v{net} {net} 0 {corner.vdd if level else 0:g}")
+    lines.append(f"xdut {' '.join(device.ports)} {device.name}")
+    return lines
+
+
+@dataclass(frozen=True)
+class Job:
+    folder: str
+    deck: tuple
+    names: tuple
+    limit: int
+
+    def check(self, values):
+        pass
+
+
+def _execute(job):
+    values = run(job.folder, list(job.deck), list(job.names), job.limit)
+    job.check(values)
+    return values
+
+
+def run_all(jobs, pool_size):
+    """Results of every job by key, or the first failure with its run folder; nothing comes back from a partial set."""
+    results = {}
+    with ProcessPoolExecutor(max_workers=pool_size) as pool:
+        futures = {pool.submit(_execute, job): key for key, job in jobs.items()}
+        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+        failed = [future for future in done if future.exception() is not None]
+        if failed:
+            for future in pending:
+                future.cancel()
+            error = failed[0].exception()
+            if isinstance(error, SimulationError):
+                raise error
+            folder = jobs[futures[failed[0]]].folder
+            raise SimulationError(f"{folder}: {type(error).__name__}: {error}")
+        for future, key in futures.items():
+            results[key] = future.result()
     return results

@@ -1,0 +1,7 @@
+* efi_nand2_min: Y = !(A & B), every device at the kit's least width and length
+.subckt efi_nand2_min A B Y VDD VSS
+XNA Y A n1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XNB n1 B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XPA Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XPB Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+.ends efi_nand2_min

@@ -1,0 +1,43 @@
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from efidle.tech import ROOT
+
+
+class CornerError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    liberty: str
+
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def read_corners(config=ROOT / "signoff" / "efidle.toml"):
+    try:
+        with open(config, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise CornerError(f"{config}: missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{config}: not readable TOML: {error}") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                  float(entry["temp"]), Path(entry["lib"][0]).name))
+        except (KeyError, IndexError, TypeError, ValueError):
+            raise CornerError(f"{config}: a [[corner]] lacks name, process, vdd, temp or lib") from None
+    if not corners:
+        raise CornerError(f"{config}: no [[corner]]")
+    return corners

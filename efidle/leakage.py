@@ -1,0 +1,192 @@
+import argparse
+import itertools
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from efidle import function, spice
+from efidle.corners import CornerError, read_corners, workers
+from efidle.spice import SimulationError
+from efidle.layout import read_ports
+from efidle.primitives import LayoutError
+from efidle.tech import ROOT
+
+RAILS = ("VDD", "VSS")
+
+
+class LeakageError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Circuit:
+    """A netlist to measure: its subcircuit name, port order, file and inputs."""
+
+    name: str
+    ports: tuple
+    netlist: str
+    inputs: tuple
+
+
+@dataclass(frozen=True)
+class Reading:
+    """One operating point: each source's voltage and the current that ngspice gives through it."""
+
+    state: tuple
+    sources: tuple
+
+    def current(self, net):
+        for name, _, amps in self.sources:
+            if name == net:
+                return amps
+        raise KeyError(net)
+
+    @property
+    def power(self):
+        """Power delivered by every source together, in W."""
+        return -sum(volts * amps for _, volts, amps in self.sources)
+
+    @property
+    def supply_power(self):
+        return -sum(volts * amps for name, volts, amps in self.sources if name == "VDD")
+
+    @property
+    def label(self):
+        return "".join(str(int(level)) for _, level in self.state)
+
+
+def states(inputs):
+    """Every input state in counting order, the first input most significant."""
+    return [dict(zip(inputs, bits)) for bits in itertools.product((False, True), repeat=len(inputs))]
+
+
+def deck(corner, circuit, state, limit=spice.POINT_LIMIT):
+    """Deck and result names of one operating point, each source's current echoed on its own line."""
+    lines = [f"* {circuit.name} leakage, state {' '.join(f'{net}={int(level)}' for net, level in state.items())}"]
+    lines += spice.header(corner, [circuit.netlist])
+    lines += spice.supplies(corner, circuit, state)
+    sources = [*RAILS, *state]
+    measures = [f"let current_{net} = i(v{net})" for net in sources]
+    names = [f"current_{net}" for net in sources]
+    lines += spice.control(measures, names, limit, analysis="op")
+    return lines, names
+
+
+def reading(corner, state, values):
+    """A Reading from the parsed results of a deck made by deck()."""
+    levels = {"VDD": corner.vdd, "VSS": 0.0}
+    levels.update({net: corner.vdd if level else 0.0 for net, level in state.items()})
+    return Reading(tuple(state.items()), tuple((net, volts, values[f"current_{net}"])
+                                               for net, volts in levels.items()))
+
+
+def least(readings):
+    """The reading of least standby power; the first wins a tie."""
+    return _pick(readings, lambda candidate, best: candidate.power < best.power)
+
+
+def worst(readings):
+    """The reading of greatest standby power; the first wins a tie."""
+    return _pick(readings, lambda candidate, best: candidate.power > best.power)
+
+
+def _pick(readings, better):
+    readings = list(readings)
+    if not readings:
+        raise LeakageError("no state to choose from")
+    best = readings[0]
+    for candidate in readings[1:]:
+        if better(candidate, best):
+            best = candidate
+    return best
+
+
+def circuit(name, netlist, cells=ROOT / "cells"):
+    """A library cell measured on the given netlist, with its inputs from its function template."""
+    try:
+        ports = tuple(read_ports(netlist, name))
+        logic = function.read(Path(cells) / name / f"{name}.v.in", name)
+    except (LayoutError, function.FunctionError) as error:
+        raise LeakageError(str(error)) from None
+    missing = [net for net in (*RAILS, *logic.inputs) if net not in ports]
+    if missing:
+        raise LeakageError(f"{netlist}: .subckt {name} has no port {', '.join(missing)}")
+    return Circuit(name, ports, str(netlist), tuple(logic.inputs))
+
+
+def measure(circuits, corners, work, pool_size, limit=spice.POINT_LIMIT):
+    """Readings of every circuit in every state at every corner, keyed by (circuit, corner) name."""
+    jobs, keys = {}, {}
+    for item in circuits:
+        for corner in corners:
+            for state in states(item.inputs):
+                label = "".join(str(int(level)) for level in state.values())
+                lines, names = deck(corner, item, state, limit)
+                folder = Path(work) / corner.name / item.name / f"state_{label}"
+                jobs[(item.name, corner.name, label)] = spice.Job(str(folder), tuple(lines), tuple(names), limit)
+                keys[(item.name, corner.name, label)] = (corner, state)
+    try:
+        results = spice.run_all(jobs, pool_size)
+    except SimulationError as error:
+        raise LeakageError(str(error)) from None
+    readings = {}
+    for key, values in results.items():
+        corner, state = keys[key]
+        readings.setdefault(key[:2], []).append(reading(corner, state, values))
+    return readings
+
+
+def table(circuits, corners, readings):
+    """Rows of currents and power, one per state, with the least state marked."""
+    lines = [f"{'cell':<16} {'corner':<6} {'state':<5} {'i_vdd pA':>10} {'i_vss pA':>10} "
+             f"{'i_in pA':>20} {'power pW':>10}"]
+    for item in circuits:
+        for corner in corners:
+            rows = readings[(item.name, corner.name)]
+            lowest = least(rows)
+            for row in rows:
+                inputs = " ".join(f"{net}={row.current(net) * 1e12:.3f}" for net in item.inputs)
+                mark = "  least" if row is lowest else ""
+                lines.append(f"{item.name:<16} {corner.name:<6} {row.label:<5} "
+                             f"{row.current('VDD') * 1e12:>10.3f} {row.current('VSS') * 1e12:>10.3f} "
+                             f"{inputs:>20} {row.power * 1e12:>10.2f}{mark}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m efidle.leakage")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append", help="a corner of signoff/efidle.toml; default every one")
+    parser.add_argument("--schematic", action="store_true", help="measure cells/NAME/NAME.spice, not the extraction")
+    parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--work", default=str(ROOT / "build" / "leakage"))
+    parser.add_argument("--workers", type=int, default=workers())
+    args = parser.parse_args(argv)
+    try:
+        corners = read_corners()
+        unknown = set(args.corner or ()) - {corner.name for corner in corners}
+        if unknown:
+            raise LeakageError(f"no corner {', '.join(sorted(unknown))} in signoff/efidle.toml")
+        corners = [corner for corner in corners if not args.corner or corner.name in args.corner]
+        circuits = []
+        for name in args.cells:
+            netlist = ROOT / "cells" / name / f"{name}.spice" if args.schematic else Path(args.extracted) / f"{name}.spice"
+            if not Path(netlist).is_file():
+                raise LeakageError(f"{netlist}: missing")
+            circuits.append(circuit(name, netlist))
+        start = time.monotonic()
+        readings = measure(circuits, corners, args.work, args.workers)
+        elapsed = time.monotonic() - start
+    except (LeakageError, CornerError) as error:
+        print(f"efidle.leakage: {error}", file=sys.stderr)
+        return 1
+    for line in table(circuits, corners, readings):
+        print(line)
+    print(f"efidle.leakage: {sum(len(rows) for rows in readings.values())} operating points "
+          f"in {elapsed:.1f} s on {args.workers} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

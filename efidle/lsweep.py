@@ -1,0 +1,365 @@
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+from efidle import leakage, lsweep_report, spice
+from efidle.corners import CornerError, read_corners, workers
+from efidle.spice import SimulationError
+from efidle.tech import ROOT, write_atomic
+from efidle.verilog import SLEW_NS
+
+# the specification's limit on the worst delay against efi_nand2_eq's
+DELAY_LIMIT = Decimal("1.5")
+
+REFERENCE = (Decimal("0.13"), Decimal("0.13"))
+SOURCE = ROOT / "cells" / "efi_nand2_eq" / "efi_nand2_eq.spice"
+LOAD = ROOT / "cells" / "efi_inv_1" / "efi_inv_1.spice"
+LOAD_COUNT = 4
+INPUTS = ("A", "B")
+STATES = ("00", "01", "10", "11")
+
+# each half of the delay run, and its largest time step
+HALF_NS = 3.0
+STEP_NS = 0.002
+SETTLED = 0.01
+
+TABLE = ROOT / "reports" / "lsweep.csv"
+LENGTHS = ROOT / "cells" / "efi_nand2_lng" / "lengths.toml"
+REPORT = ROOT / "doc" / "lsweep.rst"
+PLOT = ROOT / "doc" / "lsweep.svg"
+
+
+class SweepError(Exception):
+    pass
+
+
+def lengths():
+    """Swept lengths in um: a 0.01 um grid below 0.20 um and a 0.05 um grid from there to 1.00 um."""
+    fine = [Decimal(value) / 100 for value in range(14, 20)]
+    coarse = [Decimal(value) / 100 for value in range(20, 101, 5)]
+    return fine + coarse
+
+
+def pairs():
+    return [REFERENCE] + [(ln, lp) for ln in lengths() for lp in lengths()]
+
+
+def _name(ln, lp):
+    return f"nand2_ln{int(ln * 1000)}_lp{int(lp * 1000)}"
+
+
+def netlist(ln, lp, source=SOURCE):
+    """efi_nand2_eq's schematic with every NMOS at length ln and every PMOS at lp, as a new subcircuit."""
+    text = Path(source).read_text()
+    lines = []
+    changed = {"nmos": 0, "pmos": 0}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            line = line.replace("efi_nand2_eq", _name(ln, lp))
+        for kind, length in (("nmos", ln), ("pmos", lp)):
+            if f"sg13_lv_{kind}" in line:
+                line, count = re.subn(r"\bl=[0-9.]+u", f"l={length}u", line)
+                if count != 1:
+                    raise SweepError(f"{source}: no single l= on the line: {line}")
+                changed[kind] += 1
+        lines.append(line)
+    if not all(changed.values()):
+        raise SweepError(f"{source}: no NMOS or no PMOS to lengthen")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class DelayJob(spice.Job):
+    vdd: float = 0.0
+
+    def check(self, values):
+        for dut in ("a", "b"):
+            for number, level in ((1, 0.0), (2, self.vdd)):
+                final = values[f"level_{dut}{number}"]
+                if abs(final - level) > SETTLED * self.vdd:
+                    raise SimulationError(f"{self.folder}: output {dut} is at {final:.4g} V at the end of "
+                                          f"edge {number}, not within {SETTLED:.0%} of {level:g} V")
+
+
+def delay_deck(corner, name, netlist_path, limit):
+    """One transient with two copies of the gate: A switches with B high, and B with A high."""
+    vdd = corner.vdd
+    ramp = SLEW_NS / 0.6
+    t1, t2 = 0.1, 0.1 + HALF_NS
+    stop = t2 + HALF_NS
+    lines = [f"* {name} delay, each input switching with the other high, four efi_inv_1 loads"]
+    lines += spice.header(corner, [netlist_path, LOAD])
+    lines += [f"vVDD VDD 0 {vdd:g}", "vVSS VSS 0 0",
+              f"vin in 0 pwl(0 0 {t1:g}n 0 {t1 + ramp:.6g}n {vdd:g} {t2:g}n {vdd:g} {t2 + ramp:.6g}n 0)",
+              f"xa in VDD ya VDD VSS {name}", f"xb VDD in yb VDD VSS {name}"]
+    for dut in ("a", "b"):
+        lines += [f"xload_{dut}{k} y{dut} load_{dut}{k} VDD VSS efi_inv_1" for k in range(LOAD_COUNT)]
+    # half a step off the step grid at the end, as in the characteriser's decks
+    lines.append(f".tran {STEP_NS:g}n {stop + 4.5 * STEP_NS:g}n 0 {STEP_NS:g}n")
+    half = vdd / 2
+    measures, names = [], []
+    for dut in ("a", "b"):
+        for number, end in ((1, t2), (2, stop)):
+            measures += [
+                f"meas tran delay_{dut}{number} trig v(in) val={half:g} cross={number} "
+                f"targ v(y{dut}) val={half:g} cross={number}",
+                f"meas tran level_{dut}{number} find v(y{dut}) at={end:g}n",
+            ]
+            names += [f"delay_{dut}{number}", f"level_{dut}{number}"]
+    lines += spice.control(measures, names, limit)
+    return lines, names
+
+
+@dataclass
+class Row:
+    ln: Decimal
+    lp: Decimal
+    delay_ps: Decimal
+    power: dict
+
+    @property
+    def pair(self):
+        return (self.ln, self.lp)
+
+    def least(self, corner):
+        """(state, power in pW) of the least state at a corner; the first state wins a tie."""
+        figures = self.power.get(corner)
+        if figures is None:
+            raise SweepError(f"pair {self.ln}/{self.lp} has no standby power at {corner}")
+        best = STATES[0]
+        for state in STATES[1:]:
+            if figures[state] < figures[best]:
+                best = state
+        return best, figures[best]
+
+
+@dataclass
+class Table:
+    corners: tuple
+    rows: list
+    path: str
+
+    def reference(self):
+        return next(row for row in self.rows if row.pair == REFERENCE)
+
+    def limit_ps(self):
+        return self.reference().delay_ps * DELAY_LIMIT
+
+    def passes(self, row):
+        return row.delay_ps <= self.limit_ps()
+
+
+def read_table(path):
+    """A sweep table: ln, lp, worst delay and the standby power of each state at each corner."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SweepError(f"{path}: missing") from None
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise SweepError(f"{path}: no header")
+    records = list(csv.reader(lines))
+    header = records[0]
+    if header[:3] != ["ln_um", "lp_um", "delay_ps"] or len(header) < 4:
+        raise SweepError(f"{path}: the header must start ln_um,lp_um,delay_ps and name power columns")
+    corners = []
+    for column in header[3:]:
+        match = re.fullmatch(r"(\w+)_([01]{2})_pW", column)
+        if not match:
+            raise SweepError(f"{path}: unknown column {column}")
+        if match.group(1) not in corners:
+            corners.append(match.group(1))
+    expected = [f"{corner}_{state}_pW" for corner in corners for state in STATES]
+    if header[3:] != expected:
+        raise SweepError(f"{path}: power columns must be {','.join(expected)}")
+    rows = []
+    seen = set()
+    for number, record in enumerate(records[1:], start=2):
+        where = f"{path}: data line {number - 1}"
+        if len(record) != len(header):
+            raise SweepError(f"{where}: {len(record)} fields, the header has {len(header)}")
+        try:
+            ln, lp, delay = (Decimal(field) for field in record[:3])
+        except InvalidOperation:
+            raise SweepError(f"{where}: lengths and delay must be numbers") from None
+        if not (ln.is_finite() and lp.is_finite() and delay.is_finite()) or min(ln, lp, delay) <= 0:
+            raise SweepError(f"{where}: lengths and delay must be positive")
+        if (ln, lp) in seen:
+            raise SweepError(f"{where}: pair {ln}/{lp} appears twice")
+        seen.add((ln, lp))
+        power = {}
+        for index, corner in enumerate(corners):
+            fields = record[3 + 4 * index: 7 + 4 * index]
+            if all(field == "" for field in fields):
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise SweepError(f"{where}: standby power at {corner} is not four numbers") from None
+            if not all(math.isfinite(value) and value > 0 for value in values):
+                raise SweepError(f"{where}: standby power at {corner} must be positive")
+            power[corner] = dict(zip(STATES, values))
+        rows.append(Row(ln, lp, delay, power))
+    table = Table(tuple(corners), rows, str(path))
+    references = [row for row in rows if row.pair == REFERENCE]
+    if len(references) != 1:
+        raise SweepError(f"{path}: needs the reference pair {REFERENCE[0]}/{REFERENCE[1]} once")
+    if not corners:
+        raise SweepError(f"{path}: no power columns")
+    for row in rows:
+        if table.passes(row) and corners[0] not in row.power:
+            raise SweepError(f"{path}: pair {row.ln}/{row.lp} passes the delay screen but has no standby "
+                             f"power at {corners[0]}")
+    return table
+
+
+def pick(table):
+    """The pair of least least-state standby power at the table's first corner among pairs that pass the
+    delay screen, the reference aside; the first in the table wins a tie."""
+    corner = table.corners[0]
+    best = None
+    for row in table.rows:
+        if row.pair == REFERENCE or not table.passes(row):
+            continue
+        if best is None or row.least(corner)[1] < best.least(corner)[1]:
+            best = row
+    if best is None:
+        raise SweepError(f"{table.path}: no pair passes the delay screen")
+    return best
+
+
+def read_lengths(path=LENGTHS):
+    """(ln, lp) in um from a lengths file; anything missing, extra or out of range stops the build."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SweepError(f"{path}: missing; run make lsweep") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SweepError(f"{path}: not readable TOML: {error}") from None
+    if set(data) != {"ln", "lp"}:
+        raise SweepError(f"{path}: needs exactly the keys ln and lp, found {', '.join(sorted(data)) or 'none'}")
+    found = []
+    for key in ("ln", "lp"):
+        value = data[key]
+        if not isinstance(value, float) or not 0.13 < value <= 1.0:
+            raise SweepError(f"{path}: {key} must be a length in um above 0.13 and at most 1.0, not {value!r}")
+        if abs(value * 200 - round(value * 200)) > 1e-9:
+            raise SweepError(f"{path}: {key} = {value} is off the 0.005 um drawing grid")
+        found.append(value)
+    return tuple(found)
+
+
+def sweep(work, pool_size, corners, limit=spice.POINT_LIMIT, chosen=None):
+    """The delay screen at the first corner over every pair, then standby power of the pairs that pass
+    and of every pair with equal lengths."""
+    work = Path(work)
+    typical = corners[0]
+    chosen = chosen or pairs()
+    circuits = {}
+    for ln, lp in chosen:
+        folder = work / "netlists"
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{_name(ln, lp)}.spice"
+        path.write_text(netlist(ln, lp))
+        circuits[(ln, lp)] = leakage.Circuit(_name(ln, lp), ("A", "B", "Y", "VDD", "VSS"), str(path), INPUTS)
+
+    jobs = {}
+    for pair, item in circuits.items():
+        lines, names = delay_deck(typical, item.name, item.netlist, limit)
+        jobs[pair] = DelayJob(str(work / "delay" / item.name), tuple(lines), tuple(names), limit, typical.vdd)
+    delays = spice.run_all(jobs, pool_size)
+    worst = {}
+    for pair, values in delays.items():
+        figures = [value for name, value in values.items() if name.startswith("delay")]
+        if not all(value > 0 for value in figures):
+            raise SimulationError(f"{jobs[pair].folder}: a delay is not positive")
+        worst[pair] = Decimal(f"{max(figures) * 1e12:.2f}")
+    bound = worst[REFERENCE] * DELAY_LIMIT
+    measured = [pair for pair in chosen if worst[pair] <= bound or pair[0] == pair[1] or pair == REFERENCE]
+    readings = leakage.measure([circuits[pair] for pair in measured], corners, work / "leakage", pool_size,
+                               limit)
+    rows = []
+    for pair in chosen:
+        power = {}
+        if pair in measured:
+            for corner in corners:
+                found = readings[(circuits[pair].name, corner.name)]
+                power[corner.name] = {reading.label: reading.power * 1e12 for reading in found}
+        rows.append(Row(pair[0], pair[1], worst[pair], power))
+    return Table(tuple(corner.name for corner in corners), rows, str(work)), len(jobs), len(measured)
+
+
+def table_text(table, run):
+    lines = [f"# generated by make lsweep (python -m efidle.lsweep), {run}"]
+    header = ["ln_um", "lp_um", "delay_ps"] + [f"{corner}_{state}_pW" for corner in table.corners
+                                               for state in STATES]
+    lines.append(",".join(header))
+    for row in table.rows:
+        fields = [str(row.ln), str(row.lp), f"{row.delay_ps:.2f}"]
+        for corner in table.corners:
+            figures = row.power.get(corner)
+            fields += [f"{figures[state]:.3f}" for state in STATES] if figures else [""] * 4
+        lines.append(",".join(fields))
+    return "\n".join(lines) + "\n"
+
+
+def lengths_text(row, run):
+    return (f"# generated by make lsweep (python -m efidle.lsweep), {run}\n"
+            f"ln = {float(row.ln)}\nlp = {float(row.lp)}\n")
+
+
+def _commit():
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside git"
+    return f"commit {done.stdout.strip()}" + (" with local changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m efidle.lsweep")
+    parser.add_argument("--work", default=str(ROOT / "build" / "lsweep"))
+    parser.add_argument("--workers", type=int, default=workers())
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    try:
+        corners = read_corners()
+        table, delay_runs, measured = sweep(args.work, args.workers, corners)
+        elapsed = time.monotonic() - start
+        run = f"run at {stamp} on {_commit()}, {args.workers} workers, {elapsed:.0f} s"
+        write_atomic(TABLE, lambda path: Path(path).write_text(table_text(table, run)))
+        table = read_table(TABLE)
+        chosen = pick(table)
+        write_atomic(LENGTHS, lambda path: Path(path).write_text(lengths_text(chosen, run)))
+        lsweep_report.write(table, chosen, run, REPORT, PLOT)
+    except (SweepError, SimulationError, CornerError, leakage.LeakageError) as error:
+        print(f"efidle.lsweep: {error}", file=sys.stderr)
+        return 1
+    least_state, least_power = chosen.least(table.corners[0])
+    print(f"efidle.lsweep: {len(table.rows)} pairs, {delay_runs} delay runs, standby power of {measured} "
+          f"pairs at {len(corners)} corners")
+    print(f"efidle.lsweep: chose Ln {chosen.ln} um, Lp {chosen.lp} um, worst delay {chosen.delay_ps} ps "
+          f"against {table.reference().delay_ps} ps, least state {least_state} at {least_power:.2f} pW")
+    print(f"efidle.lsweep: {elapsed:.0f} s on {args.workers} workers of {workers()} cores")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
