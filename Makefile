@@ -8,7 +8,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all lib venv layout extract characterise verilog views tech test unit signoff clean
+.PHONY: all lib venv layout extract characterise verilog views lsweep tech test unit signoff clean
 
 all: lib
 
@@ -39,6 +39,10 @@ views: lib
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 	cp build/lib/efidle_*.lib lib/
 	cp $(foreach cell,$(LOGIC_CELLS),build/verilog/$(cell).v) verilog/
+
+# the L sweep rewrites efi_nand2_lng's lengths and its report; it is neither part of make nor of CI
+lsweep: venv
+	$(RUN) -m efidle.lsweep
 
 tech: venv
 	$(RUN) tech/take_rules.py

@@ -12,7 +12,7 @@ from efidle.primitives import LayoutError
 from efidle.router import RouteError
 from efidle.tech import ROOT, TechError, load_layers, load_rules, load_template, write_atomic
 
-__all__ = ["Cell", "Mos", "build", "read_ports"]
+__all__ = ["Cell", "Mos", "build", "least_sites", "read_ports"]
 
 
 def read_ports(path, name):
@@ -48,6 +48,11 @@ def load_cell(folder):
     return cell
 
 
+def least_sites(nmos, pmos):
+    """The fewest sites that hold two rows of devices, for a cell whose lengths are not fixed."""
+    return placer.least_sites(nmos, pmos, load_rules(), load_template())
+
+
 def _direction(net, terminals):
     if net == "VDD":
         return "INOUT", "POWER"
@@ -71,6 +76,9 @@ def _antenna(net, placement, direction):
 
 def build(name, out=ROOT / "build", cells=ROOT / "cells"):
     rules, template, layers = load_rules(), load_template(), load_layers()
+    targets = [Path(out) / "gds" / f"{name}.gds", Path(out) / "lef" / f"{name}.lef"]
+    for target in targets:
+        target.unlink(missing_ok=True)
     folder = Path(cells) / name
     cell = load_cell(folder)
     ports = read_ports(folder / f"{name}.spice", name)
@@ -108,8 +116,8 @@ def build(name, out=ROOT / "build", cells=ROOT / "cells"):
     obstructions = [box for net, boxes in routing.nets.items() if net not in ports for box in boxes]
     text = lef.library([lef.macro(name, placement.width, template.height, template.site, pins, obstructions)])
 
-    write_atomic(Path(out) / "gds" / f"{name}.gds", library.write_gds)
-    write_atomic(Path(out) / "lef" / f"{name}.lef", lambda path: Path(path).write_text(text))
+    write_atomic(targets[0], library.write_gds)
+    write_atomic(targets[1], lambda path: Path(path).write_text(text))
     return placement, routing
 
 

@@ -66,11 +66,18 @@ def deck(corner, circuit, state, limit=spice.POINT_LIMIT):
     lines = [f"* {circuit.name} leakage, state {' '.join(f'{net}={int(level)}' for net, level in state.items())}"]
     lines += spice.header(corner, [circuit.netlist])
     lines += spice.supplies(corner, circuit, state)
-    sources = [*RAILS, *state]
-    measures = [f"let current_{net} = i(v{net})" for net in sources]
-    names = [f"current_{net}" for net in sources]
-    lines += spice.control(measures, names, limit, analysis="op")
-    return lines, names
+    measures = [f"let current_{net} = i(v{net})" for net in (*RAILS, *state)]
+    lines += spice.control(measures, names(state), limit, analysis="op")
+    return lines, names(state)
+
+
+def names(state):
+    return [f"current_{net}" for net in (*RAILS, *state)]
+
+
+def read_log(text, corner, state, folder):
+    """A Reading from the log of one run of deck()."""
+    return reading(corner, state, spice.parse(text, names(state), folder))
 
 
 def reading(corner, state, values):
@@ -122,9 +129,9 @@ def measure(circuits, corners, work, pool_size, limit=spice.POINT_LIMIT):
         for corner in corners:
             for state in states(item.inputs):
                 label = "".join(str(int(level)) for level in state.values())
-                lines, names = deck(corner, item, state, limit)
+                lines, wanted = deck(corner, item, state, limit)
                 folder = Path(work) / corner.name / item.name / f"state_{label}"
-                jobs[(item.name, corner.name, label)] = spice.Job(str(folder), tuple(lines), tuple(names), limit)
+                jobs[(item.name, corner.name, label)] = spice.Job(str(folder), tuple(lines), tuple(wanted), limit)
                 keys[(item.name, corner.name, label)] = (corner, state)
     try:
         results = spice.run_all(jobs, pool_size)
@@ -138,7 +145,7 @@ def measure(circuits, corners, work, pool_size, limit=spice.POINT_LIMIT):
 
 
 def table(circuits, corners, readings):
-    """Rows of currents and power, one per state, with the least state marked."""
+    """Rows of the currents into each terminal and the power, one per state, with the least state marked."""
     lines = [f"{'cell':<16} {'corner':<6} {'state':<5} {'i_vdd pA':>10} {'i_vss pA':>10} "
              f"{'i_in pA':>20} {'power pW':>10}"]
     for item in circuits:
@@ -146,10 +153,10 @@ def table(circuits, corners, readings):
             rows = readings[(item.name, corner.name)]
             lowest = least(rows)
             for row in rows:
-                inputs = " ".join(f"{net}={row.current(net) * 1e12:.3f}" for net in item.inputs)
+                inputs = " ".join(f"{net}={-row.current(net) * 1e12:.3f}" for net in item.inputs)
                 mark = "  least" if row is lowest else ""
                 lines.append(f"{item.name:<16} {corner.name:<6} {row.label:<5} "
-                             f"{row.current('VDD') * 1e12:>10.3f} {row.current('VSS') * 1e12:>10.3f} "
+                             f"{-row.current('VDD') * 1e12:>10.3f} {-row.current('VSS') * 1e12:>10.3f} "
                              f"{inputs:>20} {row.power * 1e12:>10.2f}{mark}")
     return lines
 

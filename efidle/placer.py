@@ -93,21 +93,9 @@ def place(cell, rules, template):
 
     # columns
     columns = len(nets_n)
-    dog_bone_n = [primitives.needs_dog_bone(rules, w) for w in widths_n]
-    dog_bone_p = [primitives.needs_dog_bone(rules, w) for w in widths_p]
-    half_contact = rules["Cnt.a"] // 2
-    steps = []
-    for index in range(columns - 1):
-        reach = 0
-        for devices, dog_bones in ((devices_n, dog_bone_n), (devices_p, dog_bone_p)):
-            length = nm(devices[index].l)
-            clearance = primitives.contact_clearance(rules, dog_bones[index])
-            reach = max(reach, half_contact + clearance + (length + 1) // 2)
-        steps.append(rules.snap_up(reach))
-    span = 2 * sum(steps)
-    edge = half_contact + rules["Cnt.c"]
-    left = rules.snap_down((width - span) // 2)
-    if left - edge < rules["Act.b"] // 2:
+    steps = _steps(devices_n, devices_p, rules)
+    left = _left(rules, width, steps)
+    if left is None:
         raise LayoutError(f"{cell.sites} sites are too narrow for {columns - 1} gate columns")
     xs = [left]
     gate_xs = []
@@ -195,6 +183,40 @@ def place(cell, rules, template):
     for device in list(devices_n) + list(devices_p):
         placement.gate_area[device.gate] = placement.gate_area.get(device.gate, 0) + nm(device.w) * nm(device.l)
     return placement
+
+
+def _steps(devices_n, devices_p, rules):
+    """Half the pitch of each gate column, from its contacts, its widest L and any dog-bone beside it."""
+    half_contact = rules["Cnt.a"] // 2
+    steps = []
+    for device_n, device_p in zip(devices_n, devices_p):
+        reach = 0
+        for device in (device_n, device_p):
+            dog_bone = primitives.needs_dog_bone(rules, nm(device.w))
+            clearance = primitives.contact_clearance(rules, dog_bone)
+            reach = max(reach, half_contact + clearance + (nm(device.l) + 1) // 2)
+        steps.append(rules.snap_up(reach))
+    return steps
+
+
+def _left(rules, width, steps):
+    """The first column's centre in a cell of this width, or None where the columns do not fit."""
+    edge = rules["Cnt.a"] // 2 + rules["Cnt.c"]
+    left = rules.snap_down((width - 2 * sum(steps)) // 2)
+    return left if left - edge >= rules["Act.b"] // 2 else None
+
+
+def least_sites(nmos, pmos, rules, template):
+    """The fewest sites that hold the rows' gate columns."""
+    _, devices_n = _split(nmos, "NMOS")
+    _, devices_p = _split(pmos, "PMOS")
+    if len(devices_n) != len(devices_p):
+        raise LayoutError("NMOS and PMOS rows need the same number of gate columns")
+    steps = _steps(devices_n, devices_p, rules)
+    sites = 1
+    while _left(rules, sites * template.site_width, steps) is None:
+        sites += 1
+    return sites
 
 
 def _gap_track(template, n_limit, p_limit):

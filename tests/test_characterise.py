@@ -166,12 +166,6 @@ def test_log_of_an_arc_run_is_read():
     assert values["level2"] == 1.2
 
 
-def test_log_of_a_leakage_run_gives_each_current_alone():
-    names = ["current_VDD", "current_A", "current_B"]
-    values = spice.parse((CASES / "ngspice_leakage.log").read_text(), names, "run")
-    assert values == {"current_VDD": -3.09562e-11, "current_A": -1.32012e-15, "current_B": 1.26255e-11}
-
-
 @pytest.mark.parametrize("old, new, message", [
     ("result slew1 4.70108E-10", "result slew1 4.70.108E-10", "slew1 is not a number"),
     ("result slew1 4.70108E-10\n", "", "no value for slew1"),

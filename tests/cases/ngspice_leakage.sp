@@ -11,9 +11,11 @@ xdut A B Y VDD VSS efi_nand2_eq
 stop after 100000
 op
 let current_VDD = i(vVDD)
+let current_VSS = i(vVSS)
 let current_A = i(vA)
 let current_B = i(vB)
 echo "result current_VDD $&current_VDD"
+echo "result current_VSS $&current_VSS"
 echo "result current_A $&current_A"
 echo "result current_B $&current_B"
 .endc

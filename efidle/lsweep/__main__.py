@@ -1,0 +1,58 @@
+import argparse
+import subprocess
+import sys
+import time
+from datetime import datetime, timezone
+from pathlib import Path
+
+from efidle import leakage
+from efidle.corners import CornerError, read_corners, workers
+from efidle.lsweep import (LENGTHS, PLOT, REPORT, TABLE, SweepError, lengths_text, pick, read_table, sweep,
+                           table_text)
+from efidle.lsweep import report
+from efidle.spice import SimulationError
+from efidle.tech import ROOT, write_atomic
+
+
+def _commit():
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside git"
+    return f"commit {done.stdout.strip()}" + (" with local changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m efidle.lsweep")
+    parser.add_argument("--work", default=str(ROOT / "build" / "lsweep"))
+    parser.add_argument("--workers", type=int, default=workers())
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    try:
+        corners = read_corners()
+        table, delay_runs, measured = sweep(args.work, args.workers, corners)
+        elapsed = time.monotonic() - start
+        run = f"run at {stamp} on {_commit()}, {args.workers} workers on {workers()} cores, {elapsed:.0f} s"
+        write_atomic(TABLE, lambda path: Path(path).write_text(table_text(table, run)))
+        table = read_table(TABLE)
+        chosen = pick(table)
+        write_atomic(LENGTHS, lambda path: Path(path).write_text(lengths_text(chosen, run)))
+        report.write(table, chosen, run, REPORT, PLOT)
+    except (SweepError, SimulationError, CornerError, leakage.LeakageError) as error:
+        print(f"efidle.lsweep: {error}", file=sys.stderr)
+        return 1
+    least_state, least_power = chosen.least(table.corners[0])
+    print(f"efidle.lsweep: {len(table.rows)} pairs, {delay_runs} delay runs, standby power of {measured} "
+          f"pairs at {len(corners)} corners")
+    print(f"efidle.lsweep: chose Ln {chosen.ln} um, Lp {chosen.lp} um, worst delay {chosen.delay_ps} ps "
+          f"against {table.reference().delay_ps} ps, least state {least_state} at {least_power:.2f} pW")
+    print(f"efidle.lsweep: {elapsed:.0f} s on {args.workers} workers of {workers()} cores")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
