@@ -1,8 +1,13 @@
+import shutil
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from efidle.layout import build, main, read_ports
 from efidle.primitives import LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.mark.parametrize("name, ports", [("efi_inv_1", ["A", "Y", "VDD", "VSS"]),
@@ -66,3 +71,34 @@ def test_garbled_layout_file_names_itself(tmp_path):
     cells = bad_cell(tmp_path, "CELL = Cell(sites=3,\n")
     with pytest.raises(LayoutError, match="layout.py: SyntaxError"):
         build("efi_bad", tmp_path / "out", cells=cells)
+
+
+def long_nand2(tmp_path, lengths):
+    folder = tmp_path / "cells" / "efi_nand2_lng"
+    shutil.copytree(ROOT / "cells" / "efi_nand2_lng", folder)
+    if lengths is None:
+        (folder / "lengths.toml").unlink()
+    else:
+        (folder / "lengths.toml").write_text(lengths)
+    stale = tmp_path / "out" / "gds" / "efi_nand2_lng.gds"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("stale")
+    return tmp_path / "cells", stale
+
+
+@pytest.mark.parametrize("lengths, message", [
+    (None, "lengths.toml: missing"),
+    ("ln = 0.14\nlp =\n", "lengths.toml: not readable TOML"),
+    ("ln = 0.14\nlp = 0.02\n", "lengths.toml: lp must be a length"),
+])
+def test_long_nand2_without_good_lengths_writes_no_gds(tmp_path, lengths, message):
+    cells, stale = long_nand2(tmp_path, lengths)
+    with pytest.raises(LayoutError, match=message):
+        build("efi_nand2_lng", tmp_path / "out", cells=cells)
+    assert not stale.exists()
+
+
+def test_long_nand2_widens_for_long_lengths(tmp_path):
+    cells, _ = long_nand2(tmp_path, "ln = 0.14\nlp = 0.5\n")
+    placement, _ = build("efi_nand2_lng", tmp_path / "out", cells=cells)
+    assert placement.width == 5 * 480

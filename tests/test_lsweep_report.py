@@ -72,3 +72,15 @@ def test_chosen_row_without_power_at_the_first_corner(tmp_path):
     with pytest.raises(SweepError, match="lsweep.rst: .*0.14/0.14 has no standby power at tt"):
         write(tmp_path, sweep, chosen)
     assert not (tmp_path / "doc").exists()
+
+
+def test_rising_landscape_is_said_to_rise(tmp_path):
+    report, _ = write(tmp_path, table(tmp_path, LEAST))
+    assert "rises with Ln at every Lp and with Lp at every Ln" in " ".join(report.read_text().split())
+
+
+def test_one_level_step_is_reported(tmp_path):
+    rows = LEAST[:4] + ["0.15,0.15,98.00,54,44,34,23" + SS]
+    report, _ = write(tmp_path, table(tmp_path, rows))
+    text = " ".join(report.read_text().split())
+    assert "falls or stays level at 1 step, the first being a longer Lp from 0.15/0.14 um" in text

@@ -38,8 +38,8 @@ class SweepError(Exception):
 
 def lengths():
     """Swept lengths in um: a 0.01 um grid below 0.20 um and a 0.05 um grid from there to 1.00 um."""
-    fine = [Decimal(value) / 100 for value in range(14, 20)]
-    coarse = [Decimal(value) / 100 for value in range(20, 101, 5)]
+    fine = [Decimal(value).scaleb(-2) for value in range(14, 20)]
+    coarse = [Decimal(value).scaleb(-2) for value in range(20, 101, 5)]
     return fine + coarse
 
 

@@ -150,11 +150,11 @@ def report_text(sweep, run, plot_name):
     out += _heading("Sweep", "=")
     out += _lines(
         f"The channel lengths Ln of the NMOS and Lp of the PMOS of efi_nand2_eq each take the {len(grid)} "
-        f"values {runs}, which gives {total} pairs; the reference pair {_um(lsweep.REFERENCE[0])}/"
+        f"values {runs}, which gives {total} pairs. The reference pair {_um(lsweep.REFERENCE[0])}/"
         f"{_um(lsweep.REFERENCE[1])} um is efi_nand2_eq itself. Every pair keeps efi_nand2_eq's widths, "
         f"{_widths()}, and is simulated on its schematic netlist.")
     out += _lines(
-        f"The delay screen comes first, at {corner}: the worst delay of a pair is the largest 50 % delay "
+        f"The delay screen comes first, at {corner}. The worst delay of a pair is the largest 50 % delay "
         f"of four arcs, each input rising and falling with the other input high, into "
         f"{lsweep.LOAD_COUNT} efi_inv_1 inputs. A pair passes if its worst delay is at most "
         f"{lsweep.DELAY_LIMIT} times efi_nand2_eq's, which is {reference.delay_ps} ps, so the bound is "
@@ -200,7 +200,8 @@ def report_text(sweep, run, plot_name):
         comparison = f"is {side} efi_nand2_eq's by a factor of {factor:.2f}"
     out += _lines(
         f"The chosen pair's least-state standby power at {corner}, {_pw(power)} pW in state {state}, "
-        f"{comparison}; efi_nand2_eq's least state is {reference_state} at {_pw(reference_power)} pW.")
+        f"{comparison}. efi_nand2_eq's least state is {reference_state} at {_pw(reference_power)} pW.")
+    out += _lines(_trend(sweep))
 
     out += _heading("Landscape", "=")
     out += _lines(
@@ -232,7 +233,7 @@ def report_text(sweep, run, plot_name):
         count += (f" The largest Lp of a pair that passed is {_um(max(row.lp for row in kept))} um and the "
                   f"largest Ln is {_um(max(row.ln for row in kept))} um")
         shortest = [row.lp for row in removed if row.ln == sweep.lns[0]]
-        count += (f"; at the shortest Ln, {_um(sweep.lns[0])} um, the least Lp removed is "
+        count += (f". At the shortest Ln, {_um(sweep.lns[0])} um, the least Lp removed is "
                   f"{_um(min(shortest))} um." if shortest else ".")
     out += _lines(count)
 
@@ -246,6 +247,31 @@ def report_text(sweep, run, plot_name):
     while out[-1] == "":
         out.pop()
     return "\n".join(out) + "\n"
+
+
+def _trend(sweep):
+    """Whether least-state standby power rises with each length wherever both neighbours were measured."""
+    falls = []
+    for row in sweep.swept:
+        here = sweep.least(row)
+        if here is None:
+            continue
+        for name, longer in (("Ln", (_next(sweep.lns, row.ln), row.lp)), ("Lp", (row.ln, _next(sweep.lps, row.lp)))):
+            neighbour = sweep.cells.get(longer)
+            there = sweep.least(neighbour) if neighbour is not None else None
+            if there is not None and there <= here:
+                falls.append(f"{name} from {_um(row.ln)}/{_um(row.lp)} um")
+    if not falls:
+        return (f"Among the pairs that pass the delay screen, the least-state standby power at {sweep.corner} "
+                f"rises with Ln at every Lp and with Lp at every Ln, so no longer channel leaks less than the "
+                f"shortest swept pair.")
+    return (f"The least-state standby power at {sweep.corner} does not rise with every longer length. It "
+            f"falls or stays level at {len(falls)} step{'s' if len(falls) != 1 else ''}, the first being a longer {falls[0]}.")
+
+
+def _next(values, value):
+    position = values.index(value)
+    return values[position + 1] if position + 1 < len(values) else None
 
 
 def _colour(fraction):

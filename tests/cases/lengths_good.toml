@@ -1,0 +1,3 @@
+# lengths written for a test
+ln = 0.14
+lp = 0.35

@@ -1,0 +1,173 @@
+from decimal import Decimal
+from pathlib import Path
+
+import pytest
+
+from efidle import lsweep
+from efidle.corners import Corner
+from efidle.lsweep import SweepError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+TT = Corner("tt", "tt", 1.2, 25.0, "efidle_typ_1p20V_25C.lib")
+HEADER = "ln_um,lp_um,delay_ps,tt_00_pW,tt_01_pW,tt_10_pW,tt_11_pW"
+REFERENCE = "0.13,0.13,100.00,40,75,39,158"
+
+
+def table(tmp_path, *rows, header=HEADER):
+    path = tmp_path / "sweep.csv"
+    path.write_text("\n".join(["# sweep table written for a test", header, *rows]) + "\n")
+    return lsweep.read_table(path)
+
+
+def chosen(tmp_path, *rows):
+    row = lsweep.pick(table(tmp_path, REFERENCE, *rows))
+    return (str(row.ln), str(row.lp))
+
+
+# grid
+
+def test_grid_is_fine_below_0_20_and_coarse_above():
+    values = lsweep.lengths()
+    assert [str(value) for value in values[:7]] == ["0.14", "0.15", "0.16", "0.17", "0.18", "0.19", "0.20"]
+    assert str(values[-1]) == "1.00" and str(values[-2]) == "0.95"
+    assert len(values) == 23 and len(lsweep.pairs()) == 1 + 23 * 23
+
+
+def test_netlist_lengthens_each_type_alone():
+    text = lsweep.netlist(Decimal("0.14"), Decimal("0.45"))
+    nmos = [line for line in text.splitlines() if "sg13_lv_nmos" in line]
+    pmos = [line for line in text.splitlines() if "sg13_lv_pmos" in line]
+    assert len(nmos) == 2 and all("w=0.92u l=0.14u" in line for line in nmos)
+    assert len(pmos) == 2 and all("w=0.92u l=0.45u" in line for line in pmos)
+    assert ".subckt nand2_ln140_lp450 A B Y VDD VSS" in text
+
+
+def test_netlist_without_a_pmos_is_refused(tmp_path):
+    source = tmp_path / "nand2.spice"
+    source.write_text(".subckt efi_nand2_eq A B Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    with pytest.raises(SweepError, match="no NMOS or no PMOS"):
+        lsweep.netlist(Decimal("0.2"), Decimal("0.2"), source)
+
+
+# picking
+
+@pytest.mark.parametrize("rows, pair", [
+    (["0.14,0.14,110,50,60,45,90", "0.14,0.20,120,48,60,44,90"], ("0.14", "0.20")),
+    (["0.14,0.20,120,48,60,44,90", "0.14,0.14,110,50,60,45,90"], ("0.14", "0.20")),
+    (["0.14,0.14,110,30,60,45,90", "0.14,0.20,120,48,31,44,90"], ("0.14", "0.14")),
+    (["0.14,0.20,120,48,31,44,90", "0.14,0.14,110,30,60,45,90"], ("0.14", "0.14")),
+])
+def test_least_least_state_wins_in_either_order(tmp_path, rows, pair):
+    assert chosen(tmp_path, *rows) == pair
+
+
+def test_first_of_a_tie_is_kept(tmp_path):
+    assert chosen(tmp_path, "0.15,0.14,110,40,60,45,90", "0.14,0.15,110,60,40,45,90") == ("0.15", "0.14")
+
+
+def test_pair_exactly_at_the_delay_limit_passes(tmp_path):
+    assert chosen(tmp_path, "0.14,0.14,110,50,60,45,90", "0.20,0.14,150.00,20,30,25,40") == ("0.20", "0.14")
+
+
+def test_pair_just_past_the_delay_limit_is_removed(tmp_path):
+    assert chosen(tmp_path, "0.14,0.14,110,50,60,45,90", "0.20,0.14,150.01,20,30,25,40") == ("0.14", "0.14")
+
+
+def test_limit_is_exact_on_an_awkward_reference(tmp_path):
+    result = table(tmp_path, "0.13,0.13,89.31,40,75,39,158", "0.14,0.14,133.965,50,60,45,90")
+    assert result.limit_ps() == Decimal("133.965")
+    assert result.passes(result.rows[1])
+
+
+def test_reference_is_never_chosen(tmp_path):
+    assert chosen(tmp_path, "0.14,0.14,110,50,60,45,90") == ("0.14", "0.14")
+
+
+def test_no_pair_within_the_limit_fails(tmp_path):
+    with pytest.raises(SweepError, match="no pair passes the delay screen"):
+        chosen(tmp_path, "0.14,0.60,151,,,,")
+
+
+def test_removed_pair_may_carry_power_and_is_still_not_chosen(tmp_path):
+    assert chosen(tmp_path, "0.30,0.30,176,10,10,10,10", "0.14,0.14,110,50,60,45,90") == ("0.14", "0.14")
+
+
+# garbled tables
+
+@pytest.mark.parametrize("rows, message", [
+    (["0.14,0.14,110,50,60,45"], "6 fields, the header has 7"),
+    (["0.14,0.14,fast,50,60,45,90"], "must be numbers"),
+    (["0.14,0.14,110,50,sixty,45,90"], "not four numbers"),
+    (["0.14,0.14,110,50,,45,90"], "not four numbers"),
+    (["0.14,0.14,110,50,-60,45,90"], "must be positive"),
+    (["0.14,0.14,-110,50,60,45,90"], "must be positive"),
+    (["0.14,0.14,110,50,60,45,90", "0.14,0.14,111,50,60,45,90"], "appears twice"),
+    (["0.14,0.14,110,,,,"], "passes the delay screen but has no standby power"),
+])
+def test_garbled_rows_are_refused(tmp_path, rows, message):
+    with pytest.raises(SweepError, match=message):
+        table(tmp_path, REFERENCE, *rows)
+
+
+def test_table_without_its_reference_is_refused(tmp_path):
+    with pytest.raises(SweepError, match="reference pair 0.13/0.13 once"):
+        table(tmp_path, "0.14,0.14,110,50,60,45,90")
+
+
+@pytest.mark.parametrize("header, message", [
+    ("ln_um,lp_um,delay,tt_00_pW,tt_01_pW,tt_10_pW,tt_11_pW", "must start ln_um,lp_um,delay_ps"),
+    ("ln_um,lp_um,delay_ps,tt_00_pW,tt_01_pW,tt_11_pW,tt_10_pW", "power columns must be"),
+    ("ln_um,lp_um,delay_ps,tt_00_pW,tt_01_pW,tt_10_pW,tt_11_nW", "unknown column tt_11_nW"),
+])
+def test_garbled_header_is_refused(tmp_path, header, message):
+    with pytest.raises(SweepError, match=message):
+        table(tmp_path, REFERENCE, header=header)
+
+
+def test_missing_table_is_refused(tmp_path):
+    with pytest.raises(SweepError, match="none.csv: missing"):
+        lsweep.read_table(tmp_path / "none.csv")
+
+
+def test_committed_sweep_gives_the_committed_lengths():
+    row = lsweep.pick(lsweep.read_table(lsweep.TABLE))
+    assert (float(row.ln), float(row.lp)) == lsweep.read_lengths()
+
+
+# lengths file
+
+def test_lengths_are_read():
+    path = CASES / "lengths_good.toml"
+    assert lsweep.read_lengths(path) == (0.14, 0.35)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ln = 0.14\n", "needs exactly the keys ln and lp, found ln$"),
+    ("ln = 0.14\nlp = 0.35\nw = 0.92\n", "needs exactly the keys ln and lp, found ln, lp, w"),
+    ("ln = 0.14\nlp = \"0.35\"\n", "lp must be a length"),
+    ("ln = 0.13\nlp = 0.35\n", "ln must be a length in um above 0.13"),
+    ("ln = 0.14\nlp = 1.05\n", "lp must be a length"),
+    ("ln = 0.142\nlp = 0.35\n", "ln = 0.142 is off the 0.005 um drawing grid"),
+    ("ln = 0.14\nlp 0.35\n", "not readable TOML"),
+])
+def test_garbled_lengths_are_refused(tmp_path, text, message):
+    path = tmp_path / "lengths.toml"
+    path.write_text(text)
+    with pytest.raises(SweepError, match=f"{path}: {message}"):
+        lsweep.read_lengths(path)
+
+
+def test_missing_lengths_are_refused(tmp_path):
+    with pytest.raises(SweepError, match="lengths.toml: missing; run make lsweep"):
+        lsweep.read_lengths(tmp_path / "lengths.toml")
+
+
+# delay runs
+
+def test_delay_run_of_the_reference_is_within_reach(tmp_path):
+    table_, runs, measured = lsweep.sweep(tmp_path, 2, [TT], chosen=[lsweep.REFERENCE])
+    row = table_.rows[0]
+    assert runs == 1 and measured == 1
+    assert 20 < row.delay_ps < 500
+    assert set(row.power["tt"]) == set(lsweep.STATES)
