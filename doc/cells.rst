@@ -29,6 +29,16 @@ Built cells
      - NA, NB 0.92/0.13 in series through n1, PA, PB 0.92/0.13
      - 4
      - 7.2576
+   * - efi_nand2_min
+     - Y = !(A & B)
+     - NA, NB, PA, PB 0.15/0.13
+     - 4
+     - 7.2576
+   * - efi_nand2_lng
+     - Y = !(A & B)
+     - NA, NB 0.92/0.14, PA, PB 0.92/0.14
+     - 4
+     - 7.2576
 
 The areas are sign-off's figures CELL.area_um2 from its lvs check in
 ``signoff run signoff/efidle.toml``.
@@ -38,6 +48,25 @@ efi_nand2_eq is sized as the reference inverter of The CMOS NAND gate, section
 NMOS order is Y, A, n1, B, VSS, so that A is the input nearest the output. The
 series node n1 is a contacted diffusion with a Metal1 pad labelled n1 low in its
 column, and it can be probed in the extracted netlist as ``v(xdut.n1)``.
+
+efi_nand2_min and efi_nand2_lng keep that device order and the n1 pad. Every
+finger of efi_nand2_min is narrower than a contact, so each diffusion column
+is a dog-bone whose Activ widens to hold its contact. Its gate columns are on a
+0.57 um pitch, which keeps the widened Activ Gat.d from the gate poly.
+
+efi_nand2_lng has efi_nand2_eq's widths, and its lengths are read from
+cells/efi_nand2_lng/lengths.toml, which the L sweep writes (doc/lsweep.rst).
+The cell takes the fewest sites that hold its gate columns, so lengths up to
+0.30 um fit 4 sites and lengths up to 0.55 um fit 5. A missing or unreadable
+lengths.toml, or a length outside 0.14 to 1.00 um or off the 0.005 um grid,
+stops the build with the file named, and no GDS or LEF of the cell is left.
+The schematic cells/efi_nand2_lng/efi_nand2_lng.spice is written by hand with
+the same lengths, so a new sweep result shows up as an lvs failure until the
+schematic follows it.
+
+In the last L sweep no pair of lengths leaked less than efi_nand2_eq. Its
+least-state standby power rises with Ln and with Lp, and the pair it chose,
+0.14 um for both, is the shortest that the sweep allows.
 
 Pins
 ====
@@ -71,13 +100,6 @@ pending list, signoff/pending, until it is built.
    * - Cell
      - Function
      - Description
-   * - efi_nand2_min
-     - Y = !(A & B)
-     - All devices 0.15/0.13 on dog-bone columns at a 0.57 um pitch, 4 sites.
-   * - efi_nand2_lng
-     - Y = !(A & B)
-     - Widths of efi_nand2_eq with the NMOS and PMOS lengths chosen by the L
-       sweep, 4 or 5 sites.
    * - efi_tiehi_1, efi_tielo_1
      - L_HI = 1, L_LO = 0
      - Two-device ties. A DC bench and a supply-ramp bench judge their start-up

@@ -32,11 +32,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     start = time.monotonic()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    source = _commit()
     try:
         corners = read_corners()
         table, delay_runs, measured = sweep(args.work, args.workers, corners)
         elapsed = time.monotonic() - start
-        run = f"run at {stamp} on {_commit()}, {args.workers} workers on {workers()} cores, {elapsed:.0f} s"
+        run = f"run at {stamp} on {source}, {args.workers} workers on {workers()} cores, {elapsed:.0f} s"
         write_atomic(TABLE, lambda path: Path(path).write_text(table_text(table, run)))
         table = read_table(TABLE)
         chosen = pick(table)

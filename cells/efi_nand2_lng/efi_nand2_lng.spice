@@ -1,0 +1,7 @@
+* efi_nand2_lng: Y = !(A & B), efi_nand2_eq's widths at the lengths that the L sweep chose
+.subckt efi_nand2_lng A B Y VDD VSS
+XNA Y A n1 VSS sg13_lv_nmos w=0.92u l=0.14u ng=1 m=1
+XNB n1 B VSS VSS sg13_lv_nmos w=0.92u l=0.14u ng=1 m=1
+XPA Y A VDD VDD sg13_lv_pmos w=0.92u l=0.14u ng=1 m=1
+XPB Y B VDD VDD sg13_lv_pmos w=0.92u l=0.14u ng=1 m=1
+.ends efi_nand2_lng
