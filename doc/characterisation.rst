@@ -60,7 +60,8 @@ output. At each grid point the state of greatest delay is written, with its own
 slew and energy. For a NAND2 input that state is the other input high, the only
 one in which the output follows the pin.
 
-Leakage is taken from one operating point for each input state.
+Leakage is taken from one operating point for each input state, as described
+under Standby power.
 
 The runs of a corner are shared by a pool with one worker for each core. Each
 run has its own folder under build/characterise/CORNER/CELL/, which holds its
@@ -108,6 +109,59 @@ when ngspice exits with an error or prints an error line, when a transient
 needs more than 100,000 time points, when a result is missing, printed twice or
 not a finite number, and when the output has not settled.
 
+ngspice now and then fails the last step of a transient with a step too small,
+at a time a rounding error short of the stop time. Such a run is made once
+more with the stop a quarter step later. The first log is kept beside the
+second as ngspice_short_of_stop.log, and a second failure stops the corner.
+
+Standby power
+=============
+
+efidle.leakage measures standby power for Liberty, for the L sweep and for the
+leakage study. It holds each input of a netlist, schematic or extracted, at a
+rail with an ideal source and runs one operating point for each input state.
+The current through VDD, VSS and every input source is echoed on a line of its
+own, because ngspice reads ``print -i(vdd) -i(va)`` as one difference.
+Standby power is the power delivered by all sources together, VDD times its
+current plus each input's voltage times its current. The gate current into a
+high input is therefore counted, as it is in the kit's Liberty, since in a
+tied spare it comes from a tie cell fed from VDD.
+
+``python -m efidle.leakage CELL ...`` prints, for each cell, corner and state,
+the current into each terminal in pA and the standby power in pW, and marks
+the least state. It measures build/extracted/NAME.spice, or the schematic with
+``--schematic``, at every corner of signoff/efidle.toml unless ``--corner`` is
+given. The least and worst states are chosen by efidle.leakage.least and
+efidle.leakage.worst, and the first state in counting order wins a tie.
+
+The table gives the least state of each NAND2 rival, extracted, as printed by
+``python -m efidle.leakage efi_nand2_min efi_nand2_lng efi_nand2_eq`` on the
+build of commit 9ab471d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Least state at tt
+     - Standby power at tt (pW)
+     - Least state at ss
+     - Standby power at ss (pW)
+   * - efi_nand2_min
+     - 00
+     - 2.81
+     - 00
+     - 8.89
+   * - efi_nand2_lng
+     - 00
+     - 37.73
+     - 00
+     - 64.30
+   * - efi_nand2_eq
+     - 00
+     - 35.22
+     - 00
+     - 49.92
+
 Verilog
 =======
 
@@ -130,6 +184,8 @@ Commands
      - Both corners of every cell that has a Verilog template.
    * - ``make verilog``
      - The Verilog models from the typical Liberty file.
+   * - ``python -m efidle.leakage CELL ... --corner tt``
+     - Standby power of each input state of the extracted cells.
    * - ``python -m efidle.characterise CELL ... --corner tt``
      - One corner. ``--workers N`` sets the pool and ``--limit N`` the time
        points that a transient may take.

@@ -6,10 +6,11 @@ This document keeps the findings R1 to R11 of Design review of the plan as a
 table. Each row gives the failing case, its severity, the fix that the plan
 (efidle architecture) takes for it and the test or run that covers it. At
 present the cell template, the rule table, the primitives, the Metal1 channel
-router, the LEF writer, the characteriser and the cells efi_inv_1 and
-efi_nand2_eq are built and go through sign-off's drc, abutment, lvs, pex, lef,
-original, logic, liberty, arcs and rebuilt checks, and the planted faults n1 cut, poly end-cap and pin off metal go
-through sign-off's faults check. Where the covering part comes later, the row
+router, the LEF writer, the characteriser, the standby-power measurement, the
+L sweep and the cells efi_inv_1, efi_nand2_eq, efi_nand2_min and efi_nand2_lng
+are built. The cells go through sign-off's drc, abutment, lvs, pex, lef,
+original, logic, liberty, arcs and rebuilt checks, and the planted faults n1
+cut, poly end-cap and pin off metal go through sign-off's faults check. Where the covering part comes later, the row
 says so, and the finding is held open in the pending list, signoff/pending,
 until that part is built.
 
@@ -32,10 +33,13 @@ until that part is built.
      - Standby power is the power delivered by all sources, VDD and every
        input driver, and every terminal current is printed. Ranking, the
        selectors, the L sweep and the tie polarity all use it.
-     - The leakage bench at tt and ss, sign-off's arcs check of Liberty
-       leakage and a hand check of one state against the sum of terminal
-       powers. These come later and are held open in the pending list,
-       signoff/pending.
+     - efidle.leakage sums the power of every source, and the Liberty
+       leakage and the L sweep both take it from there. A unit test
+       compares state A = 1, B = 0 of efi_nand2_eq at tt, read from a
+       committed ngspice log, with the hand sum of its terminal powers, and
+       sign-off's arcs check compares the Liberty leakage with fresh runs.
+       The leakage bench at tt and ss and the tie polarity come later and are
+       held open in the pending list, signoff/pending.
    * - R2
      - The plan reported that the kit's Liberty and ngspice disagreed on
        sg13g2_nand2_1 with both inputs low. The ngspice figure was a net of
@@ -44,9 +48,9 @@ until that part is built.
      - High
      - The sentence was removed from the plan. Each current is printed on its
        own line.
-     - A unit test of the bench's output parser on a committed ngspice log.
-       It comes later with the leakage bench and is held open in the pending
-       list, signoff/pending.
+     - A unit test reads each terminal current of a committed ngspice log
+       from its own line, and the same log with a current missing or garbled
+       fails.
    * - R3
      - A stack-order test on the VDD current fails where the stack effect
        holds, because gate current hides the difference in pull-down current.
@@ -86,8 +90,8 @@ until that part is built.
      - Medium
      - Dog-bone columns use a 0.57 um pitch, and Gat.d is in the rule table.
        efi_nand2_min still fits 4 sites.
-     - Sign-off's drc of efi_nand2_min. It comes later with that cell and is
-       held open in the pending list, signoff/pending.
+     - Sign-off's drc of efi_nand2_min, whose columns are all dog-bones, in
+       every CI run.
    * - R7
      - ngspice runs two threads by default, so a pool of nproc workers
        oversubscribes the cores. The L sweep and characterisation at both
@@ -98,8 +102,9 @@ until that part is built.
        its core count.
      - .ci/run prints the core count, and ``make`` prints the number of
        ngspice runs, the workers and the time of each corner's
-       characterisation into the CI log. The L sweep comes later and is held
-       open in the pending list, signoff/pending.
+       characterisation into the CI log. ``make lsweep`` prints its time and
+       core count, and its report, doc/lsweep.rst, names the run that made
+       it.
    * - R8
      - The n1 cut fault allowed removing only the Metal1 pad of n1. NA and NB
        then stay joined by diffusion, lvs still matches, and the fault goes
@@ -174,3 +179,32 @@ plan, with the rule taken and its status.
        corner, with ``[[spec]]`` limits on peak voltage and settling time.
        The limits are set when the tie cells are drawn.
      - Not built yet. The case is on the pending list, signoff/pending.
+
+Later findings
+==============
+
+Comparing the LEF of the first cells with their extraction found one more
+case.
+
+.. list-table:: Findings from the views of the first cells
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - F1
+     - The LEF gave Y of efi_nand2_eq an ANTENNADIFFAREA of 0.5520 um²,
+       while its extracted netlist holds 0.6624 um² of Y diffusion as ad plus
+       as. The writer counted the Activ of the contact columns and left out
+       the finger Activ between a column and its gates. The kit's
+       sg13g2_nand2_1 reports exactly the sum in its own extracted netlist.
+     - Low
+     - ANTENNADIFFAREA is the whole Activ area of the net outside the gates,
+       the union of the row's Activ between the gate poly on either side of
+       each column.
+     - A unit test compares every output's ANTENNADIFFAREA with the sum of
+       ad and as in build/extracted/NAME.spice for every logic cell, and one
+       input of each of three cells against W times L worked by hand.

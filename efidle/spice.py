@@ -54,8 +54,20 @@ def run(folder, deck, names, limit=POINT_LIMIT):
     spiceinit = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     # ngspice starts two threads unless told otherwise, which oversubscribes a pool of one worker a core
     (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     environment = dict(os.environ, PDK_ROOT=str(kit.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    log, returncode = _simulate(folder, deck, environment)
+
+    # ngspice now and then ends a transient with a step too small, a rounding error short of its stop
+    # time; such a run is made once more with the stop a quarter step later, and both logs are kept
+    later = _stop_moved(deck, log)
+    if later:
+        (folder / "ngspice.log").rename(folder / "ngspice_short_of_stop.log")
+        log, returncode = _simulate(folder, later, environment)
+    return parse(log, names, folder, limit, returncode)
+
+
+def _simulate(folder, deck, environment):
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
     simulator = environment.get("NGSPICE", "ngspice")
     try:
         done = subprocess.run([simulator, "-b", "deck.sp"], cwd=folder, env=environment,
@@ -64,14 +76,31 @@ def run(folder, deck, names, limit=POINT_LIMIT):
         raise SimulationError(f"{folder}: {simulator} is not on PATH") from None
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    return parse(log, names, folder, limit, done.returncode)
+    return log, done.returncode
+
+
+SHORT_OF_STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+),")
+
+
+def _stop_moved(deck, log):
+    """The deck with its .tran stop a quarter step later, where the log failed a step at that stop."""
+    failed = SHORT_OF_STOP.search(log)
+    lines = [line for line in deck if line.startswith(".tran ")]
+    if not failed or len(lines) != 1:
+        return None
+    words = lines[0].split()
+    step, stop = (float(word.rstrip("n")) * 1e-9 for word in words[1:3])
+    if not words[2].endswith("n") or abs(float(failed.group(1)) - stop) > 1e-6 * stop:
+        return None
+    moved = " ".join([*words[:2], f"{(stop + step / 4) * 1e9:.6g}n", *words[3:]])
+    return [moved if line == lines[0] else line for line in deck]
 
 
 def parse(log, names, folder, limit=POINT_LIMIT, returncode=0):
     if "simulation interrupted" in log:
         raise SimulationError(f"{folder}: stopped at the limit of {limit} time points")
     errors = [line.strip() for line in log.splitlines()
-              if re.match(r"\s*(error|fatal)\b", line, re.I) or "failed!" in line]
+              if re.match(r"\s*(error|fatal)\b", line, re.I) or "failed!" in line or "Timestep too small" in line]
     if returncode != 0 or errors:
         reason = errors[0] if errors else f"ngspice exited with {returncode}"
         raise SimulationError(f"{folder}: {reason}")

@@ -16,13 +16,13 @@ MACRO efi_inv_1
       ANTENNAGATEAREA 0.1794 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.5 0.595 1.86 ;
+        RECT 0.335 1.52 0.595 1.88 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.4140 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.4692 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.845 0.5 1.105 0.85 ;

@@ -32,7 +32,7 @@ MACRO efi_nand2_eq
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5520 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.6624 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.32 0.5 0.58 1.38 ;

@@ -257,3 +257,38 @@ def test_liberty_area_is_lef_width_times_height():
         lef = (ROOT / "lef" / f"{name}.lef").read_text()
         width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef).groups())
         assert float(area) == pytest.approx(width * height, abs=1e-4), name
+
+
+SHORT_DECK = ["* rc", ".tran 0.002n 6.108n 0 0.002n", ".end"]
+
+
+def test_run_short_of_its_stop_is_made_again_a_quarter_step_later():
+    log = 'doAnalyses: TRAN:  Timestep too small; time = 6.108e-09, timestep = 2.5e-24: trouble with node "v"'
+    assert spice._stop_moved(SHORT_DECK, log) == ["* rc", ".tran 0.002n 6.1085n 0 0.002n", ".end"]
+
+
+@pytest.mark.parametrize("log", [
+    'doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 2.5e-24: trouble with node "v"',
+    "No. of Data Rows : 3054",
+])
+def test_run_failing_elsewhere_is_not_made_again(log):
+    assert spice._stop_moved(SHORT_DECK, log) is None
+
+
+def stop_deck(title):
+    return [title, "v1 a 0 pwl(0 0 1n 1)", "r1 a b 1k", "c1 b 0 1p", ".tran 0.1n 5n 0 0.1n",
+            *spice.control(["let last = b[length(b) - 1]"], ["last"], spice.POINT_LIMIT)]
+
+
+def test_short_run_is_made_again_and_both_logs_are_kept(tmp_path, monkeypatch):
+    monkeypatch.setenv("NGSPICE", str(CASES / "ngspice_short_of_stop.sh"))
+    values = spice.run(tmp_path / "run", stop_deck("* short once"), ["last"])
+    assert values["last"] == pytest.approx(0.98, abs=0.01)
+    assert ".tran 0.1n 5.025n 0 0.1n" in (tmp_path / "run" / "deck.sp").read_text()
+    assert "Timestep too small" in (tmp_path / "run" / "ngspice_short_of_stop.log").read_text()
+
+
+def test_run_short_of_its_stop_twice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("NGSPICE", str(CASES / "ngspice_short_of_stop.sh"))
+    with pytest.raises(SimulationError, match="run: doAnalyses: TRAN:  Timestep too small; time = 5.025e-09"):
+        spice.run(tmp_path / "run", stop_deck("* short always"), ["last"])

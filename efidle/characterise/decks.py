@@ -66,10 +66,8 @@ def transient(corner, device, at, limit=spice.POINT_LIMIT):
     lines.append(f"v{at.pin} {at.pin} 0 pwl(0 0 {t1:.6g}n 0 {t1 + ramp:.6g}n {vdd:g} "
                  f"{t2:.6g}n {vdd:g} {t2 + ramp:.6g}n 0)")
     lines.append(f"cload {at.output} 0 {at.load_pf:g}p")
-    # the run goes a few steps past the last window so that a measure at its end is inside the data;
-    # the stop sits half a step off the step grid, because ngspice fails with a step too small when its
-    # last step lands within rounding of the stop time
-    lines.append(f".tran {at.step:.6g}n {at.stop + 4.5 * at.step:.6g}n 0 {at.step:.6g}n")
+    # the run goes a few steps past the last window so that a measure at its end is inside the data
+    lines.append(f".tran {at.step:.6g}n {at.stop + 4 * at.step:.6g}n 0 {at.step:.6g}n")
 
     rising = not device.logic.evaluate({**side, at.pin: True})[at.output]
     edges = ("fall", "rise") if rising else ("rise", "fall")

@@ -98,8 +98,7 @@ def delay_deck(corner, name, netlist_path, limit):
               f"xa in VDD ya VDD VSS {name}", f"xb VDD in yb VDD VSS {name}"]
     for dut in ("a", "b"):
         lines += [f"xload_{dut}{k} y{dut} load_{dut}{k} VDD VSS efi_inv_1" for k in range(LOAD_COUNT)]
-    # half a step off the step grid at the end, as in the characteriser's decks
-    lines.append(f".tran {STEP_NS:g}n {stop + 4.5 * STEP_NS:g}n 0 {STEP_NS:g}n")
+    lines.append(f".tran {STEP_NS:g}n {stop + 4 * STEP_NS:g}n 0 {STEP_NS:g}n")
     half = vdd / 2
     measures, names = [], []
     for dut in ("a", "b"):

@@ -1,0 +1,74 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO efi_nand2_lng
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN efi_nand2_lng 0 0 ;
+  SIZE 1.92 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2576 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.31 1.56 0.57 1.92 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2576 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.35 1.56 1.61 1.92 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.6624 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.31 0.5 0.57 1.38 ;
+        RECT 0.31 1.18 1.09 1.34 ;
+        RECT 0.83 1.18 1.09 3.28 ;
+        RECT 0.83 2.4 1.09 3.28 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.92 4 ;
+        RECT 0.31 2.4 0.57 3.28 ;
+        RECT 0.31 2.4 0.57 4 ;
+        RECT 1.35 2.4 1.61 3.28 ;
+        RECT 1.35 2.4 1.61 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+        RECT 1.35 -0.22 1.61 1.38 ;
+        RECT 1.35 0.5 1.61 1.38 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.83 0.5 1.09 0.85 ;
+  END
+END efi_nand2_lng
+
+END LIBRARY

@@ -9,9 +9,10 @@ and written as GDS and LEF. Its extracted netlist is characterised in ngspice
 into Liberty at the typical and the slow corner, and its Verilog model takes
 its delays from that Liberty.
 
-The cells are described in doc/cells.rst, characterisation in
-doc/characterisation.rst, and the findings of the design review with the test
-that covers each in doc/design_review.rst.
+The cells are described in doc/cells.rst, characterisation and the
+standby-power measurement in doc/characterisation.rst, the L sweep that sets
+the lengths of efi_nand2_lng in doc/lsweep.rst, and the findings of the design
+review with the test that covers each in doc/design_review.rst.
 
 ## Requirements
 
@@ -50,6 +51,7 @@ or ERROR.
 | `make characterise` | both Liberty files under build/lib, with each run's deck and log under build/characterise |
 | `make verilog` | build/verilog/NAME.v from the typical Liberty |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which sign-off holds equal to a rebuild |
+| `make lsweep` | the L sweep, which rewrites cells/efi_nand2_lng/lengths.toml, reports/lsweep.csv, doc/lsweep.rst and doc/lsweep.svg; it is not part of `make` or CI and takes about three minutes on 8 cores |
 | `make tech` | regenerates tech/rules.toml and tech/template.toml from the kit |
 | `make unit` | the unit tests alone |
 | `make signoff` | sign-off alone |
@@ -59,13 +61,16 @@ or ERROR.
 | folder | holds |
 |---|---|
 | cells/NAME/ | the schematic NAME.spice, layout.py (device order and sizes) and the Verilog template NAME.v.in |
-| efidle/ | the Python package: primitives, placer, router, LEF writer, layout driver, characteriser, Liberty reader and writer, and the Verilog writer |
+| efidle/ | the Python package: primitives, placer, router, LEF writer, layout driver, characteriser, standby-power measurement, L sweep, Liberty reader and writer, and the Verilog writer |
 | tech/ | the rule table and cell template, generated from the kit by the scripts beside them, and the layer table |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | the sign-off configuration and the pending list |
 | tests/ | unit tests, with inputs written here in tests/cases and the planted faults in tests/faults |
-| doc/ | cell descriptions, characterisation and the design review |
+| reports/ | the L sweep's table of every pair, generated |
+| doc/ | cell descriptions, characterisation, the L sweep report and the design review |
 
-Committed views, tech/rules.toml and tech/template.toml are generated files.
-After a change that moves them, run `make tech` or `make views` and commit the
-result.
+Committed views, tech/rules.toml, tech/template.toml and the L sweep's files
+are generated files. After a change that moves them, run `make tech`,
+`make views` or `make lsweep` and commit the result. When the L sweep picks new
+lengths, cells/efi_nand2_lng/efi_nand2_lng.spice is edited by hand to match,
+and sign-off's lvs fails until it does.
