@@ -23,6 +23,14 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
+def positive(text):
+    """A count of at least one, for the command lines."""
+    value = int(text)
+    if value < 1:
+        raise ValueError(text)
+    return value
+
+
 def read_corners(config=ROOT / "signoff" / "efidle.toml"):
     try:
         with open(config, "rb") as handle:

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from efidle import function, spice
-from efidle.corners import CornerError, read_corners, workers
+from efidle.corners import CornerError, positive, read_corners, workers
 from efidle.spice import SimulationError
 from efidle.layout import read_ports
 from efidle.primitives import LayoutError
@@ -119,6 +119,10 @@ def circuit(name, netlist, cells=ROOT / "cells"):
     missing = [net for net in (*RAILS, *logic.inputs) if net not in ports]
     if missing:
         raise LeakageError(f"{netlist}: .subckt {name} has no port {', '.join(missing)}")
+    unknown = [net for net in ports if net not in (*RAILS, *logic.inputs, *logic.outputs)]
+    if unknown:
+        raise LeakageError(f"{netlist}: port {', '.join(unknown)} of {name} is neither a rail, an input "
+                           f"nor an output, and would float")
     return Circuit(name, ports, str(netlist), tuple(logic.inputs))
 
 
@@ -153,12 +157,17 @@ def table(circuits, corners, readings):
             rows = readings[(item.name, corner.name)]
             lowest = least(rows)
             for row in rows:
-                inputs = " ".join(f"{net}={-row.current(net) * 1e12:.3f}" for net in item.inputs)
+                inputs = " ".join(f"{net}={_into(row, net):.3f}" for net in item.inputs)
                 mark = "  least" if row is lowest else ""
                 lines.append(f"{item.name:<16} {corner.name:<6} {row.label:<5} "
-                             f"{-row.current('VDD') * 1e12:>10.3f} {-row.current('VSS') * 1e12:>10.3f} "
+                             f"{_into(row, 'VDD'):>10.3f} {_into(row, 'VSS'):>10.3f} "
                              f"{inputs:>20} {row.power * 1e12:>10.2f}{mark}")
     return lines
+
+
+def _into(reading, net):
+    """Current into the cell's terminal in pA; ngspice gives a source's current the other way."""
+    return 0.0 - reading.current(net) * 1e12
 
 
 def main(argv=None):
@@ -168,7 +177,7 @@ def main(argv=None):
     parser.add_argument("--schematic", action="store_true", help="measure cells/NAME/NAME.spice, not the extraction")
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--work", default=str(ROOT / "build" / "leakage"))
-    parser.add_argument("--workers", type=int, default=workers())
+    parser.add_argument("--workers", type=positive, default=workers())
     args = parser.parse_args(argv)
     try:
         corners = read_corners()

@@ -89,10 +89,12 @@ def _stop_moved(deck, log):
     if not failed or len(lines) != 1:
         return None
     words = lines[0].split()
-    step, stop = (float(word.rstrip("n")) * 1e-9 for word in words[1:3])
-    if not words[2].endswith("n") or abs(float(failed.group(1)) - stop) > 1e-6 * stop:
+    if len(words) < 3 or not all(re.fullmatch(r"[0-9.eE+-]+n", word) for word in words[1:3]):
         return None
-    moved = " ".join([*words[:2], f"{(stop + step / 4) * 1e9:.6g}n", *words[3:]])
+    step, stop = (float(word[:-1]) * 1e-9 for word in words[1:3])
+    if abs(float(failed.group(1)) - stop) > 1e-6 * stop:
+        return None
+    moved = " ".join([*words[:2], f"{(stop + step / 4) * 1e9:.12g}n", *words[3:]])
     return [moved if line == lines[0] else line for line in deck]
 
 

@@ -292,3 +292,14 @@ def test_run_short_of_its_stop_twice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("NGSPICE", str(CASES / "ngspice_short_of_stop.sh"))
     with pytest.raises(SimulationError, match="run: doAnalyses: TRAN:  Timestep too small; time = 5.025e-09"):
         spice.run(tmp_path / "run", stop_deck("* short always"), ["last"])
+
+
+def test_moved_stop_keeps_its_digits_on_a_long_run():
+    log = "doAnalyses: TRAN:  Timestep too small; time = 1.23456e-07, timestep = 1e-24"
+    deck = ["* long", ".tran 0.0005n 123.456n 0 0.0005n"]
+    assert spice._stop_moved(deck, log)[1] == ".tran 0.0005n 123.456125n 0 0.0005n"
+
+
+def test_stop_in_other_units_is_not_moved():
+    log = "doAnalyses: TRAN:  Timestep too small; time = 6.108e-09, timestep = 1e-24"
+    assert spice._stop_moved(["* rc", ".tran 2p 6.108n"], log) is None

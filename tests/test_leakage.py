@@ -121,3 +121,34 @@ def test_deck_that_errors_names_its_folder(tmp_path):
     circuit = leakage.circuit("efi_inv_1", netlist)
     with pytest.raises(leakage.LeakageError, match=f"{tmp_path / 'work'}/tt/efi_inv_1/state_"):
         leakage.measure([circuit], [TT], tmp_path / "work", 2)
+
+
+def test_netlist_with_a_floating_port_is_refused(tmp_path):
+    netlist = tmp_path / "efi_inv_1.spice"
+    netlist.write_text(".subckt efi_inv_1 A Y VDD VSS VNW\n.ends\n")
+    with pytest.raises(leakage.LeakageError, match="port VNW of efi_inv_1 is neither"):
+        leakage.circuit("efi_inv_1", netlist)
+
+
+def test_table_marks_the_least_state_and_gives_currents_into_the_cell():
+    circuit = leakage.Circuit("efi_inv_1", ("A", "Y", "VDD", "VSS"), "inv.spice", ("A",))
+    readings = {("efi_inv_1", "tt"): [
+        leakage.Reading((("A", False),), (("VDD", 1.2, -30e-12), ("VSS", 0.0, 30e-12), ("A", 0.0, 0.0))),
+        leakage.Reading((("A", True),), (("VDD", 1.2, -20e-12), ("VSS", 0.0, 25e-12), ("A", 1.2, -5e-12)))]}
+    lines = leakage.table([circuit], [TT], readings)
+    assert lines[1].split()[3:] == ["30.000", "-30.000", "A=0.000", "36.00"]
+    assert lines[2].split()[3:] == ["20.000", "-25.000", "A=5.000", "30.00", "least"]
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["efi_inv_1", "--corner", "nokit"], "no corner nokit"),
+    (["efi_missing"], "efi_missing.spice: missing"),
+])
+def test_command_line_refuses_what_it_cannot_measure(argv, message, capsys, tmp_path):
+    assert leakage.main([*argv, "--extracted", str(tmp_path), "--work", str(tmp_path / "work")]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_command_line_refuses_no_workers():
+    with pytest.raises(SystemExit):
+        leakage.main(["efi_inv_1", "--workers", "0"])

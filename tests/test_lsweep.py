@@ -6,6 +6,7 @@ import pytest
 from efidle import lsweep
 from efidle.corners import Corner
 from efidle.lsweep import SweepError
+from efidle.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -97,7 +98,13 @@ def test_removed_pair_may_carry_power_and_is_still_not_chosen(tmp_path):
 
 @pytest.mark.parametrize("rows, message", [
     (["0.14,0.14,110,50,60,45"], "6 fields, the header has 7"),
-    (["0.14,0.14,fast,50,60,45,90"], "must be numbers"),
+    (["0.14,0.14,fast,50,60,45,90"], "must be plain numbers"),
+    (["0.1_4,0.14,110,50,60,45,90"], "must be plain numbers"),
+    (["0.14,0.14,110,50,60, 45,90"], "not four numbers"),
+    (["0.12,0.14,110,50,60,45,90"], "pair 0.12/0.14 is not on the sweep's grid"),
+    (["0.14,0.21,110,50,60,45,90"], "pair 0.14/0.21 is not on the sweep's grid"),
+    (["0.30,0.30,176,,,,"], "equal lengths but no standby power"),
+    (["#0.14,0.14,110,50,60,45,90"], "comment line among the data"),
     (["0.14,0.14,110,50,sixty,45,90"], "not four numbers"),
     (["0.14,0.14,110,50,,45,90"], "not four numbers"),
     (["0.14,0.14,110,50,-60,45,90"], "must be positive"),
@@ -108,6 +115,12 @@ def test_removed_pair_may_carry_power_and_is_still_not_chosen(tmp_path):
 def test_garbled_rows_are_refused(tmp_path, rows, message):
     with pytest.raises(SweepError, match=message):
         table(tmp_path, REFERENCE, *rows)
+
+
+def test_power_at_only_some_corners_is_refused(tmp_path):
+    header = HEADER + ",ss_00_pW,ss_01_pW,ss_10_pW,ss_11_pW"
+    with pytest.raises(SweepError, match="at some corners and not at others"):
+        table(tmp_path, REFERENCE + ",,,,", header=header)
 
 
 def test_table_without_its_reference_is_refused(tmp_path):
@@ -171,3 +184,36 @@ def test_delay_run_of_the_reference_is_within_reach(tmp_path):
     assert runs == 1 and measured == 1
     assert 20 < row.delay_ps < 500
     assert set(row.power["tt"]) == set(lsweep.STATES)
+
+
+@pytest.mark.parametrize("text, lengths", [("ln = 0.135\nlp = 1.0\n", (0.135, 1.0))])
+def test_lengths_at_the_limits_are_read(tmp_path, text, lengths):
+    path = tmp_path / "lengths.toml"
+    path.write_text(text)
+    assert lsweep.read_lengths(path) == lengths
+
+
+def test_length_just_past_1_is_refused(tmp_path):
+    path = tmp_path / "lengths.toml"
+    path.write_text("ln = 0.14\nlp = 1.005\n")
+    with pytest.raises(SweepError, match="lp must be a length"):
+        lsweep.read_lengths(path)
+
+
+def settled(a1=0.0, a2=1.2, b1=0.0, b2=1.2):
+    return {"level_a1": a1, "level_a2": a2, "level_b1": b1, "level_b2": b2}
+
+
+def test_delay_run_settled_within_one_percent_passes():
+    lsweep.DelayJob("run", (), (), 10, 1.2).check(settled(a1=0.0119, b2=1.2 - 0.0119))
+
+
+@pytest.mark.parametrize("levels", [settled(a1=0.0121), settled(b2=1.2 - 0.0121)])
+def test_delay_run_just_past_one_percent_fails(levels):
+    with pytest.raises(SimulationError, match="run: output"):
+        lsweep.DelayJob("run", (), (), 10, 1.2).check(levels)
+
+
+def test_delay_deck_wires_each_copy_by_port_name():
+    lines, _ = lsweep.delay_deck(TT, "nand2", "nand2.spice", 100, ports=("Y", "A", "B", "VSS", "VDD"))
+    assert "xa ya in VDD VSS VDD nand2" in lines and "xb yb VDD in VSS VDD nand2" in lines

@@ -83,4 +83,22 @@ def test_one_level_step_is_reported(tmp_path):
     rows = LEAST[:4] + ["0.15,0.15,98.00,54,44,34,23" + SS]
     report, _ = write(tmp_path, table(tmp_path, rows))
     text = " ".join(report.read_text().split())
-    assert "falls or stays level at 1 step, the first being a longer Lp from 0.15/0.14 um" in text
+    assert "falls or stays level in 1 of 4 comparisons, the first being a longer Lp from 0.15/0.14 um" in text
+
+
+def test_fall_across_a_removed_pair_is_seen(tmp_path):
+    rows = [REFERENCE, "0.14,0.14,95.00,50,45,60,90" + SS, "0.14,0.15,200.00,,,," + ",,,,",
+            "0.14,0.16,96.00,50,44,60,90" + SS]
+    report, _ = write(tmp_path, table(tmp_path, rows))
+    assert "falls or stays level in 1 of 1 comparisons" in " ".join(report.read_text().split())
+
+
+def test_trend_without_comparisons_is_not_judged(tmp_path):
+    report, _ = write(tmp_path, table(tmp_path, [REFERENCE, "0.14,0.14,95.00,50,21,31,60" + SS]))
+    assert "cannot be judged" in " ".join(report.read_text().split())
+
+
+def test_chosen_pair_that_is_not_the_pick_is_refused(tmp_path):
+    sweep = table(tmp_path, LEAST)
+    with pytest.raises(SweepError, match="is not the table's pick"):
+        write(tmp_path, sweep, sweep.rows[2])

@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from efidle import placer
-from efidle.layout import load_cell
+from efidle.layout import least_sites, load_cell
 from efidle.placer import Mos
 from efidle.primitives import LayoutError
 from efidle.tech import ROOT, load_rules, load_template
@@ -95,3 +95,17 @@ def test_width_given_as_text_is_refused():
     cell = dataclasses.replace(INVERTER, nmos=["VSS", Mos("MN", "A", w="0.46"), "Y"])
     with pytest.raises(LayoutError, match="must be numbers"):
         placer.place(cell, RULES, TEMPLATE)
+
+
+@pytest.mark.parametrize("length, sites", [(0.32, 4), (0.325, 5)])
+def test_long_gates_take_a_fifth_site_just_past_0_32(length, sites):
+    nmos = ["Y", Mos("NA", "A", w=0.92, l=0.14), "n1", Mos("NB", "B", w=0.92, l=0.14), "VSS"]
+    pmos = ["VDD", Mos("PA", "A", w=0.92, l=length), "Y", Mos("PB", "B", w=0.92, l=length), "VDD"]
+    assert least_sites(nmos, pmos) == sites
+
+
+def test_input_pad_leaves_the_track_below_the_gap_to_a_trunk():
+    placement = placer.place(INVERTER, RULES, TEMPLATE)
+    pad = next(terminal.metal for terminal in placement.terminals if terminal.kind == "gate")
+    trunk_top = 1680 - TEMPLATE.track_pitch + RULES["M1.a"] // 2
+    assert pad.y0 - trunk_top == RULES["M1.b"]

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from efidle.characterise import CharacteriseError, characterise
-from efidle.corners import CornerError, read_corners, workers
+from efidle.corners import CornerError, positive, read_corners, workers
 from efidle.spice import POINT_LIMIT
 from efidle.tech import ROOT
 
@@ -17,7 +17,7 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build" / "characterise"))
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
-    parser.add_argument("--workers", type=int, default=workers())
+    parser.add_argument("--workers", type=positive, default=workers())
     parser.add_argument("--limit", type=int, default=POINT_LIMIT, help="time points a transient may take")
     args = parser.parse_args(argv)
     try:

@@ -7,6 +7,8 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from efidle import leakage, spice
+from efidle.layout import read_ports
+from efidle.primitives import LayoutError
 from efidle.spice import SimulationError
 from efidle.tech import ROOT
 from efidle.verilog import SLEW_NS
@@ -32,6 +34,9 @@ REPORT = ROOT / "doc" / "lsweep.rst"
 PLOT = ROOT / "doc" / "lsweep.svg"
 
 
+NUMBER = re.compile(r"-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?")
+
+
 class SweepError(Exception):
     pass
 
@@ -41,6 +46,9 @@ def lengths():
     fine = [Decimal(value).scaleb(-2) for value in range(14, 20)]
     coarse = [Decimal(value).scaleb(-2) for value in range(20, 101, 5)]
     return fine + coarse
+
+
+GRID = frozenset(lengths())
 
 
 def pairs():
@@ -85,7 +93,7 @@ class DelayJob(spice.Job):
                                           f"edge {number}, not within {SETTLED:.0%} of {level:g} V")
 
 
-def delay_deck(corner, name, netlist_path, limit):
+def delay_deck(corner, name, netlist_path, limit, ports=("A", "B", "Y", "VDD", "VSS")):
     """One transient with two copies of the gate: A switches with B high, and B with A high."""
     vdd = corner.vdd
     ramp = SLEW_NS / 0.6
@@ -95,7 +103,8 @@ def delay_deck(corner, name, netlist_path, limit):
     lines += spice.header(corner, [netlist_path, LOAD])
     lines += [f"vVDD VDD 0 {vdd:g}", "vVSS VSS 0 0",
               f"vin in 0 pwl(0 0 {t1:g}n 0 {t1 + ramp:.6g}n {vdd:g} {t2:g}n {vdd:g} {t2 + ramp:.6g}n 0)",
-              f"xa in VDD ya VDD VSS {name}", f"xb VDD in yb VDD VSS {name}"]
+              _instance("xa", {"A": "in", "B": "VDD", "Y": "ya"}, ports, name),
+              _instance("xb", {"A": "VDD", "B": "in", "Y": "yb"}, ports, name)]
     for dut in ("a", "b"):
         lines += [f"xload_{dut}{k} y{dut} load_{dut}{k} VDD VSS efi_inv_1" for k in range(LOAD_COUNT)]
     lines.append(f".tran {STEP_NS:g}n {stop + 4 * STEP_NS:g}n 0 {STEP_NS:g}n")
@@ -111,6 +120,14 @@ def delay_deck(corner, name, netlist_path, limit):
             names += [f"delay_{dut}{number}", f"level_{dut}{number}"]
     lines += spice.control(measures, names, limit)
     return lines, names
+
+
+def _instance(label, nets, ports, name):
+    rails = {"VDD": "VDD", "VSS": "VSS"}
+    try:
+        return f"{label} {' '.join({**rails, **nets}[port] for port in ports)} {name}"
+    except KeyError as error:
+        raise SweepError(f"{SOURCE}: port {error} is neither A, B, Y nor a rail") from None
 
 
 @dataclass
@@ -159,9 +176,13 @@ def read_table(path):
         text = path.read_text()
     except FileNotFoundError:
         raise SweepError(f"{path}: missing") from None
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    lines = text.splitlines()
+    while lines and (not lines[0].strip() or lines[0].startswith("#")):
+        lines.pop(0)
     if not lines:
         raise SweepError(f"{path}: no header")
+    if any(not line.strip() or line.startswith("#") for line in lines[1:]):
+        raise SweepError(f"{path}: a blank or comment line among the data")
     records = list(csv.reader(lines))
     header = records[0]
     if header[:3] != ["ln_um", "lp_um", "delay_ps"] or len(header) < 4:
@@ -182,12 +203,13 @@ def read_table(path):
         where = f"{path}: data line {number - 1}"
         if len(record) != len(header):
             raise SweepError(f"{where}: {len(record)} fields, the header has {len(header)}")
-        try:
-            ln, lp, delay = (Decimal(field) for field in record[:3])
-        except InvalidOperation:
-            raise SweepError(f"{where}: lengths and delay must be numbers") from None
-        if not (ln.is_finite() and lp.is_finite() and delay.is_finite()) or min(ln, lp, delay) <= 0:
-            raise SweepError(f"{where}: lengths and delay must be positive")
+        if any(not NUMBER.fullmatch(field) for field in record[:3]):
+            raise SweepError(f"{where}: lengths and delay must be plain numbers")
+        ln, lp, delay = (Decimal(field) for field in record[:3])
+        if delay <= 0:
+            raise SweepError(f"{where}: the delay must be positive")
+        if (ln, lp) != REFERENCE and (ln not in GRID or lp not in GRID):
+            raise SweepError(f"{where}: pair {ln}/{lp} is not on the sweep's grid")
         if (ln, lp) in seen:
             raise SweepError(f"{where}: pair {ln}/{lp} appears twice")
         seen.add((ln, lp))
@@ -196,13 +218,14 @@ def read_table(path):
             fields = record[3 + 4 * index: 7 + 4 * index]
             if all(field == "" for field in fields):
                 continue
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise SweepError(f"{where}: standby power at {corner} is not four numbers") from None
+            if any(not NUMBER.fullmatch(field) for field in fields):
+                raise SweepError(f"{where}: standby power at {corner} is not four numbers")
+            values = [float(field) for field in fields]
             if not all(math.isfinite(value) and value > 0 for value in values):
                 raise SweepError(f"{where}: standby power at {corner} must be positive")
             power[corner] = dict(zip(STATES, values))
+        if power and len(power) != len(corners):
+            raise SweepError(f"{where}: standby power at some corners and not at others")
         rows.append(Row(ln, lp, delay, power))
     table = Table(tuple(corners), rows, str(path))
     references = [row for row in rows if row.pair == REFERENCE]
@@ -211,9 +234,10 @@ def read_table(path):
     if not corners:
         raise SweepError(f"{path}: no power columns")
     for row in rows:
-        if table.passes(row) and corners[0] not in row.power:
-            raise SweepError(f"{path}: pair {row.ln}/{row.lp} passes the delay screen but has no standby "
-                             f"power at {corners[0]}")
+        if table.passes(row) and not row.power:
+            raise SweepError(f"{path}: pair {row.ln}/{row.lp} passes the delay screen but has no standby power")
+        if row.ln == row.lp and not row.power:
+            raise SweepError(f"{path}: pair {row.ln}/{row.lp} has equal lengths but no standby power")
     return table
 
 
@@ -261,17 +285,21 @@ def sweep(work, pool_size, corners, limit=spice.POINT_LIMIT, chosen=None):
     work = Path(work)
     typical = corners[0]
     chosen = chosen or pairs()
+    try:
+        ports = tuple(read_ports(SOURCE, "efi_nand2_eq"))
+    except LayoutError as error:
+        raise SweepError(str(error)) from None
     circuits = {}
     for ln, lp in chosen:
         folder = work / "netlists"
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{_name(ln, lp)}.spice"
         path.write_text(netlist(ln, lp))
-        circuits[(ln, lp)] = leakage.Circuit(_name(ln, lp), ("A", "B", "Y", "VDD", "VSS"), str(path), INPUTS)
+        circuits[(ln, lp)] = leakage.Circuit(_name(ln, lp), ports, str(path), INPUTS)
 
     jobs = {}
     for pair, item in circuits.items():
-        lines, names = delay_deck(typical, item.name, item.netlist, limit)
+        lines, names = delay_deck(typical, item.name, item.netlist, limit, ports)
         jobs[pair] = DelayJob(str(work / "delay" / item.name), tuple(lines), tuple(names), limit, typical.vdd)
     delays = spice.run_all(jobs, pool_size)
     worst = {}

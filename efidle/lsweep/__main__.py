@@ -6,7 +6,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from efidle import leakage
-from efidle.corners import CornerError, read_corners, workers
+from efidle.corners import CornerError, positive, read_corners, workers
 from efidle.lsweep import (LENGTHS, PLOT, REPORT, TABLE, SweepError, lengths_text, pick, read_table, sweep,
                            table_text)
 from efidle.lsweep import report
@@ -28,7 +28,7 @@ def _commit():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m efidle.lsweep")
     parser.add_argument("--work", default=str(ROOT / "build" / "lsweep"))
-    parser.add_argument("--workers", type=int, default=workers())
+    parser.add_argument("--workers", type=positive, default=workers())
     args = parser.parse_args(argv)
     start = time.monotonic()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -41,8 +41,8 @@ def main(argv=None):
         write_atomic(TABLE, lambda path: Path(path).write_text(table_text(table, run)))
         table = read_table(TABLE)
         chosen = pick(table)
-        write_atomic(LENGTHS, lambda path: Path(path).write_text(lengths_text(chosen, run)))
         report.write(table, chosen, run, REPORT, PLOT)
+        write_atomic(LENGTHS, lambda path: Path(path).write_text(lengths_text(chosen, run)))
     except (SweepError, SimulationError, CornerError, leakage.LeakageError) as error:
         print(f"efidle.lsweep: {error}", file=sys.stderr)
         return 1

@@ -61,6 +61,8 @@ class _Sweep:
             fail("the chosen pair is the reference")
         if not table.passes(chosen):
             fail(f"the chosen pair {chosen.ln}/{chosen.lp} does not pass the delay screen")
+        if chosen.pair != lsweep.pick(table).pair:
+            fail(f"the chosen pair {chosen.ln}/{chosen.lp} is not the table's pick")
         for name, row in (("chosen", chosen), ("reference", self.reference)):
             if self.corner not in row.power:
                 fail(f"the {name} pair {row.ln}/{row.lp} has no standby power at {self.corner}")
@@ -250,28 +252,33 @@ def report_text(sweep, run, plot_name):
 
 
 def _trend(sweep):
-    """Whether least-state standby power rises with each length wherever both neighbours were measured."""
-    falls = []
+    """Whether least-state standby power rises with each length, each passing pair compared with every longer
+    passing pair in its row and in its column."""
+    falls, compared = [], 0
     for row in sweep.swept:
         here = sweep.least(row)
         if here is None:
             continue
-        for name, longer in (("Ln", (_next(sweep.lns, row.ln), row.lp)), ("Lp", (row.ln, _next(sweep.lps, row.lp)))):
-            neighbour = sweep.cells.get(longer)
-            there = sweep.least(neighbour) if neighbour is not None else None
-            if there is not None and there <= here:
-                falls.append(f"{name} from {_um(row.ln)}/{_um(row.lp)} um")
+        for other in sweep.swept:
+            there = sweep.least(other)
+            if there is None:
+                continue
+            for name, longer in (("Ln", other.lp == row.lp and other.ln > row.ln),
+                                 ("Lp", other.ln == row.ln and other.lp > row.lp)):
+                if longer:
+                    compared += 1
+                    if there <= here:
+                        falls.append(f"{name} from {_um(row.ln)}/{_um(row.lp)} um")
+    if not compared:
+        return (f"No two pairs that pass the delay screen share a length, so the trend of the least-state "
+                f"standby power at {sweep.corner} cannot be judged.")
     if not falls:
         return (f"Among the pairs that pass the delay screen, the least-state standby power at {sweep.corner} "
                 f"rises with Ln at every Lp and with Lp at every Ln, so no longer channel leaks less than the "
                 f"shortest swept pair.")
     return (f"The least-state standby power at {sweep.corner} does not rise with every longer length. It "
-            f"falls or stays level at {len(falls)} step{'s' if len(falls) != 1 else ''}, the first being a longer {falls[0]}.")
-
-
-def _next(values, value):
-    position = values.index(value)
-    return values[position + 1] if position + 1 < len(values) else None
+            f"falls or stays level in {len(falls)} of {compared} comparisons, the first being a longer "
+            f"{falls[0]}.")
 
 
 def _colour(fraction):
