@@ -1,9 +1,8 @@
 import os
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from efidle.tech import ROOT
+from efidle.tech import ROOT, read_toml
 
 
 class CornerError(Exception):
@@ -32,13 +31,7 @@ def positive(text):
 
 
 def read_corners(config=ROOT / "signoff" / "efidle.toml"):
-    try:
-        with open(config, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CornerError(f"{config}: missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{config}: not readable TOML: {error}") from None
+    data = read_toml(config, CornerError)
     corners = []
     for entry in data.get("corner", []):
         try:

@@ -53,14 +53,20 @@ def write_generated(path, text, check):
         raise TechError(f"{path}: written file does not load: {error}") from None
 
 
-def _read(path):
+def read_toml(path, error=None, remedy=""):
+    """A TOML file's table; a missing or unreadable file raises the given error with the path named."""
+    error = error or TechError
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
     except FileNotFoundError:
-        raise TechError(f"{path}: missing; run make tech") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TechError(f"{path}: not readable TOML: {error}") from None
+        raise error(f"{path}: missing{remedy}") from None
+    except tomllib.TOMLDecodeError as reason:
+        raise error(f"{path}: not readable TOML: {reason}") from None
+
+
+def _read(path):
+    return read_toml(path, TechError, "; run make tech")
 
 
 class Rules:

@@ -179,7 +179,7 @@ def test_missing_lengths_are_refused(tmp_path):
 # delay runs
 
 def test_delay_run_of_the_reference_is_within_reach(tmp_path):
-    table_, runs, measured = lsweep.sweep(tmp_path, 2, [TT], chosen=[lsweep.REFERENCE])
+    table_, runs, measured = lsweep.sweep(tmp_path, 2, [TT], only=[lsweep.REFERENCE])
     row = table_.rows[0]
     assert runs == 1 and measured == 1
     assert 20 < row.delay_ps < 500

@@ -1,7 +1,6 @@
 import csv
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
@@ -10,7 +9,7 @@ from efidle import leakage, spice
 from efidle.layout import read_ports
 from efidle.primitives import LayoutError
 from efidle.spice import SimulationError
-from efidle.tech import ROOT
+from efidle.tech import ROOT, read_toml
 from efidle.verilog import SLEW_NS
 
 # the specification's limit on the worst delay against efi_nand2_eq's
@@ -259,13 +258,7 @@ def pick(table):
 def read_lengths(path=LENGTHS):
     """(ln, lp) in um from a lengths file; anything missing, extra or out of range stops the build."""
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SweepError(f"{path}: missing; run make lsweep") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SweepError(f"{path}: not readable TOML: {error}") from None
+    data = read_toml(path, SweepError, "; run make lsweep")
     if set(data) != {"ln", "lp"}:
         raise SweepError(f"{path}: needs exactly the keys ln and lp, found {', '.join(sorted(data)) or 'none'}")
     found = []
@@ -279,20 +272,20 @@ def read_lengths(path=LENGTHS):
     return tuple(found)
 
 
-def sweep(work, pool_size, corners, limit=spice.POINT_LIMIT, chosen=None):
+def sweep(work, pool_size, corners, limit=spice.POINT_LIMIT, only=None):
     """The delay screen at the first corner over every pair, then standby power of the pairs that pass
     and of every pair with equal lengths."""
     work = Path(work)
     typical = corners[0]
-    chosen = chosen or pairs()
+    chosen = only or pairs()
     try:
         ports = tuple(read_ports(SOURCE, "efi_nand2_eq"))
     except LayoutError as error:
         raise SweepError(str(error)) from None
     circuits = {}
+    folder = work / "netlists"
+    folder.mkdir(parents=True, exist_ok=True)
     for ln, lp in chosen:
-        folder = work / "netlists"
-        folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{_name(ln, lp)}.spice"
         path.write_text(netlist(ln, lp))
         circuits[(ln, lp)] = leakage.Circuit(_name(ln, lp), ports, str(path), INPUTS)
