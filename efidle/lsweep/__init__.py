@@ -106,7 +106,9 @@ def delay_deck(corner, name, netlist_path, limit, ports=("A", "B", "Y", "VDD", "
               _instance("xb", {"A": "VDD", "B": "in", "Y": "yb"}, ports, name)]
     for dut in ("a", "b"):
         lines += [f"xload_{dut}{k} y{dut} load_{dut}{k} VDD VSS efi_inv_1" for k in range(LOAD_COUNT)]
-    lines.append(f".tran {STEP_NS:g}n {stop + 4 * STEP_NS:g}n 0 {STEP_NS:g}n")
+    # with its stop on the step grid nearly every run of this deck ended with a step too small at the stop,
+    # and half a step off the grid none did
+    lines.append(f".tran {STEP_NS:g}n {stop + 4.5 * STEP_NS:g}n 0 {STEP_NS:g}n")
     half = vdd / 2
     measures, names = [], []
     for dut in ("a", "b"):
