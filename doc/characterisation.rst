@@ -136,7 +136,7 @@ efidle.leakage.worst, and the first state in counting order wins a tie.
 
 The table gives the least state of each NAND2 rival, extracted, as printed by
 ``python -m efidle.leakage efi_nand2_min efi_nand2_lng efi_nand2_eq`` on the
-build of commit 9ab471d.
+build that .ci/run made of commit 4a8704e in a fresh clone.
 
 .. list-table::
    :header-rows: 1
