@@ -45,8 +45,7 @@ class Logic:
         return text[output]
 
     def states(self):
-        """Every input state, as a dict, in counting order with the first input most significant."""
-        return [dict(zip(self.inputs, bits)) for bits in itertools.product((False, True), repeat=len(self.inputs))]
+        return states(self.inputs)
 
     def arcs(self, output):
         """(pin, sense, side states) for each input that the output depends on."""
@@ -68,6 +67,11 @@ class Logic:
                 raise FunctionError(f"{self.name}: {pin} to {output} is not unate; such arcs are not characterised")
             found.append((pin, senses.pop(), sides))
         return found
+
+
+def states(inputs):
+    """Every input state, as a dict, in counting order with the first input most significant."""
+    return [dict(zip(inputs, bits)) for bits in itertools.product((False, True), repeat=len(inputs))]
 
 
 def when(state):

@@ -1,11 +1,10 @@
 import argparse
-import itertools
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from efidle import function, spice
+from efidle import function, selection, spice
 from efidle.corners import CornerError, positive, read_corners, workers
 from efidle.spice import SimulationError
 from efidle.layout import read_ports
@@ -53,12 +52,11 @@ class Reading:
 
     @property
     def label(self):
-        return "".join(str(int(level)) for _, level in self.state)
+        return label(dict(self.state))
 
 
-def states(inputs):
-    """Every input state in counting order, the first input most significant."""
-    return [dict(zip(inputs, bits)) for bits in itertools.product((False, True), repeat=len(inputs))]
+def label(state):
+    return "".join(str(int(level)) for level in state.values())
 
 
 def deck(corner, circuit, state, limit=spice.POINT_LIMIT):
@@ -90,23 +88,18 @@ def reading(corner, state, values):
 
 def least(readings):
     """The reading of least standby power; the first wins a tie."""
-    return _pick(readings, lambda candidate, best: candidate.power < best.power)
+    return _chosen(selection.least(readings, lambda reading: reading.power))
 
 
 def worst(readings):
     """The reading of greatest standby power; the first wins a tie."""
-    return _pick(readings, lambda candidate, best: candidate.power > best.power)
+    return _chosen(selection.greatest(readings, lambda reading: reading.power))
 
 
-def _pick(readings, better):
-    readings = list(readings)
-    if not readings:
+def _chosen(reading):
+    if reading is None:
         raise LeakageError("no state to choose from")
-    best = readings[0]
-    for candidate in readings[1:]:
-        if better(candidate, best):
-            best = candidate
-    return best
+    return reading
 
 
 def circuit(name, netlist, cells=ROOT / "cells"):
@@ -131,12 +124,12 @@ def measure(circuits, corners, work, pool_size, limit=spice.POINT_LIMIT):
     jobs, keys = {}, {}
     for item in circuits:
         for corner in corners:
-            for state in states(item.inputs):
-                label = "".join(str(int(level)) for level in state.values())
+            for state in function.states(item.inputs):
                 lines, wanted = deck(corner, item, state, limit)
-                folder = Path(work) / corner.name / item.name / f"state_{label}"
-                jobs[(item.name, corner.name, label)] = spice.Job(str(folder), tuple(lines), tuple(wanted), limit)
-                keys[(item.name, corner.name, label)] = (corner, state)
+                folder = Path(work) / corner.name / item.name / f"state_{label(state)}"
+                key = (item.name, corner.name, label(state))
+                jobs[key] = spice.Job(str(folder), tuple(lines), tuple(wanted), limit)
+                keys[key] = (corner, state)
     try:
         results = spice.run_all(jobs, pool_size)
     except SimulationError as error:

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from efidle import leakage
+from efidle import function, leakage
 from efidle.corners import Corner
 from efidle.spice import SimulationError
 
@@ -92,7 +92,7 @@ def test_selectors_refuse_an_empty_set():
 def test_cell_inputs_come_from_its_function():
     circuit = leakage.circuit("efi_nand2_eq", ROOT / "cells" / "efi_nand2_eq" / "efi_nand2_eq.spice")
     assert circuit.inputs == ("A", "B")
-    assert leakage.states(circuit.inputs)[1] == {"A": False, "B": True}
+    assert function.states(circuit.inputs)[1] == {"A": False, "B": True}
 
 
 def test_netlist_without_a_rail_port_is_refused(tmp_path):

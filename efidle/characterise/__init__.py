@@ -2,8 +2,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from efidle import function, leakage, liberty
-from efidle import spice
+from efidle import function, leakage, liberty, selection, spice
 from efidle.characterise import decks
 from efidle.characterise.decks import Device
 from efidle.corners import workers
@@ -130,12 +129,9 @@ def check_settled(job, values):
 
 def slowest(candidates):
     """The entry of greatest delay among (side state, delay, ...) tuples; the first wins a tie."""
-    if not candidates:
+    best = selection.greatest(candidates, lambda candidate: candidate[1])
+    if best is None:
         raise CharacteriseError("no side state to choose from")
-    best = candidates[0]
-    for candidate in candidates[1:]:
-        if candidate[1] > best[1]:
-            best = candidate
     return best
 
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from efidle import leakage, spice
+from efidle import leakage, selection, spice
 from efidle.layout import read_ports
 from efidle.primitives import LayoutError
 from efidle.spice import SimulationError
@@ -147,10 +147,7 @@ class Row:
         figures = self.power.get(corner)
         if figures is None:
             raise SweepError(f"pair {self.ln}/{self.lp} has no standby power at {corner}")
-        best = STATES[0]
-        for state in STATES[1:]:
-            if figures[state] < figures[best]:
-                best = state
+        best = selection.least(STATES, figures.get)
         return best, figures[best]
 
 
@@ -246,12 +243,8 @@ def pick(table):
     """The pair of least least-state standby power at the table's first corner among pairs that pass the
     delay screen, the reference aside; the first in the table wins a tie."""
     corner = table.corners[0]
-    best = None
-    for row in table.rows:
-        if row.pair == REFERENCE or not table.passes(row):
-            continue
-        if best is None or row.least(corner)[1] < best.least(corner)[1]:
-            best = row
+    candidates = [row for row in table.rows if row.pair != REFERENCE and table.passes(row)]
+    best = selection.least(candidates, lambda row: row.least(corner)[1])
     if best is None:
         raise SweepError(f"{table.path}: no pair passes the delay screen")
     return best

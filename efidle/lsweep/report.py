@@ -47,30 +47,16 @@ class _Sweep:
         def fail(words):
             raise lsweep.SweepError(f"{report_path}: cannot report {table.path}: {words}")
 
-        if not table.corners:
-            fail("the table names no corner")
+        # read_table has already refused a table without its reference or with a passing pair unmeasured
         self.table, self.chosen = table, chosen
         self.corner = table.corners[0]
-        references = [row for row in table.rows if row.pair == lsweep.REFERENCE]
-        if len(references) != 1:
-            fail(f"needs the reference pair {lsweep.REFERENCE[0]}/{lsweep.REFERENCE[1]} once")
-        self.reference = references[0]
-        if chosen.pair not in [row.pair for row in table.rows]:
-            fail(f"the chosen pair {chosen.ln}/{chosen.lp} is not in the table")
-        if chosen.pair == lsweep.REFERENCE:
-            fail("the chosen pair is the reference")
-        if not table.passes(chosen):
-            fail(f"the chosen pair {chosen.ln}/{chosen.lp} does not pass the delay screen")
+        self.reference = table.reference()
         if chosen.pair != lsweep.pick(table).pair:
             fail(f"the chosen pair {chosen.ln}/{chosen.lp} is not the table's pick")
         for name, row in (("chosen", chosen), ("reference", self.reference)):
             if self.corner not in row.power:
                 fail(f"the {name} pair {row.ln}/{row.lp} has no standby power at {self.corner}")
         self.swept = [row for row in table.rows if row.pair != lsweep.REFERENCE]
-        for row in self.swept:
-            if table.passes(row) and self.corner not in row.power:
-                fail(f"pair {row.ln}/{row.lp} passes the delay screen but has no standby power at "
-                     f"{self.corner}")
         self.lns = sorted({row.ln for row in self.swept})
         self.lps = sorted({row.lp for row in self.swept})
         self.cells = {row.pair: row for row in self.swept}
