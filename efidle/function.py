@@ -17,6 +17,9 @@ PRIMITIVES = {
     "nor": (lambda values: not any(values), "!({})", "|"),
 }
 
+# Verilog's one-bit constants, as a tie cell's buf reads them, with their Liberty function
+CONSTANTS = {"1'b1": (True, "1"), "1'b0": (False, "0")}
+
 
 @dataclass(frozen=True)
 class Logic:
@@ -28,14 +31,16 @@ class Logic:
     gates: tuple
 
     def evaluate(self, state):
-        values = dict(state)
+        values = {net: value for net, (value, _) in CONSTANTS.items()}
+        values.update(state)
         for kind, output, inputs in self.gates:
             values[output] = bool(PRIMITIVES[kind][0]([values[net] for net in inputs]))
         return {output: values[output] for output in self.outputs}
 
     def expression(self, output):
         """The Liberty function string of an output."""
-        text = {net: net for net in self.inputs}
+        text = {net: function for net, (_, function) in CONSTANTS.items()}
+        text.update({net: net for net in self.inputs})
         for kind, net, inputs in self.gates:
             template = PRIMITIVES[kind]
             if len(template) == 2:
@@ -114,7 +119,7 @@ def read(path, name):
         raise FunctionError(f"{path}: {name}: ports {ports} and declarations {sorted(directions)} differ")
     inputs = tuple(port for port in ports if directions[port] == "input")
     outputs = tuple(port for port in ports if directions[port] == "output")
-    known = set(inputs)
+    known = set(inputs) | set(CONSTANTS)
     for kind, output, nets in gates:
         unknown = [net for net in nets if net not in known]
         if unknown:

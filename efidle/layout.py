@@ -53,27 +53,6 @@ def least_sites(nmos, pmos):
     return placer.least_sites(nmos, pmos, load_rules(), load_template())
 
 
-def _direction(net, terminals):
-    if net == "VDD":
-        return "INOUT", "POWER"
-    if net == "VSS":
-        return "INOUT", "GROUND"
-    kinds = {t.kind for t in terminals if t.net == net}
-    if kinds == {"gate"}:
-        return "INPUT", "SIGNAL"
-    return "OUTPUT", "SIGNAL"
-
-
-def _antenna(net, placement, direction):
-    if direction == "INPUT":
-        area = placement.gate_area.get(net, 0) / 1e6
-        return ["ANTENNAMODEL OXIDE1 ;", f"  ANTENNAGATEAREA {area:.4f} LAYER Metal1 ;"]
-    if direction == "OUTPUT":
-        area = placement.diffusion_area.get(net, 0) / 1e6
-        return [f"ANTENNADIFFAREA {area:.4f} LAYER Metal1 ;"]
-    return []
-
-
 def build(name, out=ROOT / "build", cells=ROOT / "cells"):
     rules, template, layers = load_rules(), load_template(), load_layers()
     targets = [Path(out) / "gds" / f"{name}.gds", Path(out) / "lef" / f"{name}.lef"]
@@ -111,8 +90,9 @@ def build(name, out=ROOT / "build", cells=ROOT / "cells"):
 
     pins = []
     for port in ports:
-        direction, use = _direction(port, placement.terminals)
-        pins.append((port, direction, use, routing.pins[port], _antenna(port, placement, direction)))
+        direction, use = lef.direction(port, placement.terminals)
+        antenna = lef.antenna(direction, placement.gate_area.get(port, 0), placement.diffusion_area.get(port, 0))
+        pins.append((port, direction, use, routing.pins[port], antenna))
     obstructions = [box for net, boxes in routing.nets.items() if net not in ports for box in boxes]
     text = lef.library([lef.macro(name, placement.width, template.height, template.site, pins, obstructions)])
 

@@ -19,6 +19,27 @@ def _rects(boxes, indent):
     return lines
 
 
+def direction(net, terminals):
+    """LEF direction and use of a port, from the kinds of terminal on its net."""
+    if net == "VDD":
+        return "INOUT", "POWER"
+    if net == "VSS":
+        return "INOUT", "GROUND"
+    kinds = {terminal.kind for terminal in terminals if terminal.net == net}
+    if kinds == {"gate"}:
+        return "INPUT", "SIGNAL"
+    return "OUTPUT", "SIGNAL"
+
+
+def antenna(direction, gate_nm2, diffusion_nm2):
+    """Antenna lines of a pin: gate area on an input, diffusion area on an output."""
+    if direction == "INPUT":
+        return ["ANTENNAMODEL OXIDE1 ;", f"  ANTENNAGATEAREA {gate_nm2 / 1e6:.4f} LAYER Metal1 ;"]
+    if direction == "OUTPUT":
+        return [f"ANTENNADIFFAREA {diffusion_nm2 / 1e6:.4f} LAYER Metal1 ;"]
+    return []
+
+
 def macro(name, width, height, site, pins, obstructions=()):
     """One MACRO; pins is a list of (name, direction, use, boxes, antenna) in port order."""
     if not pins:

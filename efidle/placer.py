@@ -45,6 +45,20 @@ class Placement:
     diffusion_area: dict = field(default_factory=dict)
 
 
+@dataclass
+class _Row:
+    """One row of devices as placed: nets between the gates, devices, widths and finger shapes."""
+
+    kind: str
+    rail: str
+    nets: list
+    devices: list
+    widths: list
+    activ: list = field(default_factory=list)
+    poly: list = field(default_factory=list)
+    metal: list = field(default_factory=list)
+
+
 def _split(row, name):
     if len(row) < 3 or len(row) % 2 == 0:
         raise LayoutError(f"{name} row must alternate net, device, net: {row}")
@@ -61,128 +75,239 @@ def _split(row, name):
     return nets, devices
 
 
-def place(cell, rules, template):
+def _rows(cell):
     nets_n, devices_n = _split(cell.nmos, "NMOS")
     nets_p, devices_p = _split(cell.pmos, "PMOS")
     if len(devices_n) != len(devices_p):
         raise LayoutError("NMOS and PMOS rows need the same number of gate columns")
-    for device_n, device_p in zip(devices_n, devices_p):
-        if device_n.gate != device_p.gate:
-            raise LayoutError(f"gate column {device_n.name}/{device_p.name} holds two inputs, "
-                              f"{device_n.gate} and {device_p.gate}")
+    return (_Row("n", "VSS", nets_n, devices_n, [nm(device.w) for device in devices_n]),
+            _Row("p", "VDD", nets_p, devices_p, [nm(device.w) for device in devices_p]))
+
+
+def place(cell, rules, template):
+    row_n, row_p = _rows(cell)
+    bounds = _bounds(rules, template)
+    _check_sizes(rules, row_n, row_p, bounds)
     width = cell.sites * template.site_width
     drawing = Drawing()
     primitives.frame(drawing, template, width)
+    placement = Placement(width=width, drawing=drawing)
 
-    # row bounds
-    n_bottom = template.psd_tie_top + rules["pSD.j"]
-    n_limit = template.nwell_bottom - rules["NW.d"]
-    p_top = template.psd_pmos_top - rules["pSD.i"]
-    p_limit = template.nwell_bottom + rules["NW.c"]
-    widths_n = [nm(device.w) for device in devices_n]
-    widths_p = [nm(device.w) for device in devices_p]
-    for device, w in zip(devices_n, widths_n):
-        if n_bottom + w > n_limit:
-            raise LayoutError(f"{device.name}: W {device.w} um is wider than the NMOS row")
-    for device, w in zip(devices_p, widths_p):
-        if p_top - w < p_limit:
-            raise LayoutError(f"{device.name}: W {device.w} um is wider than the PMOS row")
-    for device in list(devices_n) + list(devices_p):
-        if nm(device.w) < rules["Act.a"] or nm(device.l) < rules["Gat.a"]:
-            raise LayoutError(f"{device.name}: W or L below the kit's least")
-
-    # columns
-    columns = len(nets_n)
-    steps = _steps(devices_n, devices_p, rules)
+    steps = _steps(row_n.devices, row_p.devices, rules)
     left = _left(rules, width, steps)
     if left is None:
-        raise LayoutError(f"{cell.sites} sites are too narrow for {columns - 1} gate columns")
-    xs = [left]
-    gate_xs = []
+        raise LayoutError(f"{cell.sites} sites are too narrow for {len(steps)} gate columns")
+    xs, gate_xs = [left], []
     for step in steps:
         gate_xs.append(xs[-1] + step)
         xs.append(xs[-1] + 2 * step)
 
-    # fingers and gate poly
-    poly_n, poly_p = [], []
-    activ_n, activ_p = [], []
-    for index, device in enumerate(devices_n):
-        activ, poly = primitives.mos_finger(rules, gate_xs[index], nm(device.l), n_bottom,
-                                            widths_n[index], xs[index], xs[index + 1])
-        activ_n.append(drawing.add("Activ", activ))
-        poly_n.append(poly)
-    for index, device in enumerate(devices_p):
-        activ, poly = primitives.mos_finger(rules, gate_xs[index], nm(device.l), p_top - widths_p[index],
-                                            widths_p[index], xs[index], xs[index + 1])
-        activ_p.append(drawing.add("Activ", activ))
-        poly_p.append(poly)
-    for lower, upper in zip(poly_n, poly_p):
-        drawing.add("GatPoly", lower)
-        drawing.add("GatPoly", upper)
-        narrow = lower if lower.width <= upper.width else upper
-        drawing.add("GatPoly", Rect(narrow.x0, lower.y0, narrow.x1, upper.y1))
-
-    # diffusion columns
-    placement = Placement(width=width, drawing=drawing)
-    metal_n, metal_p = [], []
-    for index in range(columns):
-        for row, nets, widths, column_metal, row_activ in (("n", nets_n, widths_n, metal_n, activ_n),
-                                                            ("p", nets_p, widths_p, metal_p, activ_p)):
-            beside = [widths[k] for k in (index - 1, index) if 0 <= k < len(widths)]
-            height = max(beside)
-            net = nets[index]
-            if row == "n":
-                activ = primitives.diffusion_column(rules, xs[index], n_bottom, height)
-            else:
-                activ = primitives.diffusion_column(rules, xs[index], p_top - height, height)
-                activ = activ.moved(0, p_top - activ.y1)
-            row_activ.append(drawing.add("Activ", activ))
-            low = net in cell.low
-            contacts = primitives.contact_stack(rules, xs[index], activ.y0, activ.y1,
-                                                count=1 if low else None)
-            if low and row == "p":
-                contacts = [c.moved(0, activ.y1 - rules["Cnt.c"] - c.y1) for c in contacts]
-            drawing.extend("Cont", contacts)
-            metal = primitives.contact_metal(rules, contacts, grow_up=(row == "n"))
-            column_metal.append(metal)
-            placement.terminals.append(Terminal(net, metal, row, index))
-
-    # diffusion of each net between its gates
-    for nets, row_activ, row_poly in ((nets_n, activ_n, poly_n), (nets_p, activ_p, poly_p)):
-        for index, net in enumerate(nets):
-            x_low = row_poly[index - 1].x1 if index > 0 else min(box.x0 for box in row_activ)
-            x_high = row_poly[index].x0 if index < len(row_poly) else max(box.x1 for box in row_activ)
-            area = union_area(clipped(row_activ, x_low, x_high))
-            placement.diffusion_area[net] = placement.diffusion_area.get(net, 0) + area
-
-    # poly contact pads
-    gap_track = _gap_track(template, n_limit, p_limit)
-    # a column is free in the gap where one side is a strap to its own rail
-    crossing = [nets_n[index] != "VSS" and nets_p[index] != "VDD" for index in range(columns)]
-    taken = set()
-    activ_n_top = max(box.y1 for box in activ_n)
-    activ_p_bottom = min(box.y0 for box in activ_p)
-    for index, device in enumerate(devices_n):
-        choices = [k for k in (index, index + 1) if not crossing[k] and k not in taken]
-        if not choices:
-            raise LayoutError(f"gate {device.gate} of {device.name} has no free column beside it "
-                              f"for its poly contact")
-        pad_column = choices[0]
-        taken.add(pad_column)
-        pad_x = xs[pad_column]
-        cont, pad_poly, pad_metal = primitives.poly_contact(rules, pad_x, 0, *INPUT_PIN)
-        y = _pad_centre(rules, gap_track, template.track_pitch, cont, pad_poly, pad_metal, activ_n_top, metal_n,
-                        activ_p_bottom, metal_p, device.gate)
-        cont, pad_poly, pad_metal = (box.moved(0, y) for box in (cont, pad_poly, pad_metal))
-        drawing.add("Cont", cont)
-        drawing.add("GatPoly", pad_poly)
-        gate = poly_n[index]
-        jog = Rect(min(gate.x0, pad_poly.x0), pad_poly.y0, max(gate.x1, pad_poly.x1), pad_poly.y1)
-        drawing.add("GatPoly", jog)
-        placement.terminals.append(Terminal(device.gate, pad_metal, "gate", pad_column))
-    for device in list(devices_n) + list(devices_p):
+    _fingers(rules, drawing, row_n, row_p, bounds, xs, gate_xs)
+    _diffusion(rules, placement, row_n, row_p, bounds, xs, cell.low)
+    _diffusion_areas(placement, row_n, row_p)
+    _pads(rules, template, placement, row_n, row_p, bounds, xs)
+    for device in list(row_n.devices) + list(row_p.devices):
         placement.gate_area[device.gate] = placement.gate_area.get(device.gate, 0) + nm(device.w) * nm(device.l)
     return placement
+
+
+@dataclass(frozen=True)
+class _Bounds:
+    n_bottom: int
+    n_limit: int
+    p_top: int
+    p_limit: int
+
+
+def _bounds(rules, template):
+    return _Bounds(n_bottom=template.psd_tie_top + rules["pSD.j"],
+                   n_limit=template.nwell_bottom - rules["NW.d"],
+                   p_top=template.psd_pmos_top - rules["pSD.i"],
+                   p_limit=template.nwell_bottom + rules["NW.c"])
+
+
+def _check_sizes(rules, row_n, row_p, bounds):
+    for device, w in zip(row_n.devices, row_n.widths):
+        if bounds.n_bottom + w > bounds.n_limit:
+            raise LayoutError(f"{device.name}: W {device.w} um is wider than the NMOS row")
+    for device, w in zip(row_p.devices, row_p.widths):
+        if bounds.p_top - w < bounds.p_limit:
+            raise LayoutError(f"{device.name}: W {device.w} um is wider than the PMOS row")
+    for device in list(row_n.devices) + list(row_p.devices):
+        if nm(device.w) < rules["Act.a"] or nm(device.l) < rules["Gat.a"]:
+            raise LayoutError(f"{device.name}: W or L below the kit's least")
+
+
+def _fingers(rules, drawing, row_n, row_p, bounds, xs, gate_xs):
+    for row in (row_n, row_p):
+        for index, (device, w) in enumerate(zip(row.devices, row.widths)):
+            bottom = bounds.n_bottom if row is row_n else bounds.p_top - w
+            activ, poly = primitives.mos_finger(rules, gate_xs[index], nm(device.l), bottom, w,
+                                                xs[index], xs[index + 1])
+            row.activ.append(drawing.add("Activ", activ))
+            row.poly.append(poly)
+    for device_n, device_p, lower, upper in zip(row_n.devices, row_p.devices, row_n.poly, row_p.poly):
+        drawing.add("GatPoly", lower)
+        drawing.add("GatPoly", upper)
+        if device_n.gate == device_p.gate:
+            narrow = lower if lower.width <= upper.width else upper
+            drawing.add("GatPoly", Rect(narrow.x0, lower.y0, narrow.x1, upper.y1))
+
+
+def _diffusion(rules, placement, row_n, row_p, bounds, xs, low_nets):
+    drawing = placement.drawing
+    for index in range(len(xs)):
+        for row in (row_n, row_p):
+            beside = [row.widths[k] for k in (index - 1, index) if 0 <= k < len(row.widths)]
+            height = max(beside)
+            net = row.nets[index]
+            if row is row_n:
+                activ = primitives.diffusion_column(rules, xs[index], bounds.n_bottom, height)
+            else:
+                activ = primitives.diffusion_column(rules, xs[index], bounds.p_top - height, height)
+                activ = activ.moved(0, bounds.p_top - activ.y1)
+            row.activ.append(drawing.add("Activ", activ))
+            low = net in low_nets
+            contacts = primitives.contact_stack(rules, xs[index], activ.y0, activ.y1,
+                                                count=1 if low else None)
+            if low and row is row_p:
+                contacts = [c.moved(0, activ.y1 - rules["Cnt.c"] - c.y1) for c in contacts]
+            drawing.extend("Cont", contacts)
+            metal = primitives.contact_metal(rules, contacts, grow_up=(row is row_n))
+            row.metal.append(metal)
+            placement.terminals.append(Terminal(net, metal, row.kind, index))
+
+
+def _diffusion_areas(placement, row_n, row_p):
+    """Activ of each net between the gate poly on either side of its columns."""
+    for row in (row_n, row_p):
+        for index, net in enumerate(row.nets):
+            x_low = row.poly[index - 1].x1 if index > 0 else min(box.x0 for box in row.activ)
+            x_high = row.poly[index].x0 if index < len(row.poly) else max(box.x1 for box in row.activ)
+            area = union_area(clipped(row.activ, x_low, x_high))
+            placement.diffusion_area[net] = placement.diffusion_area.get(net, 0) + area
+
+
+def _pads(rules, template, placement, row_n, row_p, bounds, xs):
+    """Poly contacts in the gap: one for each shared gate column, two for a split one."""
+    gap_track = _gap_track(template, bounds.n_limit, bounds.p_limit)
+    gap = _Gap(rules, row_n, row_p, gap_track, template.track_pitch)
+    columns = len(xs)
+    # a column is free in the gap where one side is a strap to its own rail
+    crossing = [row_n.nets[index] != "VSS" and row_p.nets[index] != "VDD" for index in range(columns)]
+    taken = set()
+
+    # split gate columns first, since they can use only the two columns beside them
+    for index, (device_n, device_p) in enumerate(zip(row_n.devices, row_p.devices)):
+        if device_n.gate == device_p.gate:
+            continue
+        low_column, high_column = _split_columns(index, row_n, row_p, taken)
+        taken.update((low_column, high_column))
+        low_y = gap.lowest(device_n.gate)
+        low = _pad(rules, xs[low_column], low_y)
+        high = _pad(rules, xs[high_column], gap.above(low_y, device_n.gate, device_p.gate))
+        for pad, device, column, gate in ((low, device_n, low_column, row_n.poly[index]),
+                                          (high, device_p, high_column, row_p.poly[index])):
+            _draw_pad(placement, pad, gate, device, column, split=True)
+
+    for index, (device_n, device_p) in enumerate(zip(row_n.devices, row_p.devices)):
+        if device_n.gate != device_p.gate:
+            continue
+        choices = [k for k in (index, index + 1) if not crossing[k] and k not in taken]
+        if not choices:
+            raise LayoutError(f"gate {device_n.gate} of {device_n.name} has no free column beside it "
+                              f"for its poly contact")
+        column = choices[0]
+        taken.add(column)
+        pad = _pad(rules, xs[column], gap.shared(device_n.gate))
+        _draw_pad(placement, pad, row_n.poly[index], device_n, column)
+
+
+@dataclass(frozen=True)
+class _PadShapes:
+    cont: Rect
+    poly: Rect
+    metal: Rect
+
+
+def _pad(rules, x, y):
+    return _PadShapes(*primitives.poly_contact(rules, x, y, *INPUT_PIN))
+
+
+def _draw_pad(placement, pad, gate, device, column, split=False):
+    drawing = placement.drawing
+    drawing.add("Cont", pad.cont)
+    drawing.add("GatPoly", pad.poly)
+    drawing.add("GatPoly", Rect(min(gate.x0, pad.poly.x0), pad.poly.y0, max(gate.x1, pad.poly.x1), pad.poly.y1))
+    if split:
+        drawing.add("GatPoly", Rect(gate.x0, min(gate.y0, pad.poly.y0), gate.x1, max(gate.y1, pad.poly.y1)))
+    placement.terminals.append(Terminal(device.gate, pad.metal, "gate", column))
+
+
+def _split_columns(index, row_n, row_p, taken):
+    """Columns for the NMOS gate's pad, low in the gap, and the PMOS gate's pad above it."""
+    gate_n, gate_p = row_n.devices[index].gate, row_p.devices[index].gate
+
+    # the lower pad needs nothing rising from the NMOS row, the upper one nothing coming down from the PMOS row
+    def holds_low(k):
+        return row_n.nets[k] in ("VSS", gate_n) and row_p.nets[k] in ("VDD", gate_n)
+
+    def holds_high(k):
+        return row_p.nets[k] in ("VDD", gate_p) and row_n.nets[k] in ("VSS", gate_p)
+
+    for low, high in ((index, index + 1), (index + 1, index)):
+        if low not in taken and high not in taken and holds_low(low) and holds_high(high):
+            return low, high
+    raise LayoutError(f"split gate column {row_n.devices[index].name}/{row_p.devices[index].name} "
+                      f"({gate_n} below, {gate_p} above) has no pair of columns beside it where "
+                      f"each pad meets only a rail strap or its own net")
+
+
+class _Gap:
+    """Pad centres between the rows that keep the rules to both rows and to each other."""
+
+    def __init__(self, rules, row_n, row_p, track, pitch):
+        self.rules = rules
+        self.track, self.pitch = track, pitch
+        self.activ_n_top = max(box.y1 for box in row_n.activ)
+        self.activ_p_bottom = min(box.y0 for box in row_p.activ)
+        self.metal_n_top = max(box.y1 for box in row_n.metal)
+        self.metal_p_bottom = min(box.y0 for box in row_p.metal)
+        self.shape = _pad(rules, 0, 0)
+
+    def _clear_of_n(self):
+        rules, shape = self.rules, self.shape
+        return max(self.metal_n_top + rules["M1.b"] - shape.metal.y0,
+                   self.activ_n_top + rules["Cnt.e"] - shape.cont.y0,
+                   self.activ_n_top + rules["Gat.d"] - shape.poly.y0)
+
+    def _fits(self, y, net):
+        rules, shape = self.rules, self.shape
+        if (y + shape.metal.y1 + rules["M1.b"] > self.metal_p_bottom
+                or y + shape.cont.y1 + rules["Cnt.e"] > self.activ_p_bottom
+                or y + shape.poly.y1 + rules["Gat.d"] > self.activ_p_bottom):
+            raise LayoutError(f"the poly contact of {net} does not fit between the rows")
+        return y
+
+    def shared(self, net):
+        """Lowest centre at or above the gap track, leaving the track below free for a trunk."""
+        trunk_top = self.track - self.pitch + self.rules["M1.a"] // 2
+        lowest = max(self.track, trunk_top + self.rules["M1.b"] - self.shape.metal.y0, self._clear_of_n())
+        return self._fits(self.rules.snap_up(lowest), net)
+
+    def lowest(self, net):
+        return self._fits(self.rules.snap_up(self._clear_of_n()), net)
+
+    def above(self, low_y, low_net, net):
+        """Lowest centre for an upper pad, in the next column, whose poly clears the lower pad's."""
+        rules, shape = self.rules, self.shape
+        lowest = max(low_y + shape.poly.height + rules["Gat.b"], self._clear_of_n())
+        y = rules.snap_up(lowest)
+        try:
+            return self._fits(y, net)
+        except LayoutError:
+            raise LayoutError(f"the split gate's poly contacts of {low_net} and {net} do not fit "
+                              f"one above the other between the rows") from None
 
 
 def _steps(devices_n, devices_p, rules):
@@ -226,24 +351,3 @@ def _gap_track(template, n_limit, p_limit):
     if len(inside) != 1:
         raise LayoutError(f"expected one Metal1 track between the rows, found {len(inside)}")
     return inside[0]
-
-
-def _pad_centre(rules, track, pitch, cont, poly, metal, activ_n_top, metal_n, activ_p_bottom, metal_p, net):
-    """Lowest pad centre at or above the gap track that keeps its rules to both rows."""
-    metal_n_top = max(box.y1 for box in metal_n)
-    metal_p_bottom = min(box.y0 for box in metal_p)
-    # the track below stays open for a trunk that passes under the pad, as Y does in a NAND2
-    trunk_top = track - pitch + rules["M1.a"] // 2
-    lowest = max(
-        track,
-        trunk_top + rules["M1.b"] - metal.y0,
-        metal_n_top + rules["M1.b"] - metal.y0,
-        activ_n_top + rules["Cnt.e"] - cont.y0,
-        activ_n_top + rules["Gat.d"] - poly.y0,
-    )
-    y = rules.snap_up(lowest)
-    if (y + metal.y1 + rules["M1.b"] > metal_p_bottom
-            or y + cont.y1 + rules["Cnt.e"] > activ_p_bottom
-            or y + poly.y1 + rules["Gat.d"] > activ_p_bottom):
-        raise LayoutError(f"the poly contact of {net} does not fit between the rows")
-    return y

@@ -24,6 +24,16 @@ def test_template_ports_and_function(name, inputs, expression):
     assert logic.expression("Y") == expression
 
 
+@pytest.mark.parametrize("name, output, value", [("efi_tiehi_1", "L_HI", True), ("efi_tielo_1", "L_LO", False)])
+def test_tie_is_a_constant_without_inputs_or_arcs(name, output, value):
+    logic = template(name)
+    assert (logic.inputs, logic.outputs) == ((), (output,))
+    assert logic.expression(output) == ("1" if value else "0")
+    assert logic.states() == [{}]
+    assert logic.arcs(output) == []
+    assert logic.evaluate({}) == {output: value}
+
+
 def test_inverter_arc():
     assert template("efi_inv_1").arcs("Y") == [("A", "negative_unate", [{}])]
 
@@ -60,6 +70,8 @@ def test_missing_template_is_named(tmp_path):
     ("function_assign.v.in", "efi_inv_1", "cannot read 'assign Y = ~A'"),
     ("function_read_early.v.in", "efi_buf_1", "not reads n1 before it is driven"),
     ("function_undriven.v.in", "efi_inv_2", "Z is not driven"),
+    ("function_unknown_constant.v.in", "efi_tiex_1", "buf reads 1'bx before it is driven"),
+    ("function_drives_constant.v.in", "efi_buf_1", "buf drives 1'b1"),
 ])
 def test_unreadable_template_is_refused(case, name, words):
     path = CASES / case

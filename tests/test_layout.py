@@ -11,7 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.mark.parametrize("name, ports", [("efi_inv_1", ["A", "Y", "VDD", "VSS"]),
-                                         ("efi_nand2_eq", ["A", "B", "Y", "VDD", "VSS"])])
+                                         ("efi_nand2_eq", ["A", "B", "Y", "VDD", "VSS"]),
+                                         ("efi_tiehi_1", ["L_HI", "VDD", "VSS"]),
+                                         ("efi_tielo_1", ["L_LO", "VDD", "VSS"])])
 def test_every_port_is_labelled_on_its_metal(name, ports, tmp_path):
     build(name, tmp_path)
     layout = db.Layout()

@@ -24,7 +24,7 @@ def parse_pins(text):
     return pins, obstructions
 
 
-@pytest.mark.parametrize("name", ["efi_inv_1", "efi_nand2_eq"])
+@pytest.mark.parametrize("name", ["efi_inv_1", "efi_nand2_eq", "efi_tiehi_1", "efi_tielo_1"])
 def test_lef_pins_are_the_routers_pin_shapes(name, tmp_path):
     placement, routing = build(name, tmp_path)
     pins, obstructions = parse_pins((tmp_path / "lef" / f"{name}.lef").read_text())
@@ -51,3 +51,18 @@ def test_coordinates_are_written_in_micrometres():
     lines = lef.macro("x", 1440, 3780, "CoreSite", [("A", "INPUT", "SIGNAL", [Rect(-220, 1505, 595, 1860)], [])])
     assert "        RECT -0.22 1.505 0.595 1.86 ;" in lines
     assert "  SIZE 1.44 BY 3.78 ;" in lines
+
+
+@pytest.mark.parametrize("name, output", [("efi_tiehi_1", "L_HI"), ("efi_tielo_1", "L_LO")])
+def test_tie_output_on_a_gate_pad_is_an_output_with_diffusion_area(name, output, tmp_path):
+    build(name, tmp_path)
+    text = (tmp_path / "lef" / f"{name}.lef").read_text()
+    assert re.search(rf"PIN {output}\s+DIRECTION OUTPUT ;\s+USE SIGNAL ;\s+ANTENNADIFFAREA 0.1005 ", text)
+    assert "ANTENNAGATEAREA" not in text
+    assert "PIN n" not in text
+
+
+def test_antenna_lines_follow_the_direction():
+    assert lef.antenna("INPUT", 119600, 0) == ["ANTENNAMODEL OXIDE1 ;", "  ANTENNAGATEAREA 0.1196 LAYER Metal1 ;"]
+    assert lef.antenna("OUTPUT", 0, 662400) == ["ANTENNADIFFAREA 0.6624 LAYER Metal1 ;"]
+    assert lef.antenna("INOUT", 119600, 662400) == []

@@ -1,9 +1,10 @@
 import dataclasses
 
+import klayout.db as db
 import pytest
 
-from efidle import placer
-from efidle.layout import least_sites, load_cell
+from efidle import placer, router
+from efidle.layout import least_sites, load_cell, read_ports
 from efidle.placer import Mos
 from efidle.primitives import LayoutError
 from efidle.tech import ROOT, load_rules, load_template
@@ -11,6 +12,7 @@ from efidle.tech import ROOT, load_rules, load_template
 RULES = load_rules()
 TEMPLATE = load_template()
 INVERTER = load_cell(ROOT / "cells" / "efi_inv_1")
+TIELO = load_cell(ROOT / "cells" / "efi_tielo_1")
 
 
 def inverter(wn=0.46, wp=0.92, sites=3):
@@ -64,9 +66,9 @@ def test_cell_too_narrow_for_its_columns_is_refused():
         placer.place(inverter(sites=1), RULES, TEMPLATE)
 
 
-def test_gate_column_with_two_inputs_is_refused():
+def test_split_gate_column_without_a_pair_of_pad_columns_is_refused():
     cell = dataclasses.replace(INVERTER, pmos=["VDD", Mos("MP", "B", w=0.92), "Y"])
-    with pytest.raises(LayoutError, match="two inputs"):
+    with pytest.raises(LayoutError, match="no pair of columns"):
         placer.place(cell, RULES, TEMPLATE)
 
 
@@ -109,3 +111,47 @@ def test_input_pad_leaves_the_track_below_the_gap_to_a_trunk():
     pad = next(terminal.metal for terminal in placement.terminals if terminal.kind == "gate")
     trunk_top = 1680 - TEMPLATE.track_pitch + RULES["M1.a"] // 2
     assert pad.y0 - trunk_top == RULES["M1.b"]
+
+
+def mirrored(cell):
+    return dataclasses.replace(cell, nmos=cell.nmos[::-1], pmos=cell.pmos[::-1])
+
+
+def tielo(wn, wp):
+    return dataclasses.replace(TIELO, nmos=["L_LO", Mos("MN", "n", w=wn), "VSS"],
+                               pmos=["VDD", Mos("MP", "L_LO", w=wp), "n"])
+
+
+def pad_poly(placement, pad):
+    polys = [box for box in placement.drawing.on("GatPoly") if box.centre == pad.metal.centre]
+    assert len(polys) == 1
+    return polys[0]
+
+
+@pytest.mark.parametrize("name, lower_net, upper_net", [("efi_tiehi_1", "L_HI", "n"), ("efi_tielo_1", "n", "L_LO")])
+@pytest.mark.parametrize("flip", [False, True])
+def test_tie_places_the_nmos_gate_pad_below_the_pmos_gate_pad(name, lower_net, upper_net, flip):
+    cell = load_cell(ROOT / "cells" / name)
+    placement = placer.place(mirrored(cell) if flip else cell, RULES, TEMPLATE)
+    lower, upper = sorted((t for t in placement.terminals if t.kind == "gate"), key=lambda t: t.metal.y0)
+    assert (lower.net, upper.net) == (lower_net, upper_net)
+    assert pad_poly(placement, upper).y0 - pad_poly(placement, lower).y1 >= RULES["Gat.b"]
+    assert lower.column != upper.column
+
+
+def test_split_pads_fit_a_0_86_pmos_but_not_0_865_beside_a_0_8_nmos():
+    placer.place(tielo(0.8, 0.86), RULES, TEMPLATE)
+    with pytest.raises(LayoutError, match="do not fit one above the other between the rows"):
+        placer.place(tielo(0.8, 0.865), RULES, TEMPLATE)
+
+
+@pytest.mark.parametrize("name, output", [("efi_tiehi_1", "L_HI"), ("efi_tielo_1", "L_LO")])
+def test_tie_routes_its_inner_net_and_output_each_in_one_piece(name, output):
+    folder = ROOT / "cells" / name
+    placement = placer.place(load_cell(folder), RULES, TEMPLATE)
+    routing = router.route(placement, RULES, TEMPLATE, read_ports(folder / f"{name}.spice", name))
+    for net in ("n", output):
+        metal = db.Region()
+        for box in routing.nets[net]:
+            metal.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+        assert metal.merged().count() == 1, net

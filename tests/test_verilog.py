@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from efidle import liberty, verilog
+from efidle import function, liberty, verilog
 from efidle.verilog import VerilogError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -136,6 +136,8 @@ def test_committed_delays_agree_with_the_committed_liberty(path):
     stated = {}
     for pin, output, rise, fall in re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text):
         stated[(pin, output, "rise")], stated[(pin, output, "fall")] = float(rise), float(fall)
-    assert stated.keys() == expected.keys() and stated
+    assert stated.keys() == expected.keys()
+    logic = function.read(ROOT / "cells" / path.stem / f"{path.stem}.v.in", path.stem)
+    assert bool(stated) == bool(logic.inputs)
     for key, value in stated.items():
         assert value == pytest.approx(expected[key], abs=0.0005), key
