@@ -39,6 +39,18 @@ Built cells
      - NA, NB 0.92/0.14, PA, PB 0.92/0.14
      - 4
      - 7.2576
+   * - efi_tiehi_1
+     - L_HI = 1
+     - MP 0.15/0.13 drives L_HI with its gate on n, MN 0.15/0.13 holds n
+       low with its gate on L_HI
+     - 3
+     - 5.4432
+   * - efi_tielo_1
+     - L_LO = 0
+     - MN 0.15/0.13 drives L_LO with its gate on n, MP 0.15/0.13 holds n
+       high with its gate on L_LO
+     - 3
+     - 5.4432
 
 The areas are sign-off's figures CELL.area_um2 from its lvs check in
 ``signoff run signoff/efidle.toml``.
@@ -68,6 +80,72 @@ In the last L sweep no pair of lengths leaked less than efi_nand2_eq. Its
 least-state standby power rises with Ln and with Lp, and the pair it chose,
 0.14 um for both, is the shortest that the sweep allows.
 
+Tie cells
+=========
+
+efi_tiehi_1 and efi_tielo_1 hold the inputs of spare gates. Each has two
+devices of the kit's least size, and in the tied state both are fully on with
+no voltage across their channels, so their standby power is the gate current
+of two small devices. The Liberty files built by the .ci/run of commit 9ffd530
+give 1.92 pW at tt and 0.53 pW at ss for either cell, against 58 pW for
+sg13g2_tiehi in the kit's typical Liberty. Sign-off's arcs check does not
+simulate a cell without arcs again, so a unit test holds the typical figure to
+within 2 % of the cell's two extracted devices simulated alone on ideal
+rails.
+The port names are the kit's, so that Yosys and OpenROAD-flow-scripts take the
+cells through TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT.
+
+The single gate column of a tie is split. Its NMOS gate and its PMOS gate are
+different nets, and each gets a poly contact of its own in the gap between the
+rows. The NMOS gate's contact sits low, over the neighbouring column whose
+NMOS diffusion is VSS, and the PMOS gate's contact sits at least Gat.b higher
+in poly, over the other column. Each contact shares its column with a
+diffusion of its own net, so the inner net n and the output each join their
+diffusion to their contact by one straight Metal1 branch. efidle.placer
+refuses a split column where no such pair of columns exists, and one whose
+contacts do not fit one above the other between the rows.
+
+The output of efi_tielo_1 has a single contact on its diffusion. The tie
+contact fault removes it, and sign-off's lvs of efi_tielo_1 must then fail.
+
+Start-up
+--------
+
+Two benches judge the extracted ties, each driving both inputs of an
+efi_nand2_eq. benches/tie_dc.sp takes the operating point, and
+benches/tie_ramp.sp ramps the supply from 0 V in 10 ns, 1 us or 1 ms and runs on
+for 1 us after the ramp. Both run at tt and ss, each at -40 C, 25 C and 125 C,
+through the temperature list of their ``[[spec]]`` rows in
+signoff/efidle.toml, where the limits are given. The distance of L_HI is taken
+from the ramping supply, that of L_LO from VSS.
+
+The ramp bench takes its largest time step as a two-hundredth of the ramp, and
+a repeated pwl source puts a time point every 0.1 ns once the supply is final.
+In a ``signoff sim`` run at ss and -40 C with 5 ns steps through the 10 ns
+ramp, ngspice still had L_LO more than 1 % of VDD from VSS 100 ns after the
+ramp, while with the steps above it settles within about 2 ns. The coarse
+steps misjudge the settling, so they are not used.
+
+The table gives the worst case of each figure over the 18 ramp runs, from the
+spec table of ``signoff run signoff/efidle.toml`` in the .ci/run of commit
+9ffd530. All worst cases fall at ss, -40 C, with the 10 ns ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - efi_tielo_1
+     - efi_tiehi_1
+   * - Greatest distance from the rail
+     - 0.548 V, 0.508 of VDD
+     - 0.476 V, 0.440 of VDD
+   * - Settled within 1 % of VDD, after the ramp
+     - 2.0 ns
+     - 0.015 ns
+
+The settling time is the last time point at which the output is more than
+1 % of VDD from its rail.
+
 Pins
 ====
 
@@ -84,6 +162,10 @@ Pins
    * - Y
      - output
      - Metal1 column from the NMOS to the PMOS diffusion
+   * - L_HI, L_LO
+     - output
+     - Metal1 column from the output diffusion to the poly contact that it
+       drives
    * - VDD, VSS
      - power and ground
      - Metal1 rails 0.44 um wide across the full cell width
@@ -100,13 +182,6 @@ pending list, signoff/pending, until it is built.
    * - Cell
      - Function
      - Description
-   * - efi_tiehi_1, efi_tielo_1
-     - L_HI = 1, L_LO = 0
-     - Two-device ties. A DC bench and a supply-ramp bench judge their start-up
-       at every sign-off corner and also at ss, 1.08 V and -40 C with a 10 ns
-       ramp, where schematic probes showed efi_tielo_1 peaking at 0.45 V for
-       9 ns. Limits on peak voltage and settling time are set as [[spec]] rows
-       when the cells are drawn.
    * - efi_decap_4, efi_decap_8
      - none
      - MOS gate capacitors with long L, 4 and 8 sites.

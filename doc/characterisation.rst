@@ -63,6 +63,11 @@ one in which the output follows the pin.
 Leakage is taken from one operating point for each input state, as described
 under Standby power.
 
+A tie cell has no input, so it has no arc and no input pin. Its Liberty cell
+holds the area, one leakage_power group without a ``when``, and the output pin
+with its constant function, "1" or "0", read from the ``buf`` of 1'b1 or 1'b0
+in its Verilog template.
+
 The runs of a corner are shared by a pool with one worker for each core. Each
 run has its own folder under build/characterise/CORNER/CELL/, which holds its
 deck, its .spiceinit and its ngspice log.

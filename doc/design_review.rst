@@ -7,10 +7,11 @@ table. Each row gives the failing case, its severity, the fix that the plan
 (efidle architecture) takes for it and the test or run that covers it. At
 present the cell template, the rule table, the primitives, the Metal1 channel
 router, the LEF writer, the characteriser, the standby-power measurement, the
-L sweep and the cells efi_inv_1, efi_nand2_eq, efi_nand2_min and efi_nand2_lng
-are built. The cells go through sign-off's drc, abutment, lvs, pex, lef,
-original, logic, liberty, arcs and rebuilt checks, and the planted faults n1
-cut, poly end-cap and pin off metal go through sign-off's faults check. Where the covering part comes later, the row
+L sweep, the tie start-up benches and the cells efi_inv_1, efi_nand2_eq,
+efi_nand2_min, efi_nand2_lng, efi_tiehi_1 and efi_tielo_1 are built. The cells
+go through sign-off's drc, abutment, lvs, pex, lef, original, logic, liberty,
+arcs, spec and rebuilt checks, and the planted faults n1 cut, poly end-cap, pin
+off metal and tie contact go through sign-off's faults check. Where the covering part comes later, the row
 says so, and the finding is held open in the pending list, signoff/pending,
 until that part is built.
 
@@ -169,16 +170,22 @@ plan, with the rule taken and its status.
        them joined.
      - Not built yet. The rule is written into the cell's description, and
        the case is on the pending list, signoff/pending.
-   * - 2
+   * - 2 (S2)
      - The tie start-up benches leave out ss at 1.08 V and -40 C with a
        10 ns ramp. That is the one corner where schematic probes showed
        efi_tielo_1 peaking at 0.45 V for 9 ns (the plan's sections Cells,
        Corners and Sign-off configuration). A tie that extraction or a later
        resize leaves near mid-rail there would pass every tie row.
-     - The tie cells' DC and supply-ramp benches also run in sign-off at that
-       corner, with ``[[spec]]`` limits on peak voltage and settling time.
-       The limits are set when the tie cells are drawn.
-     - Not built yet. The case is on the pending list, signoff/pending.
+     - The tie cells' DC and supply-ramp benches run at -40 C as well as at
+       the corners' own temperatures, with ``[[spec]]`` limits on the
+       excursion and on the distance from the rail from 100 ns after the
+       ramp.
+     - Built. The rows tie_lo_excursion, tie_hi_excursion, tie_lo_settled and
+       tie_hi_settled of signoff/efidle.toml run at ss and -40 C with each
+       ramp, and the worst excursion of both ties falls there with the 10 ns
+       ramp. The rows
+       tie_lo_dc and tie_hi_dc hold the operating point at the same
+       temperatures. doc/cells.rst, section Start-up, gives the worst figures.
 
 Later findings
 ==============

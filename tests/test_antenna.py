@@ -64,6 +64,7 @@ def test_input_gate_area_is_w_times_l(name, pin, area):
 
 
 def test_reader_of_spice_numbers_refuses_a_garbled_one():
-    assert si("55.5f") == pytest.approx(55.5e-15)
+    assert si("55.5f") == pytest.approx(55.5e-15, rel=1e-9, abs=0)
+    assert si("55.5a") == pytest.approx(55.5e-18, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         si("0.1005pp")

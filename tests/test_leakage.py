@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from efidle import function, leakage
+from efidle import function, leakage, liberty, spice
 from efidle.corners import Corner
 from efidle.spice import SimulationError
 
@@ -152,3 +152,25 @@ def test_command_line_refuses_what_it_cannot_measure(argv, message, capsys, tmp_
 def test_command_line_refuses_no_workers():
     with pytest.raises(SystemExit):
         leakage.main(["efi_inv_1", "--workers", "0"])
+
+
+# tie cells, whose Liberty leakage sign-off does not simulate again
+
+@pytest.mark.parametrize("name, tied", [("efi_tiehi_1", {"L_HI": "VDD", "n": "0"}),
+                                        ("efi_tielo_1", {"L_LO": "0", "n": "VDD"})])
+def test_tie_leakage_is_the_gate_power_of_its_devices_on_ideal_rails(name, tied, tmp_path):
+    cell = liberty.read(ROOT / "lib" / "efidle_typ_1p20V_25C.lib").one("cell", name)
+    listed = cell.number("cell_leakage_power")
+
+    # the extracted devices with every net on the rail that the tie holds it at
+    nets = {"VDD": "VDD", "VSS": "0", **tied}
+    devices = []
+    for line in (ROOT / "build" / "extracted" / f"{name}.spice").read_text().splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            devices.append(" ".join([words[0], *(nets[net] for net in words[1:5]), *words[5:]]))
+    assert len(devices) == 2
+    deck = ["* tie devices on ideal rails", *spice.header(TT, []), "vVDD VDD 0 1.2", *devices]
+    deck += spice.control(["let current_VDD = i(vVDD)"], ["current_VDD"], analysis="op")
+    ideal = -1.2 * spice.run(tmp_path / "ideal", deck, ["current_VDD"])["current_VDD"] * 1e12
+    assert listed == pytest.approx(ideal, rel=0.02)

@@ -19,8 +19,8 @@ review with the test that covers each in doc/design_review.rst.
 The machine needs the ihp-sg13g2 kit under `$PDK_ROOT`, Python 3.11, GNU make,
 ngspice with the kit's compiled models, and `signoff`, the sign-off command,
 which judges DRC, abutment, LVS, extraction, LEF, originality, the Liberty and
-Verilog views against fresh simulations, and the committed views. Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+Verilog views against fresh simulations, the project's own benches, and the
+committed views. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which CI prints after every run. The
 Python packages are installed into build/venv from requirements.txt.
 
@@ -65,6 +65,7 @@ or ERROR.
 | tech/ | the rule table and cell template, generated from the kit by the scripts beside them, and the layer table |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | the sign-off configuration and the pending list |
+| benches/ | the tie cells' DC and supply-ramp benches, which sign-off runs on the extracted cells through its [[spec]] rows |
 | tests/ | unit tests, with inputs written here in tests/cases and the planted faults in tests/faults |
 | reports/ | the L sweep's table of every pair, generated |
 | doc/ | cell descriptions, characterisation, the L sweep report and the design review |
