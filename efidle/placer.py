@@ -50,7 +50,6 @@ class _Row:
     """One row of devices as placed: nets between the gates, devices, widths and finger shapes."""
 
     kind: str
-    rail: str
     nets: list
     devices: list
     widths: list
@@ -75,17 +74,17 @@ def _split(row, name):
     return nets, devices
 
 
-def _rows(cell):
-    nets_n, devices_n = _split(cell.nmos, "NMOS")
-    nets_p, devices_p = _split(cell.pmos, "PMOS")
+def _rows(nmos, pmos):
+    nets_n, devices_n = _split(nmos, "NMOS")
+    nets_p, devices_p = _split(pmos, "PMOS")
     if len(devices_n) != len(devices_p):
         raise LayoutError("NMOS and PMOS rows need the same number of gate columns")
-    return (_Row("n", "VSS", nets_n, devices_n, [nm(device.w) for device in devices_n]),
-            _Row("p", "VDD", nets_p, devices_p, [nm(device.w) for device in devices_p]))
+    return (_Row("n", nets_n, devices_n, [nm(device.w) for device in devices_n]),
+            _Row("p", nets_p, devices_p, [nm(device.w) for device in devices_p]))
 
 
 def place(cell, rules, template):
-    row_n, row_p = _rows(cell)
+    row_n, row_p = _rows(cell.nmos, cell.pmos)
     bounds = _bounds(rules, template)
     _check_sizes(rules, row_n, row_p, bounds)
     width = cell.sites * template.site_width
@@ -333,11 +332,8 @@ def _left(rules, width, steps):
 
 def least_sites(nmos, pmos, rules, template):
     """The fewest sites that hold the rows' gate columns."""
-    _, devices_n = _split(nmos, "NMOS")
-    _, devices_p = _split(pmos, "PMOS")
-    if len(devices_n) != len(devices_p):
-        raise LayoutError("NMOS and PMOS rows need the same number of gate columns")
-    steps = _steps(devices_n, devices_p, rules)
+    row_n, row_p = _rows(nmos, pmos)
+    steps = _steps(row_n.devices, row_p.devices, rules)
     sites = 1
     while _left(rules, sites * template.site_width, steps) is None:
         sites += 1
