@@ -40,7 +40,7 @@ views: lib
 	cp build/lib/efidle_*.lib lib/
 	cp $(foreach cell,$(LOGIC_CELLS),build/verilog/$(cell).v) verilog/
 
-# the L sweep rewrites efi_nand2_lng's lengths and its report; it is neither part of make nor of CI
+# the L sweep rewrites efi_nand2_lng's schematic and its report; it is neither part of make nor of CI
 lsweep: venv
 	$(RUN) -m efidle.lsweep
 

@@ -66,15 +66,16 @@ finger of efi_nand2_min is narrower than a contact, so each diffusion column
 is a dog-bone whose Activ widens to hold its contact. Its gate columns are on a
 0.57 um pitch, which keeps the widened Activ Gat.d from the gate poly.
 
-efi_nand2_lng has efi_nand2_eq's widths, and its lengths are read from
-cells/efi_nand2_lng/lengths.toml, which the L sweep writes (doc/lsweep.rst).
-The cell takes the fewest sites that hold its gate columns, so lengths up to
-0.30 um fit 4 sites and lengths up to 0.55 um fit 5. A missing or unreadable
-lengths.toml, or a length outside 0.14 to 1.00 um or off the 0.005 um grid,
-stops the build with the file named, and no GDS or LEF of the cell is left.
-The schematic cells/efi_nand2_lng/efi_nand2_lng.spice is written by hand with
-the same lengths, so a new sweep result shows up as an lvs failure until the
-schematic follows it.
+efi_nand2_lng has efi_nand2_eq's widths at the lengths that the L sweep chose
+(doc/lsweep.rst). The sweep writes the cell's schematic,
+cells/efi_nand2_lng/efi_nand2_lng.spice, as efi_nand2_eq's with the chosen
+lengths, and the layout reads its lengths from that schematic, so a new sweep
+result reaches both with no hand edit. The cell takes the fewest sites that hold
+its gate columns, so lengths up to 0.30 um fit 4 sites and lengths up to
+0.55 um fit 5. A missing or unreadable schematic, devices of one type with
+different lengths, or a length outside the sweep's range of 0.14 to 1.00 um or
+off the 0.005 um grid stops the build with the file named, and no GDS or LEF of
+the cell is left.
 
 In the last L sweep no pair of lengths leaked less than efi_nand2_eq. Its
 least-state standby power rises with Ln and with Lp, and the pair it chose,
@@ -121,10 +122,49 @@ from the ramping supply, that of L_LO from VSS.
 
 The ramp bench takes its largest time step as a two-hundredth of the ramp, and
 a repeated pwl source puts a time point every 0.1 ns once the supply is final.
-In a ``signoff sim`` run at ss and -40 C with 5 ns steps through the 10 ns
-ramp, ngspice still had L_LO more than 1 % of VDD from VSS 100 ns after the
-ramp, while with the steps above it settles within about 2 ns. The coarse
-steps misjudge the settling, so they are not used.
+The fine step is what keeps the figures right. The table below gives L_LO at
+ss, 1.08 V and -40 C from ``signoff sim`` runs of copies of the bench with the
+step or the grid source changed, on the cells as extracted at commit 61b2f11.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - Grid source
+     - Peak, 10 ns ramp
+     - Settled after, 10 ns ramp
+     - Distance 100 ns late, 10 ns ramp
+     - Peak, 1 us ramp
+   * - ramp / 200
+     - kept
+     - 0.548 V
+     - 2.02 ns
+     - 0.00003 % of VDD
+     - 0.453 V
+   * - ramp / 200
+     - removed
+     - 0.548 V
+     - 1.98 ns
+     - 0.00003 % of VDD
+     - 0.453 V
+   * - ramp / 2
+     - kept
+     - 0.540 V
+     - 1.22 ns
+     - 0.00003 % of VDD
+     - 0.264 V
+   * - ramp / 2
+     - removed
+     - 0.539 V
+     - 148 ns
+     - 1.15 % of VDD
+     - 0.264 V
+
+Coarse steps misjudge the peak and the settling time whether the grid source is
+there or not, and only with the grid source removed as well do they leave L_LO
+unsettled 100 ns after the ramp. With the fine step the grid source moves the
+settling time by 0.04 ns. It is kept because it resolves the settling time to
+0.1 ns whatever the ramp.
 
 The table gives the worst case of each figure over the 18 ramp runs, from the
 spec table of ``signoff run signoff/efidle.toml`` in the .ci/run of commit

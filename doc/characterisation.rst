@@ -103,7 +103,8 @@ Figures
    * - cell_leakage_power
      - The mean over the input states.
    * - area
-     - The cell's sites times the site width times the row height.
+     - The width times the height of the cell's MACRO in the LEF that the
+       layout step wrote, build/lef/NAME.lef.
 
 Errors
 ======

@@ -1,35 +1,18 @@
 import argparse
 import importlib.util
-import re
 import sys
 from pathlib import Path
 
 import gdstk
 
 from efidle import lef, placer, router
+from efidle.netlist import NetlistError, read_ports
 from efidle.placer import RAILS, Cell, Mos
 from efidle.primitives import LayoutError
 from efidle.router import RouteError
 from efidle.tech import ROOT, TechError, load_layers, load_rules, load_template, write_atomic
 
-__all__ = ["Cell", "Mos", "build", "least_sites", "read_ports"]
-
-
-def read_ports(path, name):
-    """Port order of the .subckt NAME in a SPICE file, continuation lines joined."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise LayoutError(f"{path}: schematic missing") from None
-    joined = re.sub(r"\n\+", " ", text)
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = [word for word in words[2:] if "=" not in word]
-            if not ports:
-                raise LayoutError(f"{path}: .subckt {name} has no ports")
-            return ports
-    raise LayoutError(f"{path}: no .subckt {name}")
+__all__ = ["Cell", "Mos", "build", "least_sites"]
 
 
 def load_cell(folder):
@@ -110,7 +93,7 @@ def main(argv=None):
     for name in names:
         try:
             build(name, Path(args.out))
-        except (LayoutError, RouteError, TechError, lef.LefError) as error:
+        except (LayoutError, NetlistError, RouteError, TechError, lef.LefError) as error:
             print(f"efidle.layout: {name}: {error}", file=sys.stderr)
             return 1
         print(f"efidle.layout: {name}")

@@ -6,9 +6,8 @@ from pathlib import Path
 
 from efidle import function, selection, spice
 from efidle.corners import CornerError, positive, read_corners, workers
+from efidle.netlist import NetlistError, read_ports
 from efidle.spice import SimulationError
-from efidle.layout import read_ports
-from efidle.primitives import LayoutError
 from efidle.tech import ROOT
 
 RAILS = ("VDD", "VSS")
@@ -107,7 +106,7 @@ def circuit(name, netlist, cells=ROOT / "cells"):
     try:
         ports = tuple(read_ports(netlist, name))
         logic = function.read(Path(cells) / name / f"{name}.v.in", name)
-    except (LayoutError, function.FunctionError) as error:
+    except (NetlistError, function.FunctionError) as error:
         raise LeakageError(str(error)) from None
     missing = [net for net in (*RAILS, *logic.inputs) if net not in ports]
     if missing:

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 from efidle.geometry import Rect
 
 
@@ -78,3 +81,21 @@ def library(macros):
         lines += block + [""]
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"
+
+
+def size(path, name):
+    """(width, height) in um of MACRO NAME in a LEF file."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LefError(f"{path}: missing; run make layout") from None
+    macro = re.search(rf"^MACRO {re.escape(name)}\n(.*?)^END {re.escape(name)}$", text, re.M | re.S)
+    if not macro:
+        raise LefError(f"{path}: no MACRO {name}")
+    found = re.findall(r"^  SIZE ([0-9.]+) BY ([0-9.]+) ;$", macro.group(1), re.M)
+    if len(found) != 1:
+        raise LefError(f"{path}: MACRO {name} needs one SIZE line of the form SIZE W BY H ;")
+    width, height = (float(value) for value in found[0])
+    if width <= 0 or height <= 0:
+        raise LefError(f"{path}: MACRO {name} has an empty SIZE")
+    return width, height

@@ -34,7 +34,7 @@ def schematic_as_extracted(tmp_path, name="efi_inv_1", text=None):
 
 def run_small(tmp_path, extracted, **options):
     return characterise(TT, ["efi_inv_1"], out=tmp_path / "lib", work=tmp_path / "work",
-                        extracted=extracted, pool_size=2, grid=corner_grid(), **options)
+                        extracted=extracted, lefs=ROOT / "lef", pool_size=2, grid=corner_grid(), **options)
 
 
 def stale_liberty(tmp_path):
@@ -242,21 +242,14 @@ def test_missing_extraction_is_named(tmp_path):
         run_small(tmp_path, tmp_path / "none")
 
 
+def test_missing_lef_is_named(tmp_path):
+    with pytest.raises(CharacteriseError, match="efi_inv_1.lef: missing; run make layout"):
+        read_device("efi_inv_1", extracted=schematic_as_extracted(tmp_path), lefs=tmp_path)
+
+
 def test_command_refuses_an_unknown_corner(capsys):
     assert command.main(["efi_inv_1", "--corner", "nokit"]) == 1
     assert "no corner nokit" in capsys.readouterr().err
-
-
-# second calculation of the area
-
-def test_liberty_area_is_lef_width_times_height():
-    text = (ROOT / "lib" / "efidle_typ_1p20V_25C.lib").read_text()
-    areas = dict(re.findall(r"cell \((\w+)\) \{\s*area : ([\d.]+);", text))
-    assert areas
-    for name, area in areas.items():
-        lef = (ROOT / "lef" / f"{name}.lef").read_text()
-        width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef).groups())
-        assert float(area) == pytest.approx(width * height, abs=1e-4), name
 
 
 SHORT_DECK = ["* rc", ".tran 0.002n 6.108n 0 0.002n", ".end"]

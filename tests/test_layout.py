@@ -1,10 +1,11 @@
+import re
 import shutil
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from efidle.layout import build, main, read_ports
+from efidle.layout import build, main
 from efidle.primitives import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,19 +37,6 @@ def test_nand2_labels_n1_low_in_its_column(tmp_path):
     assert 500 <= texts["n1"].y <= 850
 
 
-def test_schematic_without_the_subckt_is_refused(tmp_path):
-    schematic = tmp_path / "x.spice"
-    schematic.write_text(".subckt other A Y VDD VSS\n.ends\n")
-    with pytest.raises(LayoutError, match="no .subckt efi_inv_1"):
-        read_ports(schematic, "efi_inv_1")
-
-
-def test_ports_read_across_continuation_lines(tmp_path):
-    schematic = tmp_path / "x.spice"
-    schematic.write_text(".subckt efi_x A B\n+ Y VDD VSS\n.ends\n")
-    assert read_ports(schematic, "efi_x") == ["A", "B", "Y", "VDD", "VSS"]
-
-
 def bad_cell(tmp_path, description):
     folder = tmp_path / "cells" / "efi_bad"
     folder.mkdir(parents=True)
@@ -75,32 +63,36 @@ def test_garbled_layout_file_names_itself(tmp_path):
         build("efi_bad", tmp_path / "out", cells=cells)
 
 
-def long_nand2(tmp_path, lengths):
+def long_nand2(tmp_path, pmos_length):
+    """A copy of efi_nand2_lng whose schematic gives its PMOS another length, or has no schematic for None."""
     folder = tmp_path / "cells" / "efi_nand2_lng"
     shutil.copytree(ROOT / "cells" / "efi_nand2_lng", folder)
-    if lengths is None:
-        (folder / "lengths.toml").unlink()
+    schematic = folder / "efi_nand2_lng.spice"
+    if pmos_length is None:
+        schematic.unlink()
     else:
-        (folder / "lengths.toml").write_text(lengths)
+        lines = [re.sub(r"\bl=\S+", f"l={pmos_length}", line) if "sg13_lv_pmos" in line else line
+                 for line in schematic.read_text().splitlines()]
+        schematic.write_text("\n".join(lines) + "\n")
     stale = tmp_path / "out" / "gds" / "efi_nand2_lng.gds"
     stale.parent.mkdir(parents=True)
     stale.write_text("stale")
     return tmp_path / "cells", stale
 
 
-@pytest.mark.parametrize("lengths, message", [
-    (None, "lengths.toml: missing"),
-    ("ln = 0.14\nlp =\n", "lengths.toml: not readable TOML"),
-    ("ln = 0.14\nlp = 0.02\n", "lengths.toml: lp must be a length"),
+@pytest.mark.parametrize("pmos_length, message", [
+    (None, "efi_nand2_lng.spice: missing"),
+    ("", "efi_nand2_lng.spice: unreadable instance line"),
+    ("0.02u", "efi_nand2_lng.spice: sg13_lv_pmos length 0.02 um is outside"),
 ])
-def test_long_nand2_without_good_lengths_writes_no_gds(tmp_path, lengths, message):
-    cells, stale = long_nand2(tmp_path, lengths)
+def test_long_nand2_without_good_lengths_writes_no_gds(tmp_path, pmos_length, message):
+    cells, stale = long_nand2(tmp_path, pmos_length)
     with pytest.raises(LayoutError, match=message):
         build("efi_nand2_lng", tmp_path / "out", cells=cells)
     assert not stale.exists()
 
 
 def test_long_nand2_widens_for_long_lengths(tmp_path):
-    cells, _ = long_nand2(tmp_path, "ln = 0.14\nlp = 0.5\n")
+    cells, _ = long_nand2(tmp_path, "0.5u")
     placement, _ = build("efi_nand2_lng", tmp_path / "out", cells=cells)
     assert placement.width == 5 * 480

@@ -103,7 +103,7 @@ def test_netlist_without_a_rail_port_is_refused(tmp_path):
 
 
 def test_missing_netlist_is_refused(tmp_path):
-    with pytest.raises(leakage.LeakageError, match="schematic missing"):
+    with pytest.raises(leakage.LeakageError, match="none.spice: missing"):
         leakage.circuit("efi_inv_1", tmp_path / "none.spice")
 
 

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -6,6 +7,8 @@ from efidle import lef
 from efidle.geometry import Rect
 from efidle.layout import build
 from efidle.tech import nm
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def parse_pins(text):
@@ -66,3 +69,29 @@ def test_antenna_lines_follow_the_direction():
     assert lef.antenna("INPUT", 119600, 0) == ["ANTENNAMODEL OXIDE1 ;", "  ANTENNAGATEAREA 0.1196 LAYER Metal1 ;"]
     assert lef.antenna("OUTPUT", 0, 662400) == ["ANTENNADIFFAREA 0.6624 LAYER Metal1 ;"]
     assert lef.antenna("INOUT", 119600, 662400) == []
+
+
+# size reader
+
+def test_size_is_read_from_its_macro():
+    assert lef.size(ROOT / "lef" / "efi_nand2_eq.lef", "efi_nand2_eq") == (1.92, 3.78)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("MACRO efi_x\n  SIZE 1.44 BY 3.78 ;\nEND efi_x\n", "no MACRO efi_inv_1"),
+    ("MACRO efi_inv_1\n  CLASS CORE ;\nEND efi_inv_1\n", "MACRO efi_inv_1 needs one SIZE line"),
+    ("MACRO efi_inv_1\n  SIZE 1.44 3.78 ;\nEND efi_inv_1\n", "MACRO efi_inv_1 needs one SIZE line"),
+    ("MACRO efi_inv_1\n  SIZE 1.44 BY 3.78 ;\n  SIZE 1.92 BY 3.78 ;\nEND efi_inv_1\n", "MACRO efi_inv_1 needs one SIZE line"),
+    ("MACRO efi_inv_1\n  SIZE 0 BY 3.78 ;\nEND efi_inv_1\n", "MACRO efi_inv_1 has an empty SIZE"),
+    ("MACRO efi_inv_1\n  SIZE 1.44 BY 3.78 ;\n", "no MACRO efi_inv_1"),
+])
+def test_garbled_size_is_refused(tmp_path, text, message):
+    path = tmp_path / "efi_inv_1.lef"
+    path.write_text(text)
+    with pytest.raises(lef.LefError, match=f"{path}: {message}"):
+        lef.size(path, "efi_inv_1")
+
+
+def test_missing_lef_is_named(tmp_path):
+    with pytest.raises(lef.LefError, match="none.lef: missing; run make layout"):
+        lef.size(tmp_path / "none.lef", "efi_inv_1")

@@ -2,14 +2,13 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from efidle import function, leakage, liberty, selection, spice
+from efidle import function, leakage, lef, liberty, selection, spice
 from efidle.characterise import decks
 from efidle.characterise.decks import Device
 from efidle.corners import workers
+from efidle.netlist import NetlistError, read_ports
 from efidle.spice import SimulationError
-from efidle.layout import load_cell, read_ports
-from efidle.primitives import LayoutError
-from efidle.tech import ROOT, TechError, load_template, write_atomic
+from efidle.tech import ROOT, write_atomic
 
 # the kit's table templates that efidle's tables take their grids and names from
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -84,7 +83,8 @@ def read_grid(corner, path=None):
     return Grid(slews, loads, thresholds)
 
 
-def read_device(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracted"):
+def read_device(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracted", lefs=ROOT / "build" / "lef"):
+    """The cell's extracted netlist, ports and logic, with its area from the LEF that the layout step wrote."""
     folder = Path(cells) / name
     netlist = Path(extracted) / f"{name}.spice"
     if not netlist.is_file():
@@ -93,14 +93,12 @@ def read_device(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracte
         ports = tuple(read_ports(folder / f"{name}.spice", name))
         extracted_ports = tuple(read_ports(netlist, name))
         logic = function.read(folder / f"{name}.v.in", name)
-        sites = load_cell(folder).sites
-        template = load_template()
-    except (LayoutError, function.FunctionError, TechError) as error:
+        width, height = lef.size(Path(lefs) / f"{name}.lef", name)
+    except (NetlistError, function.FunctionError, lef.LefError) as error:
         raise CharacteriseError(str(error)) from None
     if extracted_ports != ports:
         raise CharacteriseError(f"{netlist}: ports {list(extracted_ports)} differ from the schematic's {list(ports)}")
-    area = sites * template.site_width * template.height / 1e6
-    return Device(name, ports, str(netlist), logic), area
+    return Device(name, ports, str(netlist), logic), width * height
 
 
 @dataclass(frozen=True)
@@ -227,13 +225,13 @@ def describe(device, corner, grid, jobs, results, area):
 
 
 def characterise(corner, names, out=ROOT / "build" / "lib", work=ROOT / "build" / "characterise",
-                 cells=ROOT / "cells", extracted=ROOT / "build" / "extracted", pool_size=None,
-                 limit=spice.POINT_LIMIT, grid=None):
+                 cells=ROOT / "cells", extracted=ROOT / "build" / "extracted", lefs=ROOT / "build" / "lef",
+                 pool_size=None, limit=spice.POINT_LIMIT, grid=None):
     """Write one corner's Liberty file from fresh ngspice runs; on any failure no file is left."""
     target = Path(out) / corner.liberty
     target.unlink(missing_ok=True)
     grid = grid or read_grid(corner)
-    devices = [read_device(name, cells, extracted) for name in names]
+    devices = [read_device(name, cells, extracted, lefs) for name in names]
     jobs = {}
     for device, _ in devices:
         jobs.update({(device.name, *key): job for key, job in plan(device, corner, grid, work, limit).items()})

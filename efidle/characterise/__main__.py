@@ -17,6 +17,7 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build" / "characterise"))
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--lefs", default=str(ROOT / "build" / "lef"), help="the built LEF, which gives each area")
     parser.add_argument("--workers", type=positive, default=workers())
     parser.add_argument("--limit", type=int, default=POINT_LIMIT, help="time points a transient may take")
     args = parser.parse_args(argv)
@@ -28,8 +29,8 @@ def main(argv=None):
             raise CornerError(f"{args.config}: no corner {', '.join(sorted(unknown))}")
         for corner in chosen:
             target, runs, seconds = characterise(corner, args.cells, Path(args.out), Path(args.work),
-                                                 Path(args.cells_dir), Path(args.extracted),
-                                                 args.workers, args.limit)
+                                                 Path(args.cells_dir), Path(args.extracted), Path(args.lefs),
+                                                 pool_size=args.workers, limit=args.limit)
             print(f"efidle.characterise: {corner.name}: {target}, {runs} ngspice runs "
                   f"in {seconds:.1f} s on {args.workers} workers")
     except (CharacteriseError, CornerError) as error:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from efidle import leakage
 from efidle.corners import CornerError, positive, read_corners, workers
-from efidle.lsweep import (LENGTHS, PLOT, REPORT, TABLE, SweepError, lengths_text, pick, read_table, sweep,
+from efidle.lsweep import (PLOT, REPORT, SCHEMATIC, TABLE, SweepError, pick, read_table, schematic_text, sweep,
                            table_text)
 from efidle.lsweep import report
 from efidle.spice import SimulationError
@@ -42,7 +42,7 @@ def main(argv=None):
         table = read_table(TABLE)
         chosen = pick(table)
         report.write(table, chosen, run, REPORT, PLOT)
-        write_atomic(LENGTHS, lambda path: Path(path).write_text(lengths_text(chosen, run)))
+        write_atomic(SCHEMATIC, lambda path: Path(path).write_text(schematic_text(chosen, run)))
     except (SweepError, SimulationError, CornerError, leakage.LeakageError) as error:
         print(f"efidle.lsweep: {error}", file=sys.stderr)
         return 1

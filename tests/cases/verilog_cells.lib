@@ -101,4 +101,10 @@ library (verilog_cells) {
       }
     }
   }
+  cell (efi_tie_case) {
+    pin (L_HI) {
+      direction : "output";
+      function : "1";
+    }
+  }
 }

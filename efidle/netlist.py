@@ -1,0 +1,69 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    """One subcircuit instance: its name, nets in order, model and parameters as written."""
+
+    name: str
+    nets: tuple
+    model: str
+    parameters: tuple
+
+    def parameter(self, key):
+        for name, value in self.parameters:
+            if name == key:
+                return value
+        return None
+
+
+def _lines(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"{path}: missing") from None
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
+def _header(lines, path, name):
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return index, words
+    raise NetlistError(f"{path}: no .subckt {name}")
+
+
+def read_ports(path, name):
+    """Port order of the .subckt NAME in a SPICE file, continuation lines joined."""
+    _, words = _header(_lines(path), path, name)
+    ports = [word for word in words[2:] if "=" not in word]
+    if not ports:
+        raise NetlistError(f"{path}: .subckt {name} has no ports")
+    return ports
+
+
+def read_devices(path, name):
+    """The X instances of the .subckt NAME, up to its .ends."""
+    lines = _lines(path)
+    start, _ = _header(lines, path, name)
+    devices = []
+    for line in lines[start + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            return devices
+        if not words[0].lower().startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = [tuple(word.split("=", 1)) for word in words[1:] if "=" in word]
+        if len(positional) < 2 or any(not key or not value for key, value in parameters):
+            raise NetlistError(f"{path}: unreadable instance line: {line.strip()}")
+        devices.append(Device(words[0], tuple(positional[:-1]), positional[-1], tuple(parameters)))
+    raise NetlistError(f"{path}: .subckt {name} has no .ends")

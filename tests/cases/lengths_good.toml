@@ -1,3 +1,0 @@
-# lengths written for a test
-ln = 0.14
-lp = 0.35

@@ -51,7 +51,7 @@ or ERROR.
 | `make characterise` | both Liberty files under build/lib, with each run's deck and log under build/characterise |
 | `make verilog` | build/verilog/NAME.v from the typical Liberty |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which sign-off holds equal to a rebuild |
-| `make lsweep` | the L sweep, which rewrites cells/efi_nand2_lng/lengths.toml, reports/lsweep.csv, doc/lsweep.rst and doc/lsweep.svg; it is not part of `make` or CI and takes about three minutes on 8 cores |
+| `make lsweep` | the L sweep, which rewrites the schematic cells/efi_nand2_lng/efi_nand2_lng.spice, reports/lsweep.csv, doc/lsweep.rst and doc/lsweep.svg; it is not part of `make` or CI and takes about three minutes on 8 cores |
 | `make tech` | regenerates tech/rules.toml and tech/template.toml from the kit |
 | `make unit` | the unit tests alone |
 | `make signoff` | sign-off alone |
@@ -61,7 +61,7 @@ or ERROR.
 | folder | holds |
 |---|---|
 | cells/NAME/ | the schematic NAME.spice, layout.py (device order and sizes) and the Verilog template NAME.v.in |
-| efidle/ | the Python package: primitives, placer, router, LEF writer, layout driver, characteriser, standby-power measurement, L sweep, Liberty reader and writer, and the Verilog writer |
+| efidle/ | the Python package: netlist reader, primitives, placer, router, LEF writer, layout driver, characteriser, standby-power measurement, L sweep, Liberty reader and writer, and the Verilog writer |
 | tech/ | the rule table and cell template, generated from the kit by the scripts beside them, and the layer table |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | the sign-off configuration and the pending list |
@@ -70,8 +70,7 @@ or ERROR.
 | reports/ | the L sweep's table of every pair, generated |
 | doc/ | cell descriptions, characterisation, the L sweep report and the design review |
 
-Committed views, tech/rules.toml, tech/template.toml and the L sweep's files
-are generated files. After a change that moves them, run `make tech`,
-`make views` or `make lsweep` and commit the result. When the L sweep picks new
-lengths, cells/efi_nand2_lng/efi_nand2_lng.spice is edited by hand to match,
-and sign-off's lvs fails until it does.
+Committed views, tech/rules.toml, tech/template.toml and the L sweep's files,
+the schematic of efi_nand2_lng among them, are generated files. After a change
+that moves them, run `make tech`, `make views` or `make lsweep` and commit the
+result. The layout of efi_nand2_lng reads its lengths from that schematic.
