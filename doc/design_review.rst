@@ -215,3 +215,100 @@ case.
      - A unit test compares every output's ANTENNADIFFAREA with the sum of
        ad and as in build/extracted/NAME.spice for every logic cell, and one
        input of each of three cells against W times L worked by hand.
+
+Review of the rivals and the ties
+=================================
+
+A reading of the code, tests and documents after the rivals and the tie cells
+were built found seven faults. Each is mended, and the table gives the test or
+run that now covers it.
+
+.. list-table:: Findings of the review of the rivals and the ties
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - RT1
+     - No check of the L sweep's delay could fail. Its test accepted any
+       reference delay from 20 to 500 ps and sign-off does not simulate the
+       sweep's deck, yet that delay sets the screen at 1.5 times
+       efi_nand2_eq's and is reported. A deck that measured at 20 % or drove
+       eight inverter inputs would have passed.
+     - Medium
+     - Each of the four delays of the sweep's deck on efi_nand2_eq is
+       compared with the typical Liberty of efi_nand2_eq at the sweep's slew
+       of 0.0966 ns and a load of four times efi_inv_1's input capacitance,
+       taken linearly between the two load points around it. The two must
+       agree within 5 %. In a run of the deck at commit 2f9c8a3 they
+       differed by at most 1.2 % (75.94 against 76.83 ps for A rising),
+       although the sweep runs the schematic into real inverter gates and the
+       Liberty the extraction into a lumped capacitance. The rise and fall of
+       one input lie 7 % apart in the Liberty.
+     - Two tests in tests/test_lsweep.py, one for each arc and one for the
+       sweep's worst delay, fresh and as committed. Copies of the deck with
+       eight loads, with 20 % thresholds and with the output's crossings
+       swapped each failed both.
+   * - RT2
+     - A unit test compared the Liberty area with the LEF size, which is a
+       comparison that sign-off's liberty check makes for every cell and
+       corner.
+     - Low
+     - The test is removed. The characteriser now takes each area from the
+       built LEF.
+     - Sign-off's liberty check.
+   * - RT3
+     - doc/cells.rst said that a length outside 0.14 to 1.00 um stops the
+       build, but the lengths reader took anything above 0.13 um, and a test
+       required 0.135 um to be read.
+     - Low
+     - A length must lie within the sweep's range, 0.14 to 1.00 um.
+     - Tests in tests/test_lsweep.py read 0.14 and 1.00 um and refuse
+       0.135 and 1.005 um.
+   * - RT4
+     - The tie ramp bench and doc/cells.rst said that coarser time steps
+       left L_LO unsettled 100 ns after a 10 ns ramp. With steps of half the
+       ramp and the grid source kept, L_LO settles after 1.22 ns, and it is
+       left unsettled only when the grid source is removed too.
+     - Low
+     - The bench and the document say that the fine step keeps the peak and
+       the settling time right, and that the grid source resolves the
+       settling time to 0.1 ns.
+     - Four ``signoff sim`` runs at ss and -40 C, with the step at ramp / 200
+       and ramp / 2, each with the grid source and without it. doc/cells.rst,
+       section Start-up, gives their figures.
+   * - RT5
+     - The Verilog models of the tie cells said that their delays were taken
+       from Liberty tables at a stated slew and load, although they have no
+       arc and no specify block, and a test required the phrase in every
+       model.
+     - Low
+     - The slew and load are stated only for a cell with arcs. A cell without
+       arcs is said to have none.
+     - A test in tests/test_verilog.py fills a template of a cell without
+       arcs, and the test of the committed models requires the stated point
+       exactly where the Liberty gives a delay.
+   * - RT6
+     - The lengths of efi_nand2_lng lived in the sweep's lengths file and in
+       the hand-written schematic, so a new sweep left the library failing
+       lvs until somebody edited the schematic.
+     - Medium
+     - The L sweep writes the schematic from efi_nand2_eq's with the chosen
+       lengths, and the layout reads its lengths from it. The lengths file
+       is gone.
+     - A test in tests/test_lsweep.py writes the schematic for 0.15 and
+       0.20 um through the sweep's writer and builds the cell from it; the
+       gate area on A and on B is 0.92 times 0.35 um². A second test holds
+       the committed schematic equal to the writer's text for the committed
+       sweep's pick.
+   * - RT7
+     - efidle.leakage, efidle.lsweep and efidle.characterise read a
+       subcircuit's ports through efidle.layout, so every simulation module
+       loaded gdstk and the layout code.
+     - Low
+     - efidle.netlist reads ports and devices, with its own NetlistError.
+     - A test in tests/test_netlist.py imports the three modules in a fresh
+       interpreter and finds neither gdstk nor any layout module loaded.
