@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,11 +23,20 @@ class Device:
 
 
 def _lines(path):
+    """Lines with their continuations joined; a continuation after a comment line joins the line before it."""
     try:
         text = Path(path).read_text()
     except FileNotFoundError:
         raise NetlistError(f"{path}: missing") from None
-    return re.sub(r"\n\+", " ", text).splitlines()
+    lines, last = [], None
+    for line in text.splitlines():
+        if line.startswith("+") and last is not None:
+            lines[last] += " " + line[1:]
+            continue
+        if not line.lstrip().startswith("*"):
+            last = len(lines)
+        lines.append(line)
+    return lines
 
 
 def _header(lines, path, name):

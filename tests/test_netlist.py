@@ -45,11 +45,11 @@ def test_devices_of_a_schematic_keep_nets_model_and_sizes():
     assert (devices[2].parameter("w"), devices[2].parameter("l"), devices[2].parameter("nf")) == ("0.92u", "0.13u", None)
 
 
-def test_devices_stop_at_their_own_ends(tmp_path):
+def test_devices_join_continuations_across_comments_and_stop_at_their_own_ends(tmp_path):
     path = schematic(tmp_path, ".subckt efi_x A Y\nXN Y A VSS VSS sg13_lv_nmos w=1u\n* note\n"
                                "+ l=0.2u\n.ends efi_x\n.subckt efi_y A Y\nXP Y A VDD VDD sg13_lv_pmos\n.ends\n")
     devices = read_devices(path, "efi_x")
-    assert [(device.name, device.parameter("l")) for device in devices] == [("XN", None)]
+    assert [(device.name, device.parameter("l")) for device in devices] == [("XN", "0.2u")]
 
 
 @pytest.mark.parametrize("text, message", [

@@ -17,7 +17,7 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build" / "characterise"))
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
-    parser.add_argument("--lefs", default=str(ROOT / "build" / "lef"), help="the built LEF, which gives each area")
+    parser.add_argument("--lefs", default=str(ROOT / "build" / "lef"), help="folder of the built LEF, which gives each cell's area")
     parser.add_argument("--workers", type=positive, default=workers())
     parser.add_argument("--limit", type=int, default=POINT_LIMIT, help="time points a transient may take")
     args = parser.parse_args(argv)
