@@ -13,13 +13,7 @@ class Device:
     name: str
     nets: tuple
     model: str
-    parameters: tuple
-
-    def parameter(self, key):
-        for name, value in self.parameters:
-            if name == key:
-                return value
-        return None
+    parameters: dict
 
 
 def _lines(path):
@@ -70,8 +64,8 @@ def read_devices(path, name):
         if not words[0].lower().startswith("x"):
             continue
         positional = [word for word in words[1:] if "=" not in word]
-        parameters = [tuple(word.split("=", 1)) for word in words[1:] if "=" in word]
-        if len(positional) < 2 or any(not key or not value for key, value in parameters):
+        pairs = [word.split("=", 1) for word in words[1:] if "=" in word]
+        if len(positional) < 2 or any(not key or not value for key, value in pairs):
             raise NetlistError(f"{path}: unreadable instance line: {line.strip()}")
-        devices.append(Device(words[0], tuple(positional[:-1]), positional[-1], tuple(parameters)))
+        devices.append(Device(words[0], tuple(positional[:-1]), positional[-1], dict(pairs)))
     raise NetlistError(f"{path}: .subckt {name} has no .ends")

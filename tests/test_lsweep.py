@@ -217,8 +217,8 @@ def test_sweep_result_reaches_the_schematic_and_the_layout(tmp_path):
     schematic.write_text(lsweep.schematic_text(row, "a run written for a test"))
 
     devices = read_devices(schematic, "efi_nand2_lng")
-    assert {(device.model, device.parameter("l")) for device in devices} == {("sg13_lv_nmos", "0.15u"),
-                                                                              ("sg13_lv_pmos", "0.20u")}
+    lengths = {(device.model, device.parameters.get("l")) for device in devices}
+    assert lengths == {("sg13_lv_nmos", "0.15u"), ("sg13_lv_pmos", "0.20u")}
     assert read_ports(schematic, "efi_nand2_lng") == read_ports(lsweep.SOURCE, "efi_nand2_eq")
 
     placement, _ = build("efi_nand2_lng", tmp_path / "out", cells=tmp_path / "cells")

@@ -42,14 +42,14 @@ def test_devices_of_a_schematic_keep_nets_model_and_sizes():
     devices = read_devices(ROOT / "cells" / "efi_nand2_eq" / "efi_nand2_eq.spice", "efi_nand2_eq")
     assert [device.name for device in devices] == ["XNA", "XNB", "XPA", "XPB"]
     assert devices[1].nets == ("n1", "B", "VSS", "VSS") and devices[1].model == "sg13_lv_nmos"
-    assert (devices[2].parameter("w"), devices[2].parameter("l"), devices[2].parameter("nf")) == ("0.92u", "0.13u", None)
+    assert devices[2].parameters == {"w": "0.92u", "l": "0.13u", "ng": "1", "m": "1"}
 
 
 def test_devices_join_continuations_across_comments_and_stop_at_their_own_ends(tmp_path):
     path = schematic(tmp_path, ".subckt efi_x A Y\nXN Y A VSS VSS sg13_lv_nmos w=1u\n* note\n"
                                "+ l=0.2u\n.ends efi_x\n.subckt efi_y A Y\nXP Y A VDD VDD sg13_lv_pmos\n.ends\n")
     devices = read_devices(path, "efi_x")
-    assert [(device.name, device.parameter("l")) for device in devices] == [("XN", "0.2u")]
+    assert [(device.name, device.parameters.get("l")) for device in devices] == [("XN", "0.2u")]
 
 
 @pytest.mark.parametrize("text, message", [

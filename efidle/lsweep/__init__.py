@@ -263,7 +263,7 @@ def read_lengths(path=SCHEMATIC):
     low, high = min(GRID), max(GRID)
     found = []
     for kind in ("nmos", "pmos"):
-        values = {device.parameter("l") for device in devices if device.model == f"sg13_lv_{kind}"}
+        values = {device.parameters.get("l") for device in devices if device.model == f"sg13_lv_{kind}"}
         if len(values) != 1:
             raise SweepError(f"{path}: every sg13_lv_{kind} needs one length, found {sorted(map(str, values))}")
         text = values.pop()
