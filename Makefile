@@ -8,7 +8,8 @@ RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all lib venv layout extract characterise verilog views lsweep tech test unit signoff clean
+.PHONY: all lib venv layout extract characterise verilog views lsweep study leakage-temps datasheet report-test \
+	tech test unit signoff clean
 
 all: lib
 
@@ -24,8 +25,12 @@ venv:
 layout: venv
 	$(RUN) -m efidle.layout --out build $(CELLS)
 
+KIT_SPARES := sg13g2_nand2_1 sg13g2_nand2_2
+STUDY := $(RUN) -m efidle.study
+
 extract: layout
 	signoff extract signoff/efidle.toml
+	signoff extract signoff/efidle.toml $(KIT_SPARES)
 
 characterise: extract
 	$(RUN) -m efidle.characterise $(LOGIC_CELLS)
@@ -44,6 +49,22 @@ views: lib
 lsweep: venv
 	$(RUN) -m efidle.lsweep
 
+# the leakage study at the sign-off corners, with the committed temperature runs joined for the report
+study: extract
+	$(STUDY) --corner tt --corner ss --with reports/leakage_temps.csv --table build/study/leakage.csv \
+	  --report build/study/leakage.md --generator "make study"
+
+# the generated files below are committed; neither target is part of make or CI
+leakage-temps: extract
+	$(STUDY) --corner tt_m40 --corner tt_125 --table reports/leakage_temps.csv --generator "make leakage-temps"
+
+datasheet: extract
+	$(STUDY) --corner tt --corner ss --with reports/leakage_temps.csv --table reports/leakage.csv \
+	  --report reports/leakage.md --datasheet doc/datasheet.rst --generator "make datasheet"
+
+report-test: venv
+	$(RUN) -m pytest -q tests/test_study_report.py
+
 tech: venv
 	$(RUN) tech/take_rules.py
 	$(RUN) tech/measure_template.py
@@ -55,7 +76,7 @@ signoff: lib
 	signoff run signoff/efidle.toml
 
 # the pending list is printed whatever the verdict
-test: lib
+test: lib study
 	$(RUN) -m pytest -q tests; unit=$$?; \
 	signoff run signoff/efidle.toml; verdict=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \

@@ -7,13 +7,14 @@ table. Each row gives the failing case, its severity, the fix that the plan
 (efidle architecture) takes for it and the test or run that covers it. At
 present the cell template, the rule table, the primitives, the Metal1 channel
 router, the LEF writer, the characteriser, the standby-power measurement, the
-L sweep, the tie start-up benches and the cells efi_inv_1, efi_nand2_eq,
-efi_nand2_min, efi_nand2_lng, efi_tiehi_1 and efi_tielo_1 are built. The cells
-go through sign-off's drc, abutment, lvs, pex, lef, original, logic, liberty,
-arcs, spec and rebuilt checks, and the planted faults n1 cut, poly end-cap, pin
-off metal and tie contact go through sign-off's faults check. Where the covering part comes later, the row
-says so, and the finding is held open in the pending list, signoff/pending,
-until that part is built.
+L sweep, the tie start-up benches, the leakage study with its report and
+datasheet, and the cells efi_inv_1, efi_nand2_eq, efi_nand2_min,
+efi_nand2_lng, efi_tiehi_1 and efi_tielo_1 are built. The cells go through
+sign-off's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec
+and rebuilt checks, and the planted faults n1 cut, poly end-cap, pin off
+metal, tie contact and swapped selector go through sign-off's faults check.
+Where the covering part comes later, the row says so, and the finding is held
+open in the pending list, signoff/pending, until that part is built.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -39,8 +40,11 @@ until that part is built.
        compares state A = 1, B = 0 of efi_nand2_eq at tt, read from a
        committed ngspice log, with the hand sum of its terminal powers, and
        sign-off's arcs check compares the Liberty leakage with fresh runs.
-       The leakage bench at tt and ss and the tie polarity come later and are
-       held open in the pending list, signoff/pending.
+       The leakage study measures every rival and the kit's two NAND2 cells
+       at tt and ss in CI (``make study``), and its selectors, report and tie
+       state all take the power from all sources. A unit test holds the
+       study's standby power of efi_nand2_eq in state 10 at tt to its Liberty
+       leakage within 1 %.
    * - R2
      - The plan reported that the kit's Liberty and ngspice disagreed on
        sg13g2_nand2_1 with both inputs low. The ngspice figure was a net of
@@ -51,7 +55,10 @@ until that part is built.
        own line.
      - A unit test reads each terminal current of a committed ngspice log
        from its own line, and the same log with a current missing or garbled
-       fails.
+       fails. The leakage study prints every terminal current of every spare
+       and state in its table, and the datasheet sets the kit's
+       sg13g2_nand2_1 and sg13g2_nand2_2 at tt beside the leakage of the
+       kit's typical Liberty.
    * - R3
      - A stack-order test on the VDD current fails where the stack effect
        holds, because gate current hides the difference in pull-down current.
@@ -61,9 +68,11 @@ until that part is built.
        inputs feed in. A rival that still breaks it is listed as a miss. The
        i_pd figure gets its own comparison with the transient tail at one
        point.
-     - The leakage bench, with the operating point compared against the tail
-       at ss, state 00. This comes later and is held open in the pending
-       list, signoff/pending.
+     - The leakage study judges the stack order on i_pd at tt, ss, -40 C and
+       125 C, and a unit test holds the pending list to exactly the rivals
+       whose order breaks. Sign-off's bench leakage_tail compares i_pd of
+       each efidle rival with its own transient tail at ss in state 00, and
+       the study makes the same comparison for every spare.
    * - R4
      - An input's poly contact on its own gate column, in the gap between the
        rows, puts its Metal1 closer to the next diffusion column's Metal1
@@ -122,8 +131,11 @@ until that part is built.
      - Medium
      - The report test runs the writer on a committed table of unequal
        figures in both orders and reads its worst and least columns.
-     - The swapped selector ``[[fault]]`` entry. It comes later with the
-       report writer and is held open in the pending list, signoff/pending.
+     - tests/test_study_report.py runs the report writer on the committed
+       table tests/cases/leakage_unequal.csv and reads its worst and least
+       columns. The ``[[fault]]`` entry swapped_selector patches the writer to
+       put the least state in the worst column, and sign-off's faults check
+       requires ``make report-test`` to fail on it.
    * - R10
      - The data flow and the corner table gave the Liberty files different
        names, so a ``[[rebuilt]]`` pair for lib/ could never match.

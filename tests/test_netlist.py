@@ -65,7 +65,8 @@ def test_garbled_devices_are_refused(tmp_path, text, message):
 # simulation modules
 
 def test_simulation_modules_load_no_layout_code():
-    probe = ("import sys, efidle.leakage, efidle.lsweep, efidle.characterise; "
+    probe = ("import sys, efidle.leakage, efidle.lsweep, efidle.characterise, efidle.study.__main__, "
+             "efidle.study.datasheet; "
              "print(' '.join(sorted(name for name in sys.modules if name in ('gdstk', 'klayout') "
              "or name.startswith(('efidle.layout', 'efidle.placer', 'efidle.router', 'efidle.primitives')))))")
     done = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, check=True)

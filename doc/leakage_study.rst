@@ -1,0 +1,219 @@
+=============
+Leakage study
+=============
+
+The leakage study ranks the spare NAND2 cells by their standby power while
+idle. It measures the three rivals efi_nand2_eq, efi_nand2_min and
+efi_nand2_lng beside the kit's sg13g2_nand2_1 and sg13g2_nand2_2 in one bench,
+in all four input states, and finds for each spare the tie state that leaks
+least once the tie cells that hold it are counted. Its results are given in
+the datasheet, doc/datasheet.rst.
+
+Every spare is measured on the netlist that ``signoff extract`` writes from its
+layout, the kit's cells included. The inputs are held by ideal sources, and
+the current of every source is recorded. Standby power is the power delivered
+by all sources, VDD and both input drivers, as the section Standby power of
+Characterisation defines it.
+
+Corner runs
+===========
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Made by
+   * - tt
+     - tt
+     - 1.20
+     - 25
+     - ``make study`` in CI, ``make datasheet``
+   * - ss
+     - ss
+     - 1.08
+     - 125
+     - ``make study`` in CI, ``make datasheet``
+   * - tt_m40
+     - tt
+     - 1.20
+     - -40
+     - ``make leakage-temps``
+   * - tt_125
+     - tt
+     - 1.20
+     - 125
+     - ``make leakage-temps``
+
+tt and ss are the corners of signoff/efidle.toml. The two temperature runs
+take the process and supply of tt.
+
+Figures
+=======
+
+Currents are given into the cell's terminal, so the current of VSS is
+negative. A state is written A then B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Definition
+   * - p
+     - pW
+     - Standby power at the operating point of the state.
+   * - i_vdd, i_vss, i_a, i_b
+     - pA
+     - The current into each terminal at the operating point, each echoed on
+       a line of its own.
+   * - i_pd
+     - pA
+     - The pull-down current, the current out of VSS less the current that
+       the high inputs feed into the cell.
+   * - v_n1
+     - mV
+     - The voltage of the node between the two series NMOS, found in the
+       netlist as the one inner net that only NMOS sources and drains touch
+       (n1 in efidle's cells, net1 in the kit's).
+   * - tail, i_pd_tail
+     - pW, pA
+     - Standby power and pull-down current averaged over the last 20 % of a
+       transient that enters the state from its complement.
+   * - op_tran_pct
+     - %
+     - abs(p - tail) / tail times 100. The specification's limit is 10.
+   * - tail_length
+     - us
+     - The length of the transient whose tail was taken.
+   * - cin_a, cin_b
+     - fF
+     - Input capacitance, the charge taken from the input's source over its
+       rising and its falling edge, over twice the swing.
+   * - cin_ratio_a, cin_ratio_b
+     - 
+     - Input capacitance over that of efi_inv_1 at the same corner.
+   * - delay_a_rise, delay_a_fall, delay_b_rise, delay_b_fall
+     - ps
+     - 50 % delay from the input to Y, named by the edge of Y, with the other
+       input high, into four efi_inv_1 inputs.
+   * - area
+     - um2
+     - Width times height from the cell's LEF, the kit's LEF for its cells.
+   * - standby
+     - pW
+     - Standby power of a tie cell with its output open.
+
+The worst and least states are the states of greatest and least p. They are
+chosen by efidle.study.worst_state and efidle.study.least_state, and the first
+state in counting order wins a tie. The stack order holds when i_pd of state
+00 is below i_pd of states 01 and 10. It is judged on i_pd and not on the VDD
+current, because gate current into and out of the inputs hides the stack
+effect in the supply current.
+
+Tail runs
+=========
+
+The input sources step from the complement of the state to the state at 1 ns
+with a 0.1 ns edge. A run is first made 100 us long. The tail is taken when it
+is flat, that is when the change across it, twice the difference between the
+means of its two halves, is below 1 % of its mean. Otherwise the run is made
+again at 400 us, then 1.6 ms and 6.4 ms, and a tail that is still not flat
+stops the study with the run's folder named.
+
+The runs use Gear integration and an ABSTOL of 1e-15 A. With the default
+trapezoidal integration the input step leaves the source currents ringing by
+microamps from step to step for the whole run, and the tail means came out 5 %
+from the operating point. The default ABSTOL of 1 pA is close to the currents
+measured.
+
+Input capacitance and delay
+===========================
+
+One transient holds a copy of the cell for each input. The input ramps
+straight from rail to rail in 0.161 ns, a 20 to 80 % slew of 0.0966 ns, with
+the other input high, through a zero-volt source that measures its charge.
+Each output drives four efi_inv_1 inputs from the extracted efi_inv_1. The
+inverter is measured in the same way, and the ratio of a NAND2 input to its
+capacitance is printed beside 4/3, the ratio of The CMOS NAND gate for a NAND2
+sized to drive like the inverter. The ratio is compared, never gated.
+
+Tie state
+=========
+
+A tied spare is held by one efi_tielo_1 for its low inputs and one efi_tiehi_1
+for its high ones, since a tie cell drives two NAND2 inputs. The tied power of
+a state is p plus the standby power of those tie cells, so a mixed state pays
+for two tie cells. For each spare and corner run the least tied state is
+found. Where the corner runs disagree, the state that is least at the hottest
+runs is recommended, and of two runs at the same temperature the one of
+greater least-state power decides, because a standby budget is set where
+leakage is largest.
+
+Files
+=====
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - build/study/leakage.csv
+     - The figures at tt and ss from ``make study``.
+   * - build/study/leakage.md
+     - The leakage report of that run and the committed temperature runs.
+   * - reports/leakage.csv
+     - The figures at tt and ss from ``make datasheet``, generated and
+       committed.
+   * - reports/leakage_temps.csv
+     - The figures at tt_m40 and tt_125 from ``make leakage-temps``,
+       generated and committed.
+   * - reports/leakage.md
+     - The leakage report, generated and committed.
+   * - doc/datasheet.rst, doc/datasheet_*.svg
+     - The datasheet and its plots, generated and committed.
+
+A table is a CSV file of cell, corner, state, figure and value, with "-" as the
+state of a figure of the whole cell. Its first line names the command, the
+time, the commit and the workers of the run that made it. The report gives,
+for each spare and corner, the standby power of each state with its worst and
+least state, the pull-down currents and the stack order, the tied power of
+each state, and the recommended tie state.
+
+Each run has its own folder under build/study/runs/CORNER/CELL/, which holds its
+deck, its .spiceinit and its ngspice log. A failed or unreadable run stops the
+study with that folder named, and no table, report or datasheet is written
+from a partial set.
+
+Checks
+======
+
+The unit tests in tests/test_study.py and tests/test_study_report.py cover the
+following.
+
+- The selectors and the report writer pick the worst and least states of
+  unequal figures in either order. The report test runs the writer on the
+  committed table tests/cases/leakage_unequal.csv and reads its worst and
+  least columns, and the planted fault swapped_selector, which makes the writer
+  put the least state in the worst column, must fail it.
+- A failed ngspice run, a garbled log, a missing state and a tail that never
+  flattens each fail with the run's folder or the missing figure named, and
+  leave no table.
+- The fresh figures of ``make study`` agree with reports/leakage.csv within
+  0.5 %, so a committed datasheet cannot go stale unnoticed.
+- The pending list holds exactly the rivals' broken stack orders and
+  operating points more than 10 % from their tails, at every corner run.
+
+Sign-off's bench leakage_tail holds op_tran_pct of every efidle rival and
+state at tt and ss, and i_pd against its tail at ss in state 00.
+
+Three figures that sign-off does not simulate again are compared with a
+second calculation. The standby power of efi_nand2_eq in state 10 at tt
+agrees with its Liberty leakage within 1 %. The wiring share of the input
+capacitance of efi_nand2_eq's A, the input capacitance less that of the same
+netlist without its capacitors, agrees within 3 % with the sum of the
+extracted capacitors at A, the one to Y counted twice because Y swings the
+other way. The study's delay deck into a lumped load at a grid point of the
+typical Liberty agrees with the table there within 2 %.

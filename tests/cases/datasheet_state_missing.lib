@@ -1,0 +1,20 @@
+library (datasheet_case) {
+  leakage_power_unit : "1pW";
+  cell (sg13g2_nand2_1) {
+    leakage_power () {
+      value : 81.2456;
+    }
+    leakage_power () {
+      value : 49.0589;
+      when : "!A&!B";
+    }
+    leakage_power () {
+      value : 43.355;
+      when : "A*!B";
+    }
+    leakage_power () {
+      value : 164.789;
+      when : "A*B";
+    }
+  }
+}

@@ -11,8 +11,10 @@ its delays from that Liberty.
 
 The cells are described in doc/cells.rst, characterisation and the
 standby-power measurement in doc/characterisation.rst, the L sweep that sets
-the lengths of efi_nand2_lng in doc/lsweep.rst, and the findings of the design
-review with the test that covers each in doc/design_review.rst.
+the lengths of efi_nand2_lng in doc/lsweep.rst, the leakage study of the spare
+NAND2 cells in doc/leakage_study.rst and its results in doc/datasheet.rst, and
+the findings of the design review with the test that covers each in
+doc/design_review.rst.
 
 ## Requirements
 
@@ -39,19 +41,23 @@ netlists that sign-off extracts into build/extracted, the Liberty files
 build/lib/efidle_typ_1p20V_25C.lib and build/lib/efidle_slow_1p08V_125C.lib,
 and build/verilog/NAME.v. Characterisation uses one ngspice run a worker and
 as many workers as the machine has cores, and it prints the time of each
-corner. `make test` runs the unit
-tests, then `signoff run signoff/efidle.toml` with its planted faults, and
-prints the pending list. It fails when a unit test fails or sign-off says FAIL
+corner. `make test` runs the leakage
+study at tt and ss, then the unit tests, then `signoff run signoff/efidle.toml`
+with its planted faults, and prints the pending list. It fails when a unit test fails or sign-off says FAIL
 or ERROR.
 
 | target | result |
 |---|---|
 | `make layout` | GDS and LEF of every cell under build/ |
-| `make extract` | build/extracted/NAME.spice from `signoff extract` |
+| `make extract` | build/extracted/NAME.spice from `signoff extract`, for every cell and for the kit's sg13g2_nand2_1 and sg13g2_nand2_2 |
 | `make characterise` | both Liberty files under build/lib, with each run's deck and log under build/characterise |
 | `make verilog` | build/verilog/NAME.v from the typical Liberty |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which sign-off holds equal to a rebuild |
 | `make lsweep` | the L sweep, which rewrites the schematic cells/efi_nand2_lng/efi_nand2_lng.spice, reports/lsweep.csv, doc/lsweep.rst and doc/lsweep.svg; it is not part of `make` or CI and takes about three minutes on 8 cores |
+| `make study` | the leakage study at tt and ss, build/study/leakage.csv and the leakage report build/study/leakage.md |
+| `make leakage-temps` | the study at tt and -40 C and 125 C into reports/leakage_temps.csv; not part of `make` or CI |
+| `make datasheet` | the study at tt and ss into reports/leakage.csv, with reports/leakage.md, doc/datasheet.rst and its plots; not part of `make` or CI |
+| `make report-test` | the test of the leakage report writer, which the planted fault swapped_selector must fail |
 | `make tech` | regenerates tech/rules.toml and tech/template.toml from the kit |
 | `make unit` | the unit tests alone |
 | `make signoff` | sign-off alone |
@@ -61,16 +67,18 @@ or ERROR.
 | folder | holds |
 |---|---|
 | cells/NAME/ | the schematic NAME.spice, layout.py (device order and sizes) and the Verilog template NAME.v.in |
-| efidle/ | the Python package: netlist reader, primitives, placer, router, LEF writer, layout driver, characteriser, standby-power measurement, L sweep, Liberty reader and writer, and the Verilog writer |
+| efidle/ | the Python package: netlist reader, primitives, placer, router, LEF writer, layout driver, characteriser, standby-power measurement, leakage study with its report and datasheet writers, L sweep, Liberty reader and writer, and the Verilog writer |
 | tech/ | the rule table and cell template, generated from the kit by the scripts beside them, and the layer table |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | the sign-off configuration and the pending list |
 | benches/ | the tie cells' DC and supply-ramp benches, which sign-off runs on the extracted cells through its [[spec]] rows |
 | tests/ | unit tests, with inputs written here in tests/cases and the planted faults in tests/faults |
-| reports/ | the L sweep's table of every pair, generated |
-| doc/ | cell descriptions, characterisation, the L sweep report and the design review |
+| reports/ | the L sweep's table of every pair and the leakage study's tables and report, generated |
+| doc/ | cell descriptions, characterisation, the L sweep report, the leakage study, the datasheet and the design review |
 
-Committed views, tech/rules.toml, tech/template.toml and the L sweep's files,
-the schematic of efi_nand2_lng among them, are generated files. After a change
-that moves them, run `make tech`, `make views` or `make lsweep` and commit the
-result. The layout of efi_nand2_lng reads its lengths from that schematic.
+Committed views, tech/rules.toml, tech/template.toml, the L sweep's files,
+the schematic of efi_nand2_lng among them, and the leakage study's tables,
+report and datasheet are generated files. After a change that moves them, run
+`make tech`, `make views`, `make lsweep`, `make leakage-temps` or
+`make datasheet` and commit the result. A unit test holds reports/leakage.csv
+to the fresh run of `make study`. The layout of efi_nand2_lng reads its lengths from that schematic.
