@@ -269,7 +269,8 @@ class Run:
                 width, height = lef.size(path, name)
             except lef.LefError as error:
                 raise StudyError(str(error)) from None
-            self.areas[name] = width * height
+            # a LEF size is on the nanometre grid, so its area is exact to 1e-6 um2
+            self.areas[name] = round(width * height, 6)
 
     def _folder(self, corner, name, what):
         return str(self.work / corner.name / name / what)
