@@ -198,6 +198,9 @@ following.
   committed table tests/cases/leakage_unequal.csv and reads its worst and
   least columns, and the planted fault swapped_selector, which makes the writer
   put the least state in the worst column, must fail it.
+- The pull-down current of a committed ngspice log equals the VSS current
+  less the current of the high input, worked by hand, and the tail's
+  flatness is tested just inside and just past 1 % in both directions.
 - A failed ngspice run, a garbled log, a missing state and a tail that never
   flattens each fail with the run's folder or the missing figure named, and
   leave no table.
@@ -209,11 +212,45 @@ following.
 Sign-off's bench leakage_tail holds op_tran_pct of every efidle rival and
 state at tt and ss, and i_pd against its tail at ss in state 00.
 
-Three figures that sign-off does not simulate again are compared with a
-second calculation. The standby power of efi_nand2_eq in state 10 at tt
-agrees with its Liberty leakage within 1 %. The wiring share of the input
-capacitance of efi_nand2_eq's A, the input capacitance less that of the same
-netlist without its capacitors, agrees within 3 % with the sum of the
-extracted capacitors at A, the one to Y counted twice because Y swings the
-other way. The study's delay deck into a lumped load at a grid point of the
-typical Liberty agrees with the table there within 2 %.
+Four figures that sign-off does not simulate again are compared with a
+second calculation in the unit tests. The table gives each comparison with
+the figures of a run of the same calculations on the build of commit 044e659.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second calculation
+     - Tolerance
+     - Study
+     - Second
+   * - Standby power of efi_nand2_eq in state 10 at tt (pW)
+     - The leakage of state A&!B in the typical Liberty
+     - 1 %
+     - 37.149
+     - 37.149
+   * - Wiring share of the input capacitance of efi_nand2_eq's A at tt (fF)
+     - The sum of the extracted capacitors at A, the one to Y counted twice
+       because Y swings the other way
+     - 3 %
+     - 0.5656
+     - 0.5662
+   * - Stack-node voltage of efi_nand2_eq in states 00 and 10 at tt (mV)
+     - An operating point of a deck written in the test
+     - 1 %
+     - 49.67, 1032
+     - 49.67, 1032
+   * - Delay of efi_nand2_eq from A to the fall and the rise of Y at tt (ps)
+     - The typical Liberty at a slew of 0.0966 ns and a load of 0.0234 pF
+     - 2 %
+     - 126.97, 134.30
+     - 126.96, 134.29
+
+The wiring share is the input capacitance of the extracted netlist less that
+of the same netlist with its capacitors taken out. The delay is compared with
+the study's own deck driving a lumped load at a grid point of the Liberty
+table. Between the table's first two loads, 1 and 23.4 fF, its chord lies 7 %
+under the delay into the 9.6 fF of four inverter inputs, so the study's
+reported delay is only checked to lie between the table's values at those two
+loads. The rise and the fall of one input are 7 % apart, which the 2 %
+tolerance tells apart.

@@ -184,6 +184,17 @@ def test_missing_state_fails_the_report_and_writes_nothing(tmp_path):
     assert not target.exists() and not list(tmp_path.iterdir())
 
 
+def test_committed_table_without_a_state_fails_and_writes_nothing(tmp_path, capsys):
+    lines = (ROOT / "reports" / "leakage_temps.csv").read_text().splitlines(keepends=True)
+    short = tmp_path / "leakage_temps.csv"
+    short.write_text("".join(line for line in lines if not line.startswith("efi_nand2_min,tt_125,01,p_pW,")))
+    out = tmp_path / "out"
+    assert main(["--with", str(short), "--report", str(out / "leakage.md"),
+                 "--datasheet", str(out / "datasheet.rst")]) == 1
+    assert f"{short}: no p of efi_nand2_min at tt_125 for state 01" in capsys.readouterr().err
+    assert not out.exists()
+
+
 def test_unknown_corner_is_refused(capsys, tmp_path):
     assert main(["--corner", "nokit", "--table", str(tmp_path / "t.csv")]) == 1
     assert "no corner nokit" in capsys.readouterr().err
@@ -316,3 +327,14 @@ def test_misses_are_found_in_a_table_of_unequal_figures():
                     "efi_nand2_min", "tt", "01") else 10.0)
     assert set(misses(figures)) == {"study:stack_order:efi_nand2_eq/ss", "study:stack_order:efi_nand2_min/ss",
                                     "study:op_tran_pct:efi_nand2_min/tt/01"}
+
+
+@pytest.mark.parametrize("label", ["00", "10"])
+def test_stack_node_voltage_matches_a_deck_written_here(tmp_path, label):
+    # the series node sits near 50 mV with both inputs low and near VDD less a threshold with A alone high
+    a, b = (1.2 if bit == "1" else 0 for bit in label)
+    deck = ["* efi_nand2_eq series node", *spice.header(TT, [EXTRACTED / "efi_nand2_eq.spice"]),
+            "vdd VDD 0 1.2", "vss VSS 0 0", f"va A 0 {a}", f"vb B 0 {b}", "xdut A B Y VDD VSS efi_nand2_eq"]
+    deck += spice.control(["let node = v(xdut.n1)"], ["node"], analysis="op")
+    node = spice.run(tmp_path / "node", deck, ["node"])["node"]
+    assert table.read(FRESH).get("efi_nand2_eq", "tt", label, "v_n1") == pytest.approx(node * 1e3, rel=0.01)

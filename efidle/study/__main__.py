@@ -68,7 +68,7 @@ def main(argv=None):
             texts[args.table] = table.text(figures, figures.run)
         for path in args.tables:
             committed = table.read(path)
-            figures = figures.merged(committed)
+            figures = figures.merged(committed) if figures.values else committed
             notes.update({corner: committed.run for corner in committed.corners()})
         unknown = [corner for corner in figures.corners() if corner not in temperatures]
         if unknown:
