@@ -1,4 +1,5 @@
 import os
+import subprocess
 import tempfile
 import tomllib
 from dataclasses import dataclass
@@ -25,6 +26,18 @@ class TechError(Exception):
 
 def nm(value_um):
     return round(value_um * 1000)
+
+
+def revision():
+    """The commit that a generated file comes from, marked where tracked files differ from it."""
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "outside git"
+    return f"commit {done.stdout.strip()}" + (" with local changes" if dirty else "")
 
 
 def write_atomic(path, write, check=None):

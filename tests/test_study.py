@@ -88,7 +88,7 @@ def test_pull_down_current_of_the_committed_log_is_the_hand_difference():
     assert study.pull_down("00", currents) * 1e12 == pytest.approx(18.3321, abs=1e-6)
 
 
-def tail_values(first, second, currents=None):
+def tail_values(first, second):
     """Tail halves with VDD giving the power in pW and an input current that must not count for state 00."""
     values = {f"{half}_{net}": 0.0 for half in ("first", "second") for net in (*study.RAILS, *study.INPUTS)}
     values.update({"first_VDD": -first / 1.2e12, "second_VDD": -second / 1.2e12,

@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 import time
 from datetime import datetime, timezone
@@ -11,18 +10,7 @@ from efidle.lsweep import (PLOT, REPORT, SCHEMATIC, TABLE, SweepError, pick, rea
                            table_text)
 from efidle.lsweep import report
 from efidle.spice import SimulationError
-from efidle.tech import ROOT, write_atomic
-
-
-def _commit():
-    try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "outside git"
-    return f"commit {done.stdout.strip()}" + (" with local changes" if dirty else "")
+from efidle.tech import ROOT, revision, write_atomic
 
 
 def main(argv=None):
@@ -32,7 +20,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     start = time.monotonic()
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    source = _commit()
+    source = revision()
     try:
         corners = read_corners()
         table, delay_runs, measured = sweep(args.work, args.workers, corners)

@@ -322,9 +322,9 @@ class Run:
                 else:
                     raise StudyError(f"{jobs[key].folder}: the tail is not flat after {stop_us:g} us, its "
                                      f"halves {found.first * 1e12:.4g} and {found.second * 1e12:.4g} pW")
-                jobs.update(waiting)
             if not waiting:
                 break
+            jobs.update(waiting)
             results.update(_run(waiting, pool_size))
         return self.figures(results, tails)
 
