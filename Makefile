@@ -50,9 +50,11 @@ lsweep: venv
 	$(RUN) -m efidle.lsweep
 
 # the leakage study at the sign-off corners, with the committed temperature runs joined for the report
-study: extract
-	$(STUDY) --corner tt --corner ss --with reports/leakage_temps.csv --table build/study/leakage.csv \
+STUDY_CI := $(STUDY) --corner tt --corner ss --with reports/leakage_temps.csv --table build/study/leakage.csv \
 	  --report build/study/leakage.md --generator "make study"
+
+study: extract
+	$(STUDY_CI)
 
 # the generated files below are committed; neither target is part of make or CI
 leakage-temps: extract
@@ -75,12 +77,14 @@ unit: venv
 signoff: lib
 	signoff run signoff/efidle.toml
 
-# the pending list is printed whatever the verdict
-test: lib study
+# the pending list is printed whatever the study, the tests and the verdict give
+test: lib
+	rm -f build/study/leakage.csv build/study/leakage.md; \
+	$(STUDY_CI); study=$$?; \
 	$(RUN) -m pytest -q tests; unit=$$?; \
 	signoff run signoff/efidle.toml; verdict=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	test $$unit -eq 0 && test $$verdict -eq 0
+	test $$study -eq 0 && test $$unit -eq 0 && test $$verdict -eq 0
 
 clean:
 	rm -rf build

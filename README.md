@@ -43,8 +43,8 @@ and build/verilog/NAME.v. Characterisation uses one ngspice run a worker and
 as many workers as the machine has cores, and it prints the time of each
 corner. `make test` runs the leakage
 study at tt and ss, then the unit tests, then `signoff run signoff/efidle.toml`
-with its planted faults, and prints the pending list. It fails when a unit test fails or sign-off says FAIL
-or ERROR.
+with its planted faults, and prints the pending list. It fails when the study
+fails, a unit test fails or sign-off says FAIL or ERROR.
 
 | target | result |
 |---|---|
