@@ -201,9 +201,9 @@ following.
 - The pull-down current of a committed ngspice log equals the VSS current
   less the current of the high input, worked by hand, and the tail's
   flatness is tested just inside and just past 1 % in both directions.
-- A failed ngspice run, a garbled log, a missing state and a tail that never
-  flattens each fail with the run's folder or the missing figure named, and
-  leave no table.
+- A failed ngspice run, a garbled log, a log that lacks one of its results, a
+  committed table that lacks a state and a tail that never flattens each fail
+  with the run's folder or the missing figure named, and leave no table.
 - The fresh figures of ``make study`` agree with reports/leakage.csv within
   0.5 %, so a committed datasheet cannot go stale unnoticed.
 - The pending list holds exactly the rivals' broken stack orders and

@@ -167,6 +167,14 @@ def test_garbled_log_names_its_folder_and_leaves_no_table(tmp_path, capsys, monk
     assert not (tmp_path / "out").exists()
 
 
+def test_log_without_a_state_figure_names_its_folder_and_leaves_no_table(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("NGSPICE", str(CASES / "ngspice_dropping.sh"))
+    code, target = run_main(tmp_path, EXTRACTED)
+    assert code == 1
+    assert re.search(rf"{tmp_path / 'work'}/tt/\w+/\w+: no value for \w+", capsys.readouterr().err)
+    assert not (tmp_path / "out").exists()
+
+
 def test_tail_that_never_flattens_fails_with_its_folder(tmp_path, monkeypatch):
     # a 2 ns run ends while the cell still recovers from the step at 1 ns
     monkeypatch.setattr(study, "TAIL_STOPS_US", (0.002,))
