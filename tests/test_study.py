@@ -159,19 +159,13 @@ def test_failed_ngspice_run_names_its_folder_and_leaves_no_table(tmp_path, capsy
     assert not (tmp_path / "out").exists()
 
 
-def test_garbled_log_names_its_folder_and_leaves_no_table(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("NGSPICE", str(CASES / "ngspice_garbling.sh"))
+@pytest.mark.parametrize("stand_in, message", [("ngspice_garbling.sh", r"\w+ is not a number"),
+                                               ("ngspice_dropping.sh", r"no value for \w+")])
+def test_damaged_log_names_its_folder_and_leaves_no_table(tmp_path, capsys, monkeypatch, stand_in, message):
+    monkeypatch.setenv("NGSPICE", str(CASES / stand_in))
     code, target = run_main(tmp_path, EXTRACTED)
     assert code == 1
-    assert re.search(rf"{tmp_path / 'work'}/tt/\w+/\w+: \w+ is not a number", capsys.readouterr().err)
-    assert not (tmp_path / "out").exists()
-
-
-def test_log_without_a_state_figure_names_its_folder_and_leaves_no_table(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("NGSPICE", str(CASES / "ngspice_dropping.sh"))
-    code, target = run_main(tmp_path, EXTRACTED)
-    assert code == 1
-    assert re.search(rf"{tmp_path / 'work'}/tt/\w+/\w+: no value for \w+", capsys.readouterr().err)
+    assert re.search(rf"{tmp_path / 'work'}/tt/\w+/\w+: {message}", capsys.readouterr().err)
     assert not (tmp_path / "out").exists()
 
 
