@@ -10,7 +10,7 @@ from efidle import liberty, spice
 from efidle.lsweep import LOAD_COUNT
 from efidle.spice import SimulationError
 from efidle.study import (INPUTS, INVERTER, KIT_SPARES, OP_TRAN_LIMIT_PCT, RIVALS, SPARES, TAIL_SHARE,
-                          TAIL_SLOPE, TAIL_STOPS_US, TIES, least_state)
+                          TAIL_SLOPE, TAIL_STOPS_US, TIES, least_state, worst_state)
 from efidle.study import report
 from efidle.study.table import STATES, WHOLE, StudyError
 from efidle.tech import write_atomic
@@ -469,7 +469,7 @@ def _tail(study):
     for cell in SPARES:
         for corner in study.corners:
             shares = figures.states(cell, corner, "op_tran_pct")
-            label = max(STATES, key=lambda state: shares[state])
+            label = worst_state(shares)
             longest = max(figures.states(cell, corner, "tail_length").values())
             within = shares[label] <= OP_TRAN_LIMIT_PCT
             greatest.append((shares[label], cell, corner, label, within))
