@@ -8,12 +8,12 @@ RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all lib venv layout extract characterise verilog views lsweep study leakage-temps datasheet report-test \
-	tech test unit signoff clean
+.PHONY: all lib venv layout extract characterise verilog cdl views lsweep study leakage-temps datasheet report-test \
+	block block-doc tech test unit signoff clean
 
 all: lib
 
-lib: layout extract characterise verilog
+lib: layout extract characterise verilog cdl
 
 # the venv is remade only when requirements.txt changes in content, not in date
 venv:
@@ -38,12 +38,16 @@ characterise: extract
 verilog: characterise
 	$(RUN) -m efidle.verilog $(LOGIC_CELLS)
 
+cdl: venv
+	$(RUN) -m efidle.cdl --out build/cdl/efidle.cdl
+
 # committed views follow a rebuild; sign-off's rebuilt check holds them equal
 views: lib
-	mkdir -p lef lib verilog
+	mkdir -p lef lib verilog cdl
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 	cp build/lib/efidle_*.lib lib/
 	cp $(foreach cell,$(LOGIC_CELLS),build/verilog/$(cell).v) verilog/
+	cp build/cdl/efidle.cdl cdl/
 
 # the L sweep rewrites efi_nand2_lng's schematic and its report; it is neither part of make nor of CI
 lsweep: venv
@@ -67,6 +71,16 @@ datasheet: extract
 report-test: venv
 	$(RUN) -m pytest -q tests/test_study_report.py
 
+# counter8 with one spare of every efidle cell, through OpenROAD-flow-scripts, and the spares' standby power
+BLOCK := $(RUN) -m efidle.block --generator "make block"
+
+block: layout
+	$(BLOCK)
+
+# the committed block tables and doc/block.rst, from the last make block; not part of make or CI
+block-doc: venv
+	$(RUN) -m efidle.block.report --generator "make block-doc"
+
 tech: venv
 	$(RUN) tech/take_rules.py
 	$(RUN) tech/measure_template.py
@@ -77,14 +91,15 @@ unit: venv
 signoff: lib
 	signoff run signoff/efidle.toml
 
-# the pending list is printed whatever the study, the tests and the verdict give
+# the pending list is printed whatever the study, the block, the tests and the verdict give
 test: lib
-	rm -f build/study/leakage.csv build/study/leakage.md; \
+	rm -f build/study/leakage.csv build/study/leakage.md build/block/standby.csv build/block/flow.csv; \
 	$(STUDY_CI); study=$$?; \
+	$(BLOCK); block=$$?; \
 	$(RUN) -m pytest -q tests; unit=$$?; \
 	signoff run signoff/efidle.toml; verdict=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	test $$study -eq 0 && test $$unit -eq 0 && test $$verdict -eq 0
+	test $$study -eq 0 && test $$block -eq 0 && test $$unit -eq 0 && test $$verdict -eq 0
 
 clean:
 	rm -rf build

@@ -8,10 +8,11 @@ table. Each row gives the failing case, its severity, the fix that the plan
 present the cell template, the rule table, the primitives, the Metal1 channel
 router, the LEF writer, the characteriser, the standby-power measurement, the
 L sweep, the tie start-up benches, the leakage study with its report and
-datasheet, and the cells efi_inv_1, efi_nand2_eq, efi_nand2_min,
+datasheet, the routed block counter8 with its spare insertion and standby
+report, the CDL view, and the cells efi_inv_1, efi_nand2_eq, efi_nand2_min,
 efi_nand2_lng, efi_tiehi_1 and efi_tielo_1 are built. The cells go through
-sign-off's drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec
-and rebuilt checks, and the planted faults n1 cut, poly end-cap, pin off
+sign-off's drc, abutment, lvs, pex, lef, original, routed, logic, liberty,
+arcs, spec and rebuilt checks, and the planted faults n1 cut, poly end-cap, pin off
 metal, tie contact and swapped selector go through sign-off's faults check.
 Where the covering part comes later, the row says so, and the finding is held
 open in the pending list, signoff/pending, until that part is built.
@@ -92,8 +93,15 @@ open in the pending list, signoff/pending, until that part is built.
      - A PRE_FLOORPLAN_TCL hook sets dont_touch on every inserted instance.
        The tie cells are named on the make command line. One efi_ant_1 is
        placed on a counter input.
-     - Sign-off's routed check. It comes later with the routed block and is
-       held open in the pending list, signoff/pending.
+     - Sign-off's routed check passes in CI on counter8, which holds a
+       spare of every Release 1 cell (doc/block.rst). In tests/test_spares.py
+       every inserted instance and net is dont_touch and survives
+       eliminate_dead_logic, and a control run with the flags cleared loses
+       all of them. The tie cells go on the make command line in
+       efidle.block.flow.variables. The script places any antenna cell of the
+       library, tried with the kit's sg13g2_antennanp as a stand-in. The
+       spare efi_ant_1 itself comes with that cell and stays on the pending
+       list as block:counter8.
    * - R6
      - A dog-bone column on the contacted poly pitch brings the widened Activ
        too close to the gate poly for Gat.d, and the kit's deck flags it.
@@ -151,8 +159,8 @@ open in the pending list, signoff/pending, until that part is built.
      - Medium
      - Input pins are at least 0.26 by 0.36 um so that a Via1 lands on them,
        and pin access is proven by the routed block.
-     - Sign-off's routed check. It comes later with the routed block and is
-       held open in the pending list, signoff/pending.
+     - Sign-off's routed check passes in CI on counter8, where the flow's
+       detailed router reaches every pin of the inserted spares and ties.
 
 Second review of the plan
 =========================
@@ -227,6 +235,65 @@ case.
      - A unit test compares every output's ANTENNADIFFAREA with the sum of
        ad and as in build/extracted/NAME.spice for every logic cell, and one
        input of each of three cells against W times L worked by hand.
+
+Review of the block
+===================
+
+The review of the plan's block and row support found the cases below. B1
+and B2 are held partly open until the row-support cells exist, and the
+pending list names what remains.
+
+.. list-table:: Findings of the review of the block
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1
+     - OpenSTA's report_power charges nothing, and warns of nothing, for a
+       placed master with no Liberty cell. A block filled with cells that
+       have no Liberty group would read far too little standby power, and a
+       check against the same Liberty would still agree.
+     - High
+     - The block step fails when a placed master has no Liberty cell at
+       either corner, and the block's standby figures come from the Total
+       row of report_power. Every row-support cell gets a Liberty group with
+       its area and leakage.
+     - test_a_placed_master_without_liberty_stops_the_block_step in
+       tests/test_block_standby.py gives the check a master list with a
+       master that no Liberty file holds. A test in tests/test_block.py holds
+       the spares' OpenSTA total at tt to the sum of their Liberty leakage in
+       the tied states, within 1 %. The Liberty groups of the fill, decap and
+       antenna cells come with those cells and stay on the pending list.
+   * - B2
+     - efi_ant_1 would be in the library but never in the block, because the
+       insertion script added logic cells only and the flow inserts its own
+       diode only at an antenna violation. Sign-off's routed check needs every
+       row cell, so routed would stay open.
+     - High
+     - The insertion script takes its cells from the library's Liberty file
+       and places one dont_touch antenna cell with its input on a counter
+       input, named by SPARE_ANTENNA_NET in block/counter8/config.mk.
+     - tests/test_spares.py inserts the kit's sg13g2_nor2_1 and
+       sg13g2_antennanp as stand-ins for new library cells, held and
+       dont_touch, with the antenna's input on the named net, and
+       tests/test_block_plan.py writes an antenna record for a one-input cell
+       of a test library. efi_ant_1 stays on the pending list.
+   * - B5
+     - The plan held that Yosys maps counter8 with no constant, so the tie
+       cells named on the make command line would never serve the flow's own
+       tie insertion.
+     - Low
+     - The spares' own ties are inserted by the script.
+     - The case does not hold for this build. Synthesis maps the counter's
+       registers to flip-flops with an asynchronous reset input, which it
+       ties high, and the flow inserts efi_tiehi_1 there. The flow figure
+       flow_ties in doc/block.rst counts them, and
+       test_flow_ties_its_constants_with_efidle_cells in tests/test_block.py
+       requires at least one. Sign-off's lvs of the routed block covers them.
 
 Review of the rivals and the ties
 =================================

@@ -155,6 +155,18 @@ def read(path, header_only=False):
     return parse(text, str(path), stop="cell" if header_only else None)
 
 
+POWER_UNITS = {"W": 1e12, "mW": 1e9, "uW": 1e6, "nW": 1e3, "pW": 1.0, "fW": 1e-3}
+
+
+def leakage_scale(top):
+    """pW in one unit of the library's leakage_power_unit."""
+    text = top.value("leakage_power_unit")
+    found = re.fullmatch(r"\s*([0-9]+(?:\.[0-9]+)?)\s*([munpf]?W)\s*", text)
+    if not found:
+        raise LibertyError(f"{top.where}: leakage_power_unit {text!r} is not a unit of power")
+    return float(found.group(1)) * POWER_UNITS[found.group(2)]
+
+
 def numbers(values, source):
     """The numbers of an index or values attribute, rows joined."""
     try:

@@ -25,7 +25,6 @@ TAIL_CORNER = "ss"
 TAIL_STATE = "00"
 SIZING_RATIO = 4 / 3
 SHOWN_PCT = 0.01
-POWER_UNITS = {"W": 1e12, "mW": 1e9, "uW": 1e6, "nW": 1e3, "pW": 1.0, "fW": 1e-3}
 
 # plot geometry in px
 LEFT, TOP, BOTTOM, RIGHT = 72, 84, 56, 20
@@ -48,18 +47,10 @@ def kit_leakage(path, cells):
     """{cell: {state: pW}} from the leakage_power groups of a Liberty file and their when conditions."""
     try:
         top = liberty.read(path)
-        scale = _power_unit(top)
+        scale = liberty.leakage_scale(top)
         return {cell: _leakage_states(top.one("cell", cell), scale) for cell in cells}
     except liberty.LibertyError as error:
         raise StudyError(str(error)) from None
-
-
-def _power_unit(top):
-    text = top.value("leakage_power_unit")
-    found = re.fullmatch(r"\s*([0-9]+(?:\.[0-9]+)?)\s*([munpf]?W)\s*", text)
-    if not found:
-        raise liberty.LibertyError(f"{top.where}: leakage_power_unit {text!r} is not a unit of power")
-    return float(found.group(1)) * POWER_UNITS[found.group(2)]
 
 
 def _leakage_states(cell, scale):

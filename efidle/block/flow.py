@@ -1,0 +1,125 @@
+import json
+import math
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from efidle.block import CONFIG, SPARES_TCL, BlockError, flow_home, logs, results
+
+# each step of OpenROAD-flow-scripts with the results that it must leave
+STEPS = (
+    ("synth", ("1_synth.odb", "1_synth.sdc")),
+    ("floorplan", ("2_floorplan.odb",)),
+    ("place", ("3_place.odb",)),
+    ("cts", ("4_cts.odb",)),
+    ("route", ("5_route.odb",)),
+    ("finish", ("6_final.odb", "6_final.gds", "6_final.sdc", "6_final.v")),
+)
+FOLDERS = ("results", "logs", "reports", "objects")
+TAIL_LINES = 25
+
+
+@dataclass(frozen=True)
+class Figures:
+    """The flow's own figures of the finished block."""
+
+    utilisation_pct: float
+    setup_slack_ns: float
+    route_violations: int
+
+
+def setting(name, config=CONFIG):
+    """A plain assignment in the design's config.mk."""
+    try:
+        text = Path(config).read_text()
+    except FileNotFoundError:
+        raise BlockError(f"{config}: missing") from None
+    assignments = re.findall(rf"^(?:export\s+|override\s+)*{re.escape(name)}\s*([:?+!]?=.*)$", text, re.M)
+    if len(assignments) != 1:
+        raise BlockError(f"{config}: {len(assignments)} assignments of {name}, one expected")
+    plain = re.fullmatch(r"[:?]?=\s*(\S+)\s*", assignments[0])
+    if not plain:
+        raise BlockError(f"{config}: {name} {assignments[0].strip()} is not one plain word")
+    return plain.group(1)
+
+
+def variables(work, plan_path, ties):
+    """The make variables of a run. The tie cells go on the command line, because the platform's config.mk
+    sets TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT unconditionally."""
+    found = {
+        "DESIGN_CONFIG": str(CONFIG),
+        "WORK_HOME": str(Path(work).resolve()),
+        "PRE_FLOORPLAN_TCL": str(SPARES_TCL),
+        "SPARE_PLAN": str(Path(plan_path).resolve()),
+        "TIEHI_CELL_AND_PORT": f"{ties['1'].cell} {ties['1'].pin}",
+        "TIELO_CELL_AND_PORT": f"{ties['0'].cell} {ties['0'].pin}",
+    }
+    return found
+
+
+def clean(work):
+    for folder in FOLDERS:
+        shutil.rmtree(Path(work) / folder, ignore_errors=True)
+
+
+def _tail(path):
+    lines = Path(path).read_text(errors="replace").splitlines()
+    return "\n".join(lines[-TAIL_LINES:])
+
+
+def run(work, settings, steps=STEPS, make="make"):
+    """Run each step in turn; a failed step or a missing result stops the flow with the step named.
+    Returns the wall time of each step in s."""
+    home = flow_home()
+    times = {}
+    for step, expected in steps:
+        output = Path(work) / f"{step}.out"
+        command = [make, "-C", str(home), *(f"{name}={value}" for name, value in settings.items()), step]
+        start = time.monotonic()
+        with open(output, "w") as handle:
+            try:
+                done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+            except OSError as error:
+                raise BlockError(f"flow step {step}: cannot run {make}: {error.strerror}") from None
+        times[step] = time.monotonic() - start
+        if done.returncode != 0:
+            raise BlockError(f"flow step {step} failed with exit status {done.returncode}; the end of {output}:\n"
+                             f"{_tail(output)}")
+        missing = [name for name in expected if not (results(work) / name).is_file()]
+        if missing:
+            raise BlockError(f"flow step {step} left no {', '.join(missing)} in {results(work)}")
+        print(f"efidle.block: step {step} {times[step]:.0f} s", flush=True)
+    return times
+
+
+def _metrics(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise BlockError(f"{path}: missing") from None
+    except json.JSONDecodeError as error:
+        raise BlockError(f"{path}: not JSON: {error}") from None
+
+
+def _metric(metrics, name, path):
+    if name not in metrics:
+        raise BlockError(f"{path}: no {name}")
+    value = metrics[name]
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise BlockError(f"{path}: {name} is not a finite number: {value!r}")
+    return value
+
+
+def figures(work):
+    """Utilisation, worst setup slack and detailed-routing violations from the flow's metrics."""
+    report = logs(work) / "6_report.json"
+    route = logs(work) / "5_2_route.json"
+    final, routed = _metrics(report), _metrics(route)
+    return Figures(
+        utilisation_pct=100 * _metric(final, "finish__design__instance__utilization", report),
+        setup_slack_ns=_metric(final, "finish__timing__setup__ws", report),
+        route_violations=int(_metric(routed, "detailedroute__route__drc_errors", route)),
+    )

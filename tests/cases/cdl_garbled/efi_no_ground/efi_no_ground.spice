@@ -1,0 +1,6 @@
+.subckt efi_no_ground A B Y VDD
+XNA Y A n1 VSS sg13_lv_nmos w=0.92u l=0.13u ng=1 m=1
+XNB n1 B VSS VSS sg13_lv_nmos w=0.92u l=0.13u ng=1 m=1
+XPA Y A VDD VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
+XPB Y B VDD VDD sg13_lv_pmos w=0.92u l=0.13u ng=1 m=1
+.ends efi_no_ground

@@ -1,0 +1,201 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from efidle.block import CONFIG, BlockError, flow, logs, results
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEPS = (("synth", ("1_synth.odb",)), ("place", ("3_place.odb",)), ("route", ("5_route.odb", "5_route.def")))
+# the fake make fails the step it is given, and its route step leaves 5_route.def out
+FAKE_MAKE = """#!/bin/sh
+for word in "$@"; do step=$word; done
+printf "%s\\n" "$@" > {work}/arguments.txt
+echo "making $step"
+if [ "$step" = "{failing}" ]; then
+  echo "error: $step stopped"
+  exit 2
+fi
+mkdir -p {results}
+case $step in
+  synth) touch {results}/1_synth.odb ;;
+  place) touch {results}/3_place.odb ;;
+  route) touch {results}/5_route.odb ;;
+esac
+"""
+
+
+@pytest.fixture
+def flow_home(tmp_path, monkeypatch):
+    home = tmp_path / "flow"
+    home.mkdir()
+    (home / "Makefile").write_text("all:\n")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    return home
+
+
+def fake_make(tmp_path, work, failing=""):
+    path = tmp_path / "make"
+    path.write_text(FAKE_MAKE.format(work=work, results=results(work), failing=failing))
+    path.chmod(0o755)
+    return str(path)
+
+
+def work_folder(tmp_path):
+    work = tmp_path / "work"
+    work.mkdir()
+    return work
+
+
+# config.mk
+
+@pytest.mark.parametrize("line", ["export SPARE_ANTENNA_NET = en", "SPARE_ANTENNA_NET := en",
+                                  "SPARE_ANTENNA_NET ?= en", "export SPARE_ANTENNA_NET=en"])
+def test_setting_is_read_from_one_assignment(tmp_path, line):
+    config = tmp_path / "config.mk"
+    config.write_text(f"export DESIGN_NAME = counter8\n{line}\nexport PLACE_DENSITY = 0.30\n")
+    assert flow.setting("SPARE_ANTENNA_NET", config) == "en"
+
+
+def test_design_config_names_the_antenna_net():
+    assert flow.setting("SPARE_ANTENNA_NET", CONFIG) == "en"
+
+
+@pytest.mark.parametrize("text, words", [
+    ("export DESIGN_NAME = counter8\n# export SPARE_ANTENNA_NET = en\n", "0 assignments of SPARE_ANTENNA_NET"),
+    ("export SPARE_ANTENNA_NET = en\nexport SPARE_ANTENNA_NET = rst\n", "2 assignments of SPARE_ANTENNA_NET"),
+])
+def test_setting_missing_or_assigned_twice_is_refused(tmp_path, text, words):
+    config = tmp_path / "config.mk"
+    config.write_text(text)
+    with pytest.raises(BlockError, match=words):
+        flow.setting("SPARE_ANTENNA_NET", config)
+
+
+def test_setting_with_an_appended_assignment_is_refused(tmp_path):
+    config = tmp_path / "config.mk"
+    config.write_text("export SPARE_ANTENNA_NET = en\nexport SPARE_ANTENNA_NET += rst\n")
+    with pytest.raises(BlockError):
+        flow.setting("SPARE_ANTENNA_NET", config)
+
+
+def test_missing_config_is_refused(tmp_path):
+    with pytest.raises(BlockError, match="config.mk: missing"):
+        flow.setting("SPARE_ANTENNA_NET", tmp_path / "config.mk")
+
+
+# flow steps
+
+def test_each_step_runs_in_turn_and_leaves_its_log(tmp_path, flow_home):
+    work = work_folder(tmp_path)
+    times = flow.run(work, {"DESIGN_CONFIG": "config.mk"}, STEPS[:2], make=fake_make(tmp_path, work))
+    assert list(times) == ["synth", "place"]
+    assert (work / "place.out").read_text() == "making place\n"
+
+
+def test_each_setting_is_one_make_argument(tmp_path, flow_home):
+    work = work_folder(tmp_path)
+    settings = {"TIEHI_CELL_AND_PORT": "efi_tiehi_1 L_HI", "TIELO_CELL_AND_PORT": "efi_tielo_1 L_LO"}
+    flow.run(work, settings, STEPS[:1], make=fake_make(tmp_path, work))
+    assert (work / "arguments.txt").read_text().splitlines() == [
+        "-C", str(flow_home), "TIEHI_CELL_AND_PORT=efi_tiehi_1 L_HI", "TIELO_CELL_AND_PORT=efi_tielo_1 L_LO", "synth"]
+
+
+def test_a_failed_step_stops_the_flow_with_the_step_named(tmp_path, flow_home):
+    work = work_folder(tmp_path)
+    with pytest.raises(BlockError, match=r"(?s)flow step place failed with exit status 2.*error: place stopped"):
+        flow.run(work, {}, STEPS, make=fake_make(tmp_path, work, failing="place"))
+    assert not (work / "route.out").exists()
+
+
+def test_a_step_that_leaves_a_result_out_is_refused(tmp_path, flow_home):
+    work = work_folder(tmp_path)
+    with pytest.raises(BlockError, match="flow step route left no 5_route.def in"):
+        flow.run(work, {}, STEPS, make=fake_make(tmp_path, work))
+
+
+def test_a_make_that_cannot_run_is_refused(tmp_path, flow_home):
+    work = work_folder(tmp_path)
+    with pytest.raises(BlockError, match="flow step synth: cannot run"):
+        flow.run(work, {}, STEPS, make=str(tmp_path / "nomake"))
+
+
+def test_flow_home_unset_is_refused(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    work = work_folder(tmp_path)
+    with pytest.raises(BlockError, match="FLOW_HOME is not set"):
+        flow.run(work, {}, STEPS, make=fake_make(tmp_path, work))
+    assert not (work / "synth.out").exists()
+
+
+def test_flow_home_without_a_makefile_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    work = work_folder(tmp_path)
+    with pytest.raises(BlockError, match=f"FLOW_HOME={tmp_path} holds no Makefile"):
+        flow.run(work, {}, STEPS, make=fake_make(tmp_path, work))
+    assert not (work / "synth.out").exists()
+
+
+# metrics
+
+def metrics(tmp_path, report=None, route=None):
+    """A work folder with the metric fixtures, each changed by the given keys."""
+    folder = logs(tmp_path)
+    folder.mkdir(parents=True)
+    for name, changes in (("6_report.json", report), ("5_2_route.json", route)):
+        found = json.loads((CASES / f"block_{name}").read_text())
+        found.update(changes or {})
+        (folder / name).write_text(json.dumps(found))
+    return tmp_path
+
+
+def test_figures_are_read_from_the_flow_metrics(tmp_path):
+    found = flow.figures(metrics(tmp_path))
+    assert found == flow.Figures(utilisation_pct=pytest.approx(10.8503), setup_slack_ns=2.10882,
+                                 route_violations=0)
+
+
+@pytest.mark.parametrize("report, route, words", [
+    ({"finish__timing__setup__ws": "n/a"}, None, "finish__timing__setup__ws is not a finite number: 'n/a'"),
+    ({"finish__design__instance__utilization": None}, None, "finish__design__instance__utilization is not a finite number"),
+    (None, {"detailedroute__route__drc_errors": True}, "detailedroute__route__drc_errors is not a finite number"),
+])
+def test_a_metric_that_is_no_number_is_refused(tmp_path, report, route, words):
+    with pytest.raises(BlockError, match=words):
+        flow.figures(metrics(tmp_path, report, route))
+
+
+@pytest.mark.parametrize("name, key", [("6_report.json", "finish__timing__setup__ws"),
+                                       ("6_report.json", "finish__design__instance__utilization"),
+                                       ("5_2_route.json", "detailedroute__route__drc_errors")])
+def test_a_missing_metric_is_refused(tmp_path, name, key):
+    work = metrics(tmp_path)
+    path = logs(work) / name
+    found = json.loads(path.read_text())
+    del found[key]
+    path.write_text(json.dumps(found))
+    with pytest.raises(BlockError, match=f"{name}: no {key}$"):
+        flow.figures(work)
+
+
+def test_garbled_metrics_are_refused(tmp_path):
+    work = metrics(tmp_path)
+    (logs(work) / "5_2_route.json").write_text('{"detailedroute__route__drc_errors": ')
+    with pytest.raises(BlockError, match="5_2_route.json: not JSON"):
+        flow.figures(work)
+
+
+def test_missing_metrics_are_refused(tmp_path):
+    work = metrics(tmp_path)
+    (logs(work) / "6_report.json").unlink()
+    with pytest.raises(BlockError, match="6_report.json: missing"):
+        flow.figures(work)
+
+
+@pytest.mark.parametrize("report, route", [({"finish__timing__setup__ws": float("nan")}, None),
+                                           ({"finish__design__instance__utilization": float("inf")}, None),
+                                           (None, {"detailedroute__route__drc_errors": float("nan")})],
+                         ids=["slack NaN", "utilisation infinite", "violations NaN"])
+def test_a_metric_that_is_not_finite_is_refused(tmp_path, report, route):
+    with pytest.raises(BlockError):
+        flow.figures(metrics(tmp_path, report, route))

@@ -12,14 +12,16 @@ its delays from that Liberty.
 The cells are described in doc/cells.rst, characterisation and the
 standby-power measurement in doc/characterisation.rst, the L sweep that sets
 the lengths of efi_nand2_lng in doc/lsweep.rst, the leakage study of the spare
-NAND2 cells in doc/leakage_study.rst and its results in doc/datasheet.rst, and
+NAND2 cells in doc/leakage_study.rst and its results in doc/datasheet.rst, the
+routed block counter8 with the spares' standby power in doc/block.rst, and
 the findings of the design review with the test that covers each in
 doc/design_review.rst.
 
 ## Requirements
 
 The machine needs the ihp-sg13g2 kit under `$PDK_ROOT`, Python 3.11, GNU make,
-ngspice with the kit's compiled models, and `signoff`, the sign-off command,
+ngspice with the kit's compiled models, OpenROAD-flow-scripts under
+`$FLOW_HOME` with its `yosys` and `openroad`, and `signoff`, the sign-off command,
 which judges DRC, abutment, LVS, extraction, LEF, originality, the Liberty and
 Verilog views against fresh simulations, the project's own benches, and the
 committed views. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -39,12 +41,13 @@ Run the tests and sign-off:
 `make` writes build/gds/NAME.gds and build/lef/NAME.lef for every cell, the
 netlists that sign-off extracts into build/extracted, the Liberty files
 build/lib/efidle_typ_1p20V_25C.lib and build/lib/efidle_slow_1p08V_125C.lib,
-and build/verilog/NAME.v. Characterisation uses one ngspice run a worker and
+build/verilog/NAME.v, and the CDL view build/cdl/efidle.cdl. Characterisation uses one ngspice run a worker and
 as many workers as the machine has cores, and it prints the time of each
 corner. `make test` runs the leakage
-study at tt and ss, then the unit tests, then `signoff run signoff/efidle.toml`
-with its planted faults, and prints the pending list. It fails when the study
-fails, a unit test fails or sign-off says FAIL or ERROR.
+study at tt and ss, then `make block`, then the unit tests, then
+`signoff run signoff/efidle.toml` with its planted faults, and prints the
+pending list. It fails when the study or the block step fails, a unit test
+fails or sign-off says FAIL or ERROR.
 
 | target | result |
 |---|---|
@@ -52,11 +55,14 @@ fails, a unit test fails or sign-off says FAIL or ERROR.
 | `make extract` | build/extracted/NAME.spice from `signoff extract`, for every cell and for the kit's sg13g2_nand2_1 and sg13g2_nand2_2 |
 | `make characterise` | both Liberty files under build/lib, with each run's deck and log under build/characterise |
 | `make verilog` | build/verilog/NAME.v from the typical Liberty |
-| `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which sign-off holds equal to a rebuild |
+| `make cdl` | build/cdl/efidle.cdl from the schematics, in the kit's CDL form for its KLayout LVS deck |
+| `make views` | copies the built LEF, Liberty, Verilog and CDL into lef/, lib/, verilog/ and cdl/, which sign-off holds equal to a rebuild |
 | `make lsweep` | the L sweep, which rewrites the schematic cells/efi_nand2_lng/efi_nand2_lng.spice, reports/lsweep.csv, doc/lsweep.rst and doc/lsweep.svg; it is not part of `make` or CI and takes about three minutes on 8 cores |
 | `make study` | the leakage study at tt and ss, build/study/leakage.csv and the leakage report build/study/leakage.md |
 | `make leakage-temps` | the study at tt and -40 C and 125 C into reports/leakage_temps.csv; not part of `make` or CI |
 | `make datasheet` | the study at tt and ss into reports/leakage.csv, with reports/leakage.md, doc/datasheet.rst and its plots; not part of `make` or CI |
+| `make block` | counter8 with a spare of every efidle cell through OpenROAD-flow-scripts into build/block, with the flow's wall time, and the spares' standby power against the kit's in build/block/standby.csv |
+| `make block-doc` | copies the last block run's tables into reports/ and writes doc/block.rst from them; not part of `make` or CI |
 | `make report-test` | the test of the leakage report writer, which the planted fault swapped_selector must fail |
 | `make tech` | regenerates tech/rules.toml and tech/template.toml from the kit |
 | `make unit` | the unit tests alone |
@@ -67,9 +73,10 @@ fails, a unit test fails or sign-off says FAIL or ERROR.
 | folder | holds |
 |---|---|
 | cells/NAME/ | the schematic NAME.spice, layout.py (device order and sizes) and the Verilog template NAME.v.in |
-| efidle/ | the Python package: netlist reader, primitives, placer, router, LEF writer, layout driver, characteriser, standby-power measurement, leakage study with its report and datasheet writers, L sweep, Liberty reader and writer, and the Verilog writer |
+| efidle/ | the Python package: netlist reader, primitives, placer, router, LEF writer, layout driver, characteriser, standby-power measurement, leakage study with its report and datasheet writers, L sweep, Liberty reader and writer, the Verilog and CDL writers, and the block's spare plan, flow driver and standby report |
 | tech/ | the rule table and cell template, generated from the kit by the scripts beside them, and the layer table |
-| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
+| lef/, lib/, verilog/, cdl/ | committed LEF, Liberty, Verilog and CDL views |
+| block/ | the spare-insertion and standby scripts for OpenROAD, and counter8's RTL, SDC and config.mk |
 | signoff/ | the sign-off configuration and the pending list |
 | benches/ | the tie cells' DC and supply-ramp benches, which sign-off runs on the extracted cells through its [[spec]] rows |
 | tests/ | unit tests, with inputs written here in tests/cases and the planted faults in tests/faults |
@@ -78,7 +85,9 @@ fails, a unit test fails or sign-off says FAIL or ERROR.
 
 Committed views, tech/rules.toml, tech/template.toml, the L sweep's files,
 the schematic of efi_nand2_lng among them, and the leakage study's tables,
-report and datasheet are generated files. After a change that moves them, run
-`make tech`, `make views`, `make lsweep`, `make leakage-temps` or
-`make datasheet` and commit the result. A unit test holds reports/leakage.csv
-to the fresh run of `make study`. The layout of efi_nand2_lng reads its lengths from that schematic.
+report and datasheet, and the block's tables and doc/block.rst are generated
+files. After a change that moves them, run `make tech`, `make views`,
+`make lsweep`, `make leakage-temps`, `make datasheet` or `make block` and
+`make block-doc`, and commit the result. Unit tests hold reports/leakage.csv
+to the fresh run of `make study` and reports/block_standby.csv to the fresh
+run of `make block`. The layout of efi_nand2_lng reads its lengths from that schematic.
