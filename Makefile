@@ -79,7 +79,7 @@ block: layout
 
 # the committed block tables and doc/block.rst, from the last make block; not part of make or CI
 block-doc: venv
-	$(RUN) -m efidle.block.report --generator "make block-doc"
+	$(RUN) -m efidle.block.report
 
 tech: venv
 	$(RUN) tech/take_rules.py

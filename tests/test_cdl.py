@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -73,3 +74,31 @@ def test_swapped_directions_are_refused(tmp_path, capsys):
     assert cdl.main(["--cells", str(GARBLED), "efi_swapped", "--out", str(tmp_path / "efidle.cdl")]) == 1
     assert "efi_swapped.spice: input Y of" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+def kit_lvs(tmp_path, netlist, cell):
+    """The outcome line of the kit's KLayout LVS deck on the cell's GDS against a CDL file."""
+    python = os.environ.get("PYTHON_EXE", "")
+    deck = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
+    assert python and deck.is_file(), "PYTHON_EXE and the kit's LVS deck under PDK_ROOT are needed"
+    run_dir = tmp_path / "lvs"
+    done = subprocess.run([python, str(deck), f"--layout={ROOT / 'build' / 'gds' / f'{cell}.gds'}",
+                           f"--netlist={netlist}", f"--topcell={cell}", f"--run_dir={run_dir}"],
+                          capture_output=True, text=True, timeout=300)
+    # the deck exits 0 whether or not the netlists match, so its outcome line is read
+    outcomes = [found.group(1) for log in run_dir.glob("lvs_run_*.log") for line in log.read_text().splitlines()
+                if (found := re.search(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|\s*$", line))]
+    assert len(outcomes) == 1, done.stdout + done.stderr
+    return outcomes[0]
+
+
+def test_kit_lvs_deck_matches_a_cell_against_the_view(tmp_path):
+    assert kit_lvs(tmp_path, ROOT / "cdl" / "efidle.cdl", "efi_nand2_eq") == "Comparison mode: PASS (netlists match)."
+
+
+def test_kit_lvs_deck_refuses_a_view_of_another_width(tmp_path):
+    text = (ROOT / "cdl" / "efidle.cdl").read_text()
+    wrong = tmp_path / "wrong.cdl"
+    wrong.write_text(text.replace("MNA Y A n1 VSS sg13_lv_nmos m=1 w=920.00n", "MNA Y A n1 VSS sg13_lv_nmos m=1 w=740.00n", 1))
+    assert wrong.read_text() != text
+    assert kit_lvs(tmp_path, wrong, "efi_nand2_eq") == "Comparison mode: FAIL (netlists do not match)."
