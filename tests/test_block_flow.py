@@ -157,7 +157,8 @@ def test_figures_are_read_from_the_flow_metrics(tmp_path):
 
 @pytest.mark.parametrize("report, route, words", [
     ({"finish__timing__setup__ws": "n/a"}, None, "finish__timing__setup__ws is not a finite number: 'n/a'"),
-    ({"finish__design__instance__utilization": None}, None, "finish__design__instance__utilization is not a finite number"),
+    ({"finish__design__instance__utilization": None}, None,
+     "finish__design__instance__utilization is not a finite number"),
     (None, {"detailedroute__route__drc_errors": True}, "detailedroute__route__drc_errors is not a finite number"),
 ])
 def test_a_metric_that_is_no_number_is_refused(tmp_path, report, route, words):

@@ -154,7 +154,8 @@ def test_a_study_state_of_the_wrong_length_is_refused():
 
 def test_an_unranked_spare_missing_at_the_hot_corner_is_refused():
     hot = {name: cell for name, cell in cells().items() if name != "efi_inv_1"}
-    with pytest.raises(BlockError, match="efi_inv_1: no study state and no Liberty cell of the same inputs at the hot corner"):
+    with pytest.raises(BlockError, match="efi_inv_1: no study state and no Liberty cell of the same inputs at "
+                                         "the hot corner"):
         plan.plan(cells(), {}, hot)
 
 

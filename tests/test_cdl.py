@@ -99,6 +99,7 @@ def test_kit_lvs_deck_matches_a_cell_against_the_view(tmp_path):
 def test_kit_lvs_deck_refuses_a_view_of_another_width(tmp_path):
     text = (ROOT / "cdl" / "efidle.cdl").read_text()
     wrong = tmp_path / "wrong.cdl"
-    wrong.write_text(text.replace("MNA Y A n1 VSS sg13_lv_nmos m=1 w=920.00n", "MNA Y A n1 VSS sg13_lv_nmos m=1 w=740.00n", 1))
+    wrong.write_text(text.replace("MNA Y A n1 VSS sg13_lv_nmos m=1 w=920.00n",
+                                  "MNA Y A n1 VSS sg13_lv_nmos m=1 w=740.00n", 1))
     assert wrong.read_text() != text
     assert kit_lvs(tmp_path, wrong, "efi_nand2_eq") == "Comparison mode: FAIL (netlists do not match)."

@@ -249,7 +249,8 @@ REFUSALS = [
                  id="ground_net_is_the_power_net"),
     pytest.param("tie efi_tielo_1 L_LO 1\ntie efi_tiehi_1 L_HI 0\nspare efi_inv_1 A=0\n", {},
                  r"efi_tielo_1 drives L_LO to '0' in its Liberty, not 1", id="tie_level_against_liberty"),
-    pytest.param(TIES + "spare efi_inv_1 A=0 as=spare_first as=spare_second\n", {}, r"a second as=", id="name_given_twice"),
+    pytest.param(TIES + "spare efi_inv_1 A=0 as=spare_first as=spare_second\n", {}, r"a second as=",
+                 id="name_given_twice"),
 ]
 
 

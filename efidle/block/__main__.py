@@ -7,7 +7,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from efidle import liberty
-from efidle.block import CORNERS, LIBRARIES, SPARES_TCL, STANDBY_TCL, WORK, BlockError, kit_libraries, results
+from efidle.block import (CORNERS, HOT_CORNER, LIBRARIES, SPARES_TCL, STANDBY_TCL, WORK, BlockError,
+                          kit_libraries, results)
 from efidle.block import flow, plan, standby
 from efidle.corners import workers
 from efidle.tech import revision, write_atomic
@@ -24,11 +25,11 @@ def plans():
     """The spare plan of efidle's library and the same set built from the kit's cells."""
     states = plan.study_states()
     cells = plan.read_cells(LIBRARIES["tt"])
-    hot = plan.read_cells(LIBRARIES["ss"])
+    hot = plan.read_cells(LIBRARIES[HOT_CORNER])
     mine = plan.plan(cells, states, hot)
     names = sorted({plan.KIT_COUNTERPARTS[record.cell] for record in mine if record.cell in plan.KIT_COUNTERPARTS})
     kit = plan.read_cells(kit_libraries()["tt"], names)
-    kit_hot = plan.read_cells(kit_libraries()["ss"], names)
+    kit_hot = plan.read_cells(kit_libraries()[HOT_CORNER], names)
     return {"efidle": mine, "kit": plan.kit_plan(mine, kit, states, kit_hot)}
 
 

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 
 from efidle import liberty, selection
-from efidle.block import HOT_CORNER, BlockError
+from efidle.block import BlockError
 from efidle.corners import CornerError, read_corners
 from efidle.study import INPUTS, TEMPERATURE_RUNS, study_corners
 from efidle.study import report, table
