@@ -56,6 +56,14 @@ def write_atomic(path, write, check=None):
         raise
 
 
+def write_text(path, text, error):
+    """Write a text file atomically; a failure raises the given error with the path named."""
+    try:
+        write_atomic(path, lambda temporary: Path(temporary).write_text(text, encoding="utf-8"))
+    except OSError as failure:
+        raise error(f"{path}: cannot write: {failure.strerror}") from None
+
+
 def write_generated(path, text, check):
     """Write a generated tech file and load it back before it replaces the old one."""
     try:

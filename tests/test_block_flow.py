@@ -200,3 +200,16 @@ def test_missing_metrics_are_refused(tmp_path):
 def test_a_metric_that_is_not_finite_is_refused(tmp_path, report, route):
     with pytest.raises(BlockError):
         flow.figures(metrics(tmp_path, report, route))
+
+
+@pytest.mark.parametrize("slack, violations, message", [
+    (-0.001, 0, "worst setup slack -0.001 ns at tt is negative"),
+    (0.0, 1, "1 violations are left after detailed routing"),
+])
+def test_a_block_past_its_limits_is_refused(slack, violations, message):
+    with pytest.raises(BlockError, match=message):
+        flow.check(flow.Figures(utilisation_pct=10.0, setup_slack_ns=slack, route_violations=violations))
+
+
+def test_a_block_at_its_limits_passes():
+    flow.check(flow.Figures(utilisation_pct=10.0, setup_slack_ns=0.0, route_violations=0))

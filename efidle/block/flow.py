@@ -123,3 +123,11 @@ def figures(work):
         setup_slack_ns=_metric(final, "finish__timing__setup__ws", report),
         route_violations=int(_metric(routed, "detailedroute__route__drc_errors", route)),
     )
+
+
+def check(figures):
+    """The finished block meets its clock at tt and has no detailed-routing violation."""
+    if figures.setup_slack_ns < 0:
+        raise BlockError(f"worst setup slack {figures.setup_slack_ns:.3f} ns at tt is negative")
+    if figures.route_violations > 0:
+        raise BlockError(f"{figures.route_violations} violations are left after detailed routing")

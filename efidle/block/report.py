@@ -4,7 +4,7 @@ import textwrap
 from pathlib import Path
 
 from efidle.block import CORNERS, WORK, BlockError, standby
-from efidle.tech import ROOT, write_atomic
+from efidle.tech import ROOT, write_text
 
 GENERATOR = "make block-doc (python -m efidle.block.report)"
 FLOW_FIGURES = {
@@ -163,16 +163,9 @@ def text(table, standby_note, flow, flow_note, generator=GENERATOR):
                                                  "Block with kit spares (nW)"], rows))
     parts += ["\n", _paragraph("""
         Most of the block's total falls in OpenSTA's Clock group, under which it files the fill and decap
-        cells that fill the rows. A test sums the efidle spares' Liberty leakage in their tied states with the project's
-        own Liberty reader and holds the OpenSTA total at tt to it within 1 %.""")]
+        cells that fill the rows. A test sums the efidle spares' Liberty leakage in their tied states with
+        the project's own Liberty reader and holds the OpenSTA total at tt to it within 1 %.""")]
     return "".join(parts)
-
-
-def _write(path, text):
-    try:
-        write_atomic(path, lambda temporary: Path(temporary).write_text(text, encoding="utf-8"))
-    except OSError as error:
-        raise BlockError(f"{path}: cannot write: {error.strerror}") from None
 
 
 def main(argv=None):
@@ -187,9 +180,10 @@ def main(argv=None):
         table, standby_note = standby.read(work / "standby.csv")
         flow, flow_note = read_flow(work / "flow.csv")
         document = text(table, standby_note, flow, flow_note, args.generator)
-        _write(reports / "block_standby.csv", (work / "standby.csv").read_text(encoding="utf-8"))
-        _write(reports / "block_flow.csv", (work / "flow.csv").read_text(encoding="utf-8"))
-        _write(args.doc, document)
+        for name in ("standby", "flow"):
+            copied = (work / f"{name}.csv").read_text(encoding="utf-8")
+            write_text(reports / f"block_{name}.csv", copied, BlockError)
+        write_text(args.doc, document, BlockError)
     except BlockError as error:
         print(f"efidle.block.report: {error}", file=sys.stderr)
         return 1

@@ -8,14 +8,7 @@ from efidle.corners import CornerError, positive, read_corners, workers
 from efidle.study import EXTRACTED, LEFS, TEMPERATURE_RUNS, Run, study_corners
 from efidle.study import report, table
 from efidle.study.table import Figures, StudyError
-from efidle.tech import ROOT, revision, write_atomic
-
-
-def _write(path, text):
-    try:
-        write_atomic(path, lambda temporary: Path(temporary).write_text(text, encoding="utf-8"))
-    except OSError as error:
-        raise StudyError(f"{path}: cannot write: {error.strerror}") from None
+from efidle.tech import ROOT, revision, write_text
 
 
 def main(argv=None):
@@ -69,7 +62,7 @@ def main(argv=None):
             texts.update(datasheet.texts(figures, temperatures, notes, kit, args.datasheet,
                                          Path(args.datasheet).parent))
         for path, text in texts.items():
-            _write(path, text)
+            write_text(path, text, StudyError)
     except (StudyError, CornerError) as error:
         print(f"efidle.study: {error}", file=sys.stderr)
         return 1
