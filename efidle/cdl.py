@@ -6,7 +6,7 @@ from pathlib import Path
 
 from efidle import function
 from efidle.netlist import NetlistError, read_devices, read_ports
-from efidle.tech import ROOT, write_atomic
+from efidle.tech import ROOT, write_text
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUPPLIES = ("VDD", "VSS")
@@ -162,9 +162,8 @@ def main(argv=None):
             raise CdlError(f"{args.cells}: no cell folder holds a schematic")
         if len(set(names)) != len(names):
             raise CdlError("a cell is named twice")
-        written = text(names, args.cells)
-        write_atomic(args.out, lambda path: Path(path).write_text(written))
-    except (CdlError, OSError) as error:
+        write_text(args.out, text(names, args.cells), CdlError)
+    except CdlError as error:
         print(f"efidle.cdl: {error}", file=sys.stderr)
         return 1
     print(f"efidle.cdl: {args.out}")

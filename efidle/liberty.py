@@ -1,3 +1,4 @@
+import itertools
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -165,6 +166,49 @@ def leakage_scale(top):
     if not found:
         raise LibertyError(f"{top.where}: leakage_power_unit {text!r} is not a unit of power")
     return float(found.group(1)) * POWER_UNITS[found.group(2)]
+
+
+def state_leakage(cell, scale, inputs, outputs=()):
+    """{state label: pW} from a cell's leakage_power groups and their when conditions, the label giving the
+    level of each input in the order given. Terms on an output are dropped; every state must be present."""
+    found = {}
+    for group in cell.all("leakage_power"):
+        # a group without when is the cell's default and belongs to no state
+        if "when" not in group.attributes:
+            continue
+        label = when_state(group.value("when"), group, inputs, outputs)
+        if label in found:
+            raise LibertyError(f"{group.where}: a second leakage_power for state {label}")
+        found[label] = group.number("value") * scale
+    labels = ["".join(bits) for bits in itertools.product("01", repeat=len(inputs))]
+    missing = [label for label in labels if label not in found]
+    if missing:
+        raise LibertyError(f"{cell.where}: no leakage_power for state {', '.join(missing)}")
+    return found
+
+
+def when_state(when, group, inputs, outputs=()):
+    """The state label of a when that sets every input, such as !A&B, A*!B or A !B."""
+    tokens = re.findall(r"[A-Za-z_]\w*|\S", when)
+    levels = {}
+    position = 0
+    while position < len(tokens):
+        if position and tokens[position] in ("&", "*"):
+            position += 1
+        low = position < len(tokens) and tokens[position] == "!"
+        if low:
+            position += 1
+        name = tokens[position] if position < len(tokens) else ""
+        position += 1
+        if name in outputs:
+            continue
+        if name not in inputs or name in levels:
+            raise LibertyError(f"{group.where}: cannot read when {when!r} as a level of each of "
+                               f"{' and '.join(inputs)}")
+        levels[name] = "0" if low else "1"
+    if len(levels) != len(inputs):
+        raise LibertyError(f"{group.where}: when {when!r} does not set each of {' and '.join(inputs)}")
+    return "".join(levels[net] for net in inputs)
 
 
 def numbers(values, source):

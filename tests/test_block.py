@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from efidle.block import LIBRARIES, WORK, kit_libraries, report, standby
+from efidle.block import LIBRARIES, WORK, flow, kit_libraries, report, standby
 from efidle.block import plan as spare_plan
 from efidle.block import __main__ as block_main
 
@@ -75,14 +75,14 @@ def test_committed_standby_table_follows_the_fresh_run(fresh):
 
 
 def test_flow_within_budget():
-    flow, _ = report.read_flow(WORK / "flow.csv")
-    assert 0 < flow["wall_s"] <= FLOW_BUDGET_S
+    figures, _ = flow.read(WORK / "flow.csv")
+    assert 0 < figures["wall_s"] <= FLOW_BUDGET_S
 
 
 def test_document_follows_the_committed_tables():
     table, standby_note = standby.read(ROOT / "reports" / "block_standby.csv")
-    flow, flow_note = report.read_flow(ROOT / "reports" / "block_flow.csv")
-    assert (ROOT / "doc" / "block.rst").read_text() == report.text(table, standby_note, flow, flow_note)
+    figures, flow_note = flow.read(ROOT / "reports" / "block_flow.csv")
+    assert (ROOT / "doc" / "block.rst").read_text() == report.text(table, standby_note, figures, flow_note)
 
 
 def test_efidle_spares_leak_less_than_the_kit_set(fresh):
@@ -91,8 +91,8 @@ def test_efidle_spares_leak_less_than_the_kit_set(fresh):
 
 
 def test_flow_ties_its_constants_with_efidle_cells():
-    flow, _ = report.read_flow(WORK / "flow.csv")
-    assert flow["flow_ties"] > 0
+    figures, _ = flow.read(WORK / "flow.csv")
+    assert figures["flow_ties"] > 0
 
 
 def test_counts_split_the_block():

@@ -213,3 +213,28 @@ def test_a_block_past_its_limits_is_refused(slack, violations, message):
 
 def test_a_block_at_its_limits_passes():
     flow.check(flow.Figures(utilisation_pct=10.0, setup_slack_ns=0.0, route_violations=0))
+
+
+def test_flow_table_reads_back(tmp_path):
+    path = tmp_path / "flow.csv"
+    instances = {"instances": 20, "logic_instances": 9, "spare_instances": 4, "fill_cells": 7, "flow_ties": 2}
+    figures = flow.Figures(utilisation_pct=10.85, setup_slack_ns=2.1088, route_violations=0)
+    path.write_text(flow.text(figures, instances, 118.4, "a run"))
+    found, note = flow.read(path)
+    assert note == "a run"
+    assert found == {**instances, "utilisation_pct": 10.85, "setup_slack_ns": 2.1088, "route_violations": 0,
+                     "wall_s": 118}
+
+
+@pytest.mark.parametrize("body, words", [
+    (None, "missing"),
+    ("name,value\ninstances,1\n", "the header must be figure,value"),
+    ("figure,value\ninstances,many\n", "cannot read 'instances,many'"),
+    ("figure,value\ninstances,1\n", "no logic_instances"),
+])
+def test_a_garbled_flow_table_is_refused(tmp_path, body, words):
+    path = tmp_path / "flow.csv"
+    if body is not None:
+        path.write_text(body)
+    with pytest.raises(BlockError, match=words):
+        flow.read(path)

@@ -64,11 +64,11 @@ def test_nanowatt_leakage_is_scaled_to_picowatt(tmp_path):
 
 @pytest.mark.parametrize("old, new, words", [
     ('when : "A&!B"', 'when : "A|!B"', "cannot read when"),
-    ('when : "A&!B"', 'when : "A&C"', "names C, which is no input"),
-    ('when : "A&!B"', 'when : "A&!A"', "names A, which is no input or is named twice"),
-    ('when : "A&!B"', 'when : "A"', "does not set each of A, B"),
+    ('when : "A&!B"', 'when : "A&C"', "cannot read when 'A&C' as a level of each of A and B"),
+    ('when : "A&!B"', 'when : "A&!A"', "cannot read when 'A&!A' as a level of each of A and B"),
+    ('when : "A&!B"', 'when : "A"', "does not set each of A and B"),
     ('when : "A&!B"', 'when : "A&B"', "a second leakage_power for state 11"),
-    ('      when : "A&!B";\n', "", "leakage_power for 3 of the 4 input states"),
+    ('      when : "A&!B";\n', "", "no leakage_power for state 10"),
     ('function : "1"', 'function : "!L_LO"', "outputs with no input and no constant function"),
     ('pin (L_HI) {\n      direction : "output"', 'pin (L_HI) {\n      direction : "inout"',
      "direction 'inout' is neither input nor output"),

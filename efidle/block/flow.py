@@ -19,6 +19,8 @@ STEPS = (
     ("finish", ("6_final.odb", "6_final.gds", "6_final.sdc", "6_final.v")),
 )
 FOLDERS = ("results", "logs", "reports", "objects")
+TABLE = ("instances", "logic_instances", "spare_instances", "fill_cells", "flow_ties", "utilisation_pct",
+         "setup_slack_ns", "route_violations", "wall_s")
 TAIL_LINES = 25
 
 
@@ -131,3 +133,37 @@ def check(figures):
         raise BlockError(f"worst setup slack {figures.setup_slack_ns:.3f} ns at tt is negative")
     if figures.route_violations > 0:
         raise BlockError(f"{figures.route_violations} violations are left after detailed routing")
+
+
+def text(figures, instances, wall_s, note):
+    """The flow table: the block's instance counts, the flow's figures and its wall time."""
+    lines = [f"# {note}", "figure,value",
+             *(f"{name},{value}" for name, value in instances.items()),
+             f"utilisation_pct,{figures.utilisation_pct:.2f}",
+             f"setup_slack_ns,{figures.setup_slack_ns:.4f}",
+             f"route_violations,{figures.route_violations}",
+             f"wall_s,{wall_s:.0f}"]
+    return "\n".join(lines) + "\n"
+
+
+def read(path):
+    """{figure: value} of a flow table, with its note."""
+    try:
+        lines = Path(path).read_text(encoding="utf-8").splitlines()
+    except FileNotFoundError:
+        raise BlockError(f"{path}: missing") from None
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    body = [line for line in lines if not line.startswith("#")]
+    if not body or body[0] != "figure,value":
+        raise BlockError(f"{path}: the header must be figure,value")
+    found = {}
+    for number, line in enumerate(body[1:], start=len(notes) + 2):
+        name, _, value = line.partition(",")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BlockError(f"{path}:{number}: cannot read '{line}'") from None
+    missing = [name for name in TABLE if name not in found]
+    if missing:
+        raise BlockError(f"{path}: no {', '.join(missing)}")
+    return found, " ".join(notes)

@@ -1,10 +1,10 @@
-import re
 from dataclasses import dataclass
 
 from efidle import liberty, selection
 from efidle.block import BlockError
-from efidle.corners import CornerError, read_corners
-from efidle.study import INPUTS, TEMPERATURE_RUNS, study_corners
+from efidle.corners import CornerError
+from efidle.study import INPUTS
+from efidle.study import temperatures as corner_temperatures
 from efidle.study import report, table
 from efidle.study.table import StudyError
 from efidle.tech import ROOT
@@ -72,24 +72,6 @@ class Record:
         return " ".join(words)
 
 
-def _state(when, inputs, outputs, where):
-    """The input levels that a when condition sets, as a label in input order; terms on outputs are dropped."""
-    levels = {}
-    for term in re.split(r"\s*[&*]\s*|\s+", when.strip()):
-        found = re.fullmatch(r"(!?)([A-Za-z_]\w*)", term)
-        if not found:
-            raise BlockError(f"{where}: cannot read when {when!r}")
-        pin = found.group(2)
-        if pin in outputs:
-            continue
-        if pin not in inputs or pin in levels:
-            raise BlockError(f"{where}: when {when!r} names {pin}, which is no input or is named twice")
-        levels[pin] = "0" if found.group(1) else "1"
-    if len(levels) != len(inputs):
-        raise BlockError(f"{where}: when {when!r} does not set each of {', '.join(inputs)}")
-    return "".join(levels[pin] for pin in inputs)
-
-
 def _cell(group, scale):
     inputs, outputs, functions = [], [], []
     for pin in group.all("pin"):
@@ -106,18 +88,10 @@ def _cell(group, scale):
         if len(outputs) != 1 or functions[0] not in ("0", "1"):
             raise BlockError(f"{group.where}: outputs with no input and no constant function")
         constant = functions[0]
-    leakage = {}
-    for power in group.all("leakage_power"):
-        if "when" not in power.attributes:
-            continue
-        label = _state(power.value("when"), inputs, outputs, power.where)
-        if label in leakage:
-            raise BlockError(f"{power.where}: a second leakage_power for state {label}")
-        leakage[label] = power.number("value") * scale
-    if not leakage:
-        leakage[""] = group.number("cell_leakage_power") * scale
-    elif len(leakage) != 2 ** len(inputs):
-        raise BlockError(f"{group.where}: leakage_power for {len(leakage)} of the {2 ** len(inputs)} input states")
+    if any("when" in power.attributes for power in group.all("leakage_power")):
+        leakage = liberty.state_leakage(group, scale, tuple(inputs), tuple(outputs))
+    else:
+        leakage = {"": group.number("cell_leakage_power") * scale}
     return Cell(group.args[0], tuple(inputs), tuple(outputs), constant, leakage)
 
 
@@ -162,8 +136,7 @@ def study_states(tables=STUDY_TABLES):
         figures = table.read(tables[0])
         for path in tables[1:]:
             figures = figures.merged(table.read(path))
-        names = [corner.name for corner in read_corners()] + list(TEMPERATURE_RUNS)
-        temperatures = {corner.name: corner.temp for corner in study_corners(read_corners(), names)}
+        temperatures = corner_temperatures()
         found = report.rows(figures)
         return {cell: report.recommend(found, cell, temperatures).state for cell in report.spares(figures)}
     except (StudyError, CornerError) as error:

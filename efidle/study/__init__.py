@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from efidle import leakage, lef, selection, spice
-from efidle.corners import Corner
+from efidle.corners import Corner, read_corners
 from efidle.leakage import Circuit, LeakageError
 from efidle.lsweep import HALF_NS, LOAD_COUNT, SETTLED, STEP_NS
 from efidle.netlist import NetlistError, read_devices, read_ports
@@ -52,6 +52,13 @@ def study_corners(corners, names):
     if unknown:
         raise StudyError(f"no corner {', '.join(unknown)}; the study knows {', '.join(known)}")
     return [known[name] for name in names]
+
+
+def temperatures():
+    """{corner: temperature} of every corner the study knows: sign-off's own and the temperature runs."""
+    corners = read_corners()
+    names = [corner.name for corner in corners] + list(TEMPERATURE_RUNS)
+    return {corner.name: corner.temp for corner in study_corners(corners, names)}
 
 
 @dataclass(frozen=True)

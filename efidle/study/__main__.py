@@ -6,6 +6,7 @@ from pathlib import Path
 
 from efidle.corners import CornerError, positive, read_corners, workers
 from efidle.study import EXTRACTED, LEFS, TEMPERATURE_RUNS, Run, study_corners
+from efidle.study import temperatures as corner_temperatures
 from efidle.study import report, table
 from efidle.study.table import Figures, StudyError
 from efidle.tech import ROOT, revision, write_text
@@ -35,7 +36,7 @@ def main(argv=None):
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     try:
         corners = study_corners(read_corners(), args.corner)
-        temperatures = {corner.name: corner.temp for corner in study_corners(read_corners(), known_names())}
+        temperatures = corner_temperatures()
         figures, notes = Figures(path="this run"), {}
         if corners:
             figures = Run(corners, args.work, args.extracted, args.lefs).measure(args.workers)
@@ -71,10 +72,6 @@ def main(argv=None):
     print(f"efidle.study: {len(figures.values)} figures at {', '.join(figures.corners())} in "
           f"{time.monotonic() - start:.0f} s on {args.workers} workers")
     return 0
-
-
-def known_names():
-    return [corner.name for corner in read_corners()] + list(TEMPERATURE_RUNS)
 
 
 if __name__ == "__main__":

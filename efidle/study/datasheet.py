@@ -1,12 +1,10 @@
 import math
 import os
-import re
-import textwrap
 from decimal import Decimal
 from pathlib import Path
 from xml.sax.saxutils import escape
 
-from efidle import liberty, spice
+from efidle import liberty, rst, spice
 from efidle.lsweep import LOAD_COUNT
 from efidle.spice import SimulationError
 from efidle.study import (INPUTS, INVERTER, KIT_SPARES, OP_TRAN_LIMIT_PCT, RIVALS, SPARES, TAIL_SHARE,
@@ -48,47 +46,9 @@ def kit_leakage(path, cells):
     try:
         top = liberty.read(path)
         scale = liberty.leakage_scale(top)
-        return {cell: _leakage_states(top.one("cell", cell), scale) for cell in cells}
+        return {cell: liberty.state_leakage(top.one("cell", cell), scale, INPUTS) for cell in cells}
     except liberty.LibertyError as error:
         raise StudyError(str(error)) from None
-
-
-def _leakage_states(cell, scale):
-    found = {}
-    for group in cell.all("leakage_power"):
-        # a group without when is the cell's default and belongs to no state
-        if "when" not in group.attributes:
-            continue
-        label = _when_state(group.value("when"), group)
-        if label in found:
-            raise liberty.LibertyError(f"{group.where}: a second leakage_power for state {label}")
-        found[label] = group.number("value") * scale
-    missing = [label for label in STATES if label not in found]
-    if missing:
-        raise liberty.LibertyError(f"{cell.where}: no leakage_power for state {', '.join(missing)}")
-    return found
-
-
-def _when_state(when, group):
-    """The state label of a when that sets every input, such as !A&B, A*!B or A !B."""
-    tokens = re.findall(r"[A-Za-z_]\w*|\S", when)
-    levels = {}
-    position = 0
-    while position < len(tokens):
-        if levels and tokens[position] in ("&", "*"):
-            position += 1
-        low = position < len(tokens) and tokens[position] == "!"
-        if low:
-            position += 1
-        name = tokens[position] if position < len(tokens) else ""
-        if name not in INPUTS or name in levels:
-            raise liberty.LibertyError(f"{group.where}: cannot read when {when!r} as a level of each of "
-                                       f"{' and '.join(INPUTS)}")
-        levels[name] = "0" if low else "1"
-        position += 1
-    if len(levels) != len(INPUTS):
-        raise liberty.LibertyError(f"{group.where}: when {when!r} does not set each of {' and '.join(INPUTS)}")
-    return "".join(levels[net] for net in INPUTS)
 
 
 class _Study:
@@ -124,7 +84,7 @@ class _Study:
 
     def cite(self, corners):
         numbers = sorted({self.number[corner] for corner in corners})
-        return f"run {numbers[0]}" if len(numbers) == 1 else f"runs {_and(str(number) for number in numbers)}"
+        return f"run {numbers[0]}" if len(numbers) == 1 else f"runs {rst.joined(str(number) for number in numbers)}"
 
     def at(self, corner):
         return f"{corner} ({_celsius(self.temperatures[corner])})"
@@ -132,11 +92,6 @@ class _Study:
 
 def _celsius(value):
     return f"{value:g} C"
-
-
-def _and(words):
-    words = list(words)
-    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
 def _number(value):
@@ -151,22 +106,6 @@ def _percent(value):
     if value and abs(value) < SHOWN_PCT / 2:
         return f"below {SHOWN_PCT:g}" if value > 0 else f"above -{SHOWN_PCT:g}"
     return f"{value:.2f}"
-
-
-def _paragraph(text):
-    return textwrap.wrap(" ".join(text.split()), 100, break_on_hyphens=False, break_long_words=False) + [""]
-
-
-def _heading(text, rule):
-    return [text, rule * len(text), ""]
-
-
-def _table(caption, header, rows):
-    out = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
-    for fields in [header] + rows:
-        out.append(f"   * - {fields[0]}")
-        out += [f"     - {field}" for field in fields[1:]]
-    return out + [""]
 
 
 def _spare_rows(study):
@@ -195,60 +134,60 @@ def text(figures, temperatures, notes, kit, image_folder=""):
 
 
 def _design(study):
-    out = _heading("Design", "=")
-    out += _paragraph(
+    out = rst.heading("Design", "=")
+    out += rst.paragraph(
         f"The spare NAND2s of efidle are seeded in a block for later ECOs. Until an ECO uses one, both of its "
         f"inputs are held by efidle tie cells, and it costs its area and its standby power. The rivals are "
-        f"{_and(RIVALS)}, whose devices are given in doc/cells.rst. The kit's {_and(KIT_SPARES)} are "
+        f"{rst.joined(RIVALS)}, whose devices are given in doc/cells.rst. The kit's {rst.joined(KIT_SPARES)} are "
         f"measured beside them in the same way, on netlists extracted from the kit's layouts.")
-    out += _paragraph(
+    out += rst.paragraph(
         f"The standby power of an input state is the power delivered by all sources together, VDD times its "
         f"current plus each input driver's voltage times its current, as the kit's Liberty counts it. The gate "
         f"current into a high input is therefore included, since in a tied spare it comes from VDD through a tie "
         f"cell. A state names the levels of {' then '.join(INPUTS)}, so 10 is {INPUTS[0]} high and "
         f"{INPUTS[1]} low.")
-    out += _paragraph(
+    out += rst.paragraph(
         "Each state is one ngspice operating point of the extracted netlist, with each input held at its rail by "
         "an ideal source. The study runs the sign-off corners and, at the typical corner's process and supply, "
         "further temperatures.")
 
-    out += _heading("Runs", "-")
-    out += _paragraph("The figures were read from the study tables of the runs below, and every table of this "
-                      "datasheet names the runs of its figures.")
-    out += _table("Study runs", ["Run", "Note of the study table"],
-                  [[str(index), note] for index, note in enumerate(study.runs, start=1)])
-    out += _table("Corner runs", ["Corner", "Temperature (C)", "Run"],
-                  [[corner, f"{study.temperatures[corner]:g}", str(study.number[corner])]
+    out += rst.heading("Runs", "-")
+    out += rst.paragraph("The figures were read from the study tables of the runs below, and every table of this "
+                         "datasheet names the runs of its figures.")
+    out += rst.table("Study runs", ["Run", "Note of the study table"],
+                     [[str(index), note] for index, note in enumerate(study.runs, start=1)])
+    out += rst.table("Corner runs", ["Corner", "Temperature (C)", "Run"],
+                     [[corner, f"{study.temperatures[corner]:g}", str(study.number[corner])]
                    for corner in study.corners])
     return out
 
 
 def _standby(study, rows, image_folder):
-    out = _heading("Standby power", "=")
-    out += _paragraph("The tables give the standby power of each spare in each state at each corner run, with "
-                      "its least and worst state. The first state in counting order wins a tie.")
+    out = rst.heading("Standby power", "=")
+    out += rst.paragraph("The tables give the standby power of each spare in each state at each corner run, with "
+                         "its least and worst state. The first state in counting order wins a tie.")
     for corner in study.corners:
         body = []
         for cell in SPARES:
             found = rows[(cell, corner)]
             body.append([cell, *(_number(found.powers[label]) for label in STATES), found.least, found.worst])
-        out += _table(f"Standby power at {study.at(corner)} in pW, {study.cite([corner])}",
-                      ["Cell", *STATES, "Least", "Worst"], body)
+        out += rst.table(f"Standby power at {study.at(corner)} in pW, {study.cite([corner])}",
+                         ["Cell", *STATES, "Least", "Worst"], body)
 
     words = []
     leasts = {cell: tuple(rows[(cell, corner)].least for corner in study.corners) for cell in SPARES}
     for labels, cells in _grouped(leasts).items():
         if len(set(labels)) == 1:
-            words.append(f"The least state of {_and(cells)} is {labels[0]} at every corner run.")
+            words.append(f"The least state of {rst.joined(cells)} is {labels[0]} at every corner run.")
         else:
-            words.append(f"The least state of {_and(cells)} is {_by_corner(study, labels)}.")
+            words.append(f"The least state of {rst.joined(cells)} is {_by_corner(study, labels)}.")
     worsts = {rows[key].worst for key in rows}
     if len(worsts) == 1:
         words.append(f"The worst state is {worsts.pop()} for every spare at every corner run.")
-    out += _paragraph(" ".join(words))
+    out += rst.paragraph(" ".join(words))
 
-    out += _paragraph(f"The plots show the same figures for each rival beside {_and(KIT_SPARES)}, with a panel "
-                      f"for each corner run in order of temperature and the power on a log scale.")
+    out += rst.paragraph(f"The plots show the same figures for each rival beside {rst.joined(KIT_SPARES)}, with a "
+                         f"panel for each corner run in order of temperature and the power on a log scale.")
     for rival in RIVALS:
         out += [f".. image:: {_image(image_folder, rival)}",
                 f"   :alt: {_alt(study, rival)}", ""]
@@ -271,7 +210,7 @@ def _by_corner(study, labels):
             groups[-1][1].append(corner)
         else:
             groups.append((label, [corner]))
-    words = [f"{label} at {_and(study.at(corner) for corner in corners)}" for label, corners in groups]
+    words = [f"{label} at {rst.joined(study.at(corner) for corner in corners)}" for label, corners in groups]
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + ", and " + words[-1]
 
 
@@ -285,8 +224,8 @@ def _image(folder, rival):
 
 
 def _alt(study, rival):
-    return (f"Grouped bars of the standby power of {rival}, {_and(KIT_SPARES)} in each input state at "
-            f"{_and(study.corners)}, one panel for each corner run, on a log scale")
+    return (f"Grouped bars of the standby power of {rival}, {rst.joined(KIT_SPARES)} in each input state at "
+            f"{rst.joined(study.corners)}, one panel for each corner run, on a log scale")
 
 
 def _tie_share(study, found):
@@ -296,24 +235,25 @@ def _tie_share(study, found):
 def _tie_state(study, rows):
     figures = study.figures
     low, high = TIES["0"], TIES["1"]
-    out = _heading("Tie state", "=")
-    out += _paragraph(
+    out = rst.heading("Tie state", "=")
+    out += rst.paragraph(
         f"A spare is tied by one {low} for its low inputs and one {high} for its high inputs, so 00 takes one "
         f"{low}, 11 one {high}, and 01 and 10 one of each. The tied standby power of a state adds the standby "
         f"power of those tie cells to the spare's, and the least tied state is the state of least tied standby "
         f"power, mixed states included.")
-    out += _table(f"Standby power of the tie cells in pW, {study.cite(study.corners)}",
-                  ["Corner", high, low],
-                  [[study.at(corner), *(_number(figures.get(name, corner, WHOLE, "standby")) for name in (high, low))]
-                   for corner in study.corners])
+    out += rst.table(f"Standby power of the tie cells in pW, {study.cite(study.corners)}",
+                     ["Corner", high, low],
+                     [[study.at(corner), *(_number(figures.get(name, corner, WHOLE, "standby"))
+                                           for name in (high, low))]
+                      for corner in study.corners])
     for corner in study.corners:
         body = []
         for cell in SPARES:
             found = rows[(cell, corner)]
             body.append([cell, *(_number(found.tied[label]) for label in STATES), found.tied_least,
                          f"{_tie_share(study, found):.0f}"])
-        out += _table(f"Tied standby power at {study.at(corner)} in pW, {study.cite([corner])}",
-                      ["Cell", *STATES, "Least tied", "Tie cells' share of least tied (%)"], body)
+        out += rst.table(f"Tied standby power at {study.at(corner)} in pW, {study.cite([corner])}",
+                         ["Cell", *STATES, "Least tied", "Tie cells' share of least tied (%)"], body)
 
     words = []
     largest = max(rows.values(), key=lambda found: _tie_share(study, found))
@@ -324,21 +264,21 @@ def _tie_state(study, rows):
         if found.tied_least != found.least:
             words.append(f"Adding the tie cells moves the least state of {found.cell} at "
                          f"{study.at(found.corner)} from {found.least} to {found.tied_least}.")
-    out += _paragraph(" ".join(words))
+    out += rst.paragraph(" ".join(words))
 
-    out += _heading("Recommended tie state", "-")
-    out += _paragraph(
+    out += rst.heading("Recommended tie state", "-")
+    out += rst.paragraph(
         "The recommended tie state of a spare is its least tied state where every corner run agrees on it. "
         "Where the runs disagree, the least tied state of the hottest run is recommended, because a standby "
         "budget is set where leakage is largest. Of two runs at that temperature, the one whose least tied "
         "state draws more is taken.")
     found = list(rows.values())
     choices = [report.recommend(found, cell, study.temperatures) for cell in SPARES]
-    out += _table(f"Recommended tie state, {study.cite(study.corners)}",
-                  ["Cell", "Recommended", *(f"Least tied at {corner}" for corner in study.corners)],
-                  [[choice.cell, choice.state, *(choice.by_corner[corner] for corner in study.corners)]
+    out += rst.table(f"Recommended tie state, {study.cite(study.corners)}",
+                     ["Cell", "Recommended", *(f"Least tied at {corner}" for corner in study.corners)],
+                     [[choice.cell, choice.state, *(choice.by_corner[corner] for corner in study.corners)]
                    for choice in choices])
-    out += _paragraph(" ".join(_recommendation_words(study, choices)))
+    out += rst.paragraph(" ".join(_recommendation_words(study, choices)))
     return out
 
 
@@ -349,9 +289,9 @@ def _recommendation_words(study, choices):
     words = []
     for (agreed, state, basis, labels), cells in _grouped(keys).items():
         if agreed:
-            words.append(f"Every corner run gives {state} as the least tied state of {_and(cells)}.")
+            words.append(f"Every corner run gives {state} as the least tied state of {rst.joined(cells)}.")
             continue
-        words.append(f"The corner runs disagree for {_and(cells)}, with a least tied state of "
+        words.append(f"The corner runs disagree for {rst.joined(cells)}, with a least tied state of "
                      f"{_by_corner(study, labels)}.")
         words.append(f"State {state} is recommended for {'them' if len(cells) > 1 else 'it'}, the least tied state at "
                      f"{study.at(basis)}.")
@@ -367,19 +307,19 @@ def _whole(study, cell, figure):
 
 
 def _area(study):
-    out = _heading("Area", "=")
-    out += _paragraph("The area of a cell is the size in its LEF, width times height. A tied spare adds one or "
-                      "two tie cells.")
+    out = rst.heading("Area", "=")
+    out += rst.paragraph("The area of a cell is the size in its LEF, width times height. A tied spare adds one or "
+                         "two tie cells.")
     cells = (*SPARES, INVERTER, TIES["1"], TIES["0"])
-    out += _table(f"Area in um², {study.cite(study.corners)}", ["Cell", "Area (um²)"],
-                  [[cell, f"{_whole(study, cell, 'area'):.4f}"] for cell in cells])
+    out += rst.table(f"Area in um², {study.cite(study.corners)}", ["Cell", "Area (um²)"],
+                     [[cell, f"{_whole(study, cell, 'area'):.4f}"] for cell in cells])
     return out
 
 
 def _input_capacitance(study):
     figures = study.figures
-    out = _heading("Input capacitance", "=")
-    out += _paragraph(
+    out = rst.heading("Input capacitance", "=")
+    out += rst.paragraph(
         f"The input capacitance of {' and of '.join(INPUTS)} is the charge drawn from the input's source over one "
         f"rise and one fall, with the other input high and {LOAD_COUNT} {INVERTER} inputs on Y, divided by twice "
         f"the swing. {INVERTER}'s input A is measured in the same way. The section \"Sizing: Making NAND2 as "
@@ -393,16 +333,16 @@ def _input_capacitance(study):
             body.append([cell, corner, f"{get('cin_a'):.2f}", f"{get('cin_b'):.2f}",
                          f"{figures.get(INVERTER, corner, WHOLE, 'cin_a'):.2f}", f"{get('cin_ratio_a'):.3f}",
                          f"{get('cin_ratio_b'):.3f}", f"{SIZING_RATIO:.3f} (4/3)"])
-    out += _table(f"Input capacitance in fF, {study.cite(DRIVE_CORNERS)}",
-                  ["Cell", "Corner", "A (fF)", "B (fF)", f"{INVERTER} A (fF)", "Ratio of A", "Ratio of B",
+    out += rst.table(f"Input capacitance in fF, {study.cite(DRIVE_CORNERS)}",
+                     ["Cell", "Corner", "A (fF)", "B (fF)", f"{INVERTER} A (fF)", "Ratio of A", "Ratio of B",
                    "Sizing ratio"], body)
     return out
 
 
 def _delay(study):
     figures = study.figures
-    out = _heading("Delay", "=")
-    out += _paragraph(
+    out = rst.heading("Delay", "=")
+    out += rst.paragraph(
         f"The delay of an arc is the time from 50 % of the input to 50 % of Y, with the input ramped across the "
         f"supply in {SLEW_NS * 1e3:.1f} ps from 20 to 80 %, the other input high, and {LOAD_COUNT} {INVERTER} "
         f"inputs on Y. Rise and fall name the edge of Y.")
@@ -410,46 +350,46 @@ def _delay(study):
     body = [[cell, corner, *(f"{figures.get(cell, corner, WHOLE, f'delay_{net.lower()}_{edge}'):.1f}"
                              for net, edge in arcs)]
             for cell in SPARES for corner in DRIVE_CORNERS]
-    out += _table(f"Delay with {LOAD_COUNT} {INVERTER} loads in ps, {study.cite(DRIVE_CORNERS)}",
-                  ["Cell", "Corner", *(f"{net} to Y {edge} (ps)" for net, edge in arcs)], body)
+    out += rst.table(f"Delay with {LOAD_COUNT} {INVERTER} loads in ps, {study.cite(DRIVE_CORNERS)}",
+                     ["Cell", "Corner", *(f"{net} to Y {edge} (ps)" for net, edge in arcs)], body)
     return out
 
 
 def _stack(study, rows):
     figures = study.figures
-    out = _heading("Stack order", "=")
-    out += _paragraph(
+    out = rst.heading("Stack order", "=")
+    out += rst.paragraph(
         f"The pull-down current i_pd of a state is the current out of VSS less the current that the high "
         f"inputs feed into the cell. The stack order holds where i_pd in 00 is below i_pd in 01 and below i_pd "
         f"in 10. The stack-node voltage v_n1 is the voltage of the node between the two series NMOS.")
     body = [[cell, corner, *(_number(rows[(cell, corner)].pull_downs[label]) for label in STATES),
              "holds" if rows[(cell, corner)].stack else "broken"]
             for cell in SPARES for corner in study.corners]
-    out += _table(f"Pull-down current i_pd in pA, {study.cite(study.corners)}",
-                  ["Cell", "Corner", *STATES, "Stack order"], body)
+    out += rst.table(f"Pull-down current i_pd in pA, {study.cite(study.corners)}",
+                     ["Cell", "Corner", *STATES, "Stack order"], body)
     body = [[cell, corner, *(f"{value:.1f}" for value in figures.states(cell, corner, "v_n1").values())]
             for cell in SPARES for corner in study.corners]
-    out += _table(f"Stack-node voltage v_n1 in mV, {study.cite(study.corners)}", ["Cell", "Corner", *STATES],
-                  body)
+    out += rst.table(f"Stack-node voltage v_n1 in mV, {study.cite(study.corners)}", ["Cell", "Corner", *STATES],
+                     body)
 
     broken = [found for found in rows.values() if not found.stack]
     if broken:
         words = (f"The stack order is broken for "
-                 f"{_and(f'{found.cell} at {found.corner}' for found in broken)}.")
+                 f"{rst.joined(f'{found.cell} at {found.corner}' for found in broken)}.")
     else:
         words = "The stack order holds for every spare at every corner run."
     low = [figures.get(cell, corner, STATES[0], "v_n1") for cell in SPARES for corner in study.corners]
     words += (f" In state {STATES[0]}, v_n1 lies between {min(low):.1f} and {max(low):.1f} mV over "
               f"all spares and corner runs.")
-    out += _paragraph(words)
+    out += rst.paragraph(words)
     return out
 
 
 def _tail(study):
     figures = study.figures
-    out = _heading("Operating point against the transient tail", "=")
-    longer = _and(f"{stop:g}" for stop in TAIL_STOPS_US[1:])
-    out += _paragraph(
+    out = rst.heading("Operating point against the transient tail", "=")
+    longer = rst.joined(f"{stop:g}" for stop in TAIL_STOPS_US[1:])
+    out += rst.paragraph(
         f"Each state is also entered from its complement in a transient run, and its standby power is averaged "
         f"over the last {TAIL_SHARE * 100:g} % of the run. The run lasts {TAIL_STOPS_US[0]:g} us and is lengthened in "
         f"turn to {longer} us until the change across that window is within {TAIL_SLOPE * 100:g} % of its mean, and "
@@ -465,21 +405,21 @@ def _tail(study):
             within = shares[label] <= OP_TRAN_LIMIT_PCT
             greatest.append((shares[label], cell, corner, label, within))
             body.append([cell, corner, _percent(shares[label]), label, f"{longest:g}", "yes" if within else "no"])
-    out += _table(f"Greatest op_tran_pct over the states, {study.cite(study.corners)}",
-                  ["Cell", "Corner", "op_tran_pct (%)", "State", "Longest tail run (us)",
+    out += rst.table(f"Greatest op_tran_pct over the states, {study.cite(study.corners)}",
+                     ["Cell", "Corner", "op_tran_pct (%)", "State", "Longest tail run (us)",
                    f"Within {OP_TRAN_LIMIT_PCT:g} %"], body)
     over = [item for item in greatest if not item[4]]
     share, cell, corner, label, _ = max(greatest)
     if over:
         words = (f"op_tran_pct is over the limit for "
-                 f"{_and(f'{item[1]} at {item[2]} in {item[3]}' for item in over)}.")
+                 f"{rst.joined(f'{item[1]} at {item[2]} in {item[3]}' for item in over)}.")
     else:
         words = "op_tran_pct is within the limit for every spare at every corner run."
     words += f" The greatest is {share:.2f} %, for {cell} at {study.at(corner)} in state {label}."
-    out += _paragraph(words)
+    out += rst.paragraph(words)
 
-    out += _paragraph(f"The pull-down current is compared with its own tail, i_pd_tail, at {TAIL_CORNER} in state "
-                      f"{TAIL_STATE}.")
+    out += rst.paragraph(f"The pull-down current is compared with its own tail, i_pd_tail, at {TAIL_CORNER} in state "
+                         f"{TAIL_STATE}.")
     body, differences = [], []
     for cell in SPARES:
         point = figures.get(cell, TAIL_CORNER, TAIL_STATE, "i_pd")
@@ -487,22 +427,22 @@ def _tail(study):
         difference = (point - tail) / tail * 100
         differences.append((abs(difference), cell, difference))
         body.append([cell, _number(point), _number(tail), _percent(difference)])
-    out += _table(f"i_pd against i_pd_tail at {study.at(TAIL_CORNER)} in state {TAIL_STATE}, "
-                  f"{study.cite([TAIL_CORNER])}",
-                  ["Cell", "i_pd (pA)", "i_pd_tail (pA)", "Difference (%)"], body)
+    out += rst.table(f"i_pd against i_pd_tail at {study.at(TAIL_CORNER)} in state {TAIL_STATE}, "
+                     f"{study.cite([TAIL_CORNER])}",
+                     ["Cell", "i_pd (pA)", "i_pd_tail (pA)", "Difference (%)"], body)
     size, cell, difference = max(differences)
     if size < SHOWN_PCT:
-        out += _paragraph(f"Every difference is below {SHOWN_PCT:g} %.")
+        out += rst.paragraph(f"Every difference is below {SHOWN_PCT:g} %.")
     else:
-        out += _paragraph(f"The largest difference is {difference:.2f} %, for {cell}.")
+        out += rst.paragraph(f"The largest difference is {difference:.2f} %, for {cell}.")
     return out
 
 
 def _kit(study, kit):
     figures = study.figures
-    out = _heading("The kit's Liberty", "=")
-    out += _paragraph(
-        f"{_and(KIT_CELLS)} at {study.at(KIT_CORNER)} are set beside the leakage_power of the same states in the "
+    out = rst.heading("The kit's Liberty", "=")
+    out += rst.paragraph(
+        f"{rst.joined(KIT_CELLS)} at {study.at(KIT_CORNER)} are set beside the leakage_power of the same states in the "
         f"kit's {KIT_LIBERTY}, each state read from its when condition. The difference is the bench less the "
         f"Liberty, in pW and as a percentage of the Liberty. It is compared, not gated.")
     body, differences, leasts = [], [], []
@@ -520,8 +460,8 @@ def _kit(study, kit):
             body.append([cell, label, _number(bench[label]), _number(kit[cell][label]), _number(difference),
                          f"{share:.1f}"])
         leasts.append((cell, least_state(bench), least_state(kit[cell])))
-    out += _table(f"Standby power at {study.at(KIT_CORNER)} against {KIT_LIBERTY}, {study.cite([KIT_CORNER])}",
-                  ["Cell", "State", "Bench (pW)", "Liberty (pW)", "Difference (pW)", "Difference (%)"], body)
+    out += rst.table(f"Standby power at {study.at(KIT_CORNER)} against {KIT_LIBERTY}, {study.cite([KIT_CORNER])}",
+                     ["Cell", "State", "Bench (pW)", "Liberty (pW)", "Difference (pW)", "Difference (%)"], body)
 
     below = [item for item in differences if item[0] < 0]
     above = [item for item in differences if item[0] > 0]
@@ -537,10 +477,10 @@ def _kit(study, kit):
                  f"{len(above)}.")
     for (bench, book), cells in _grouped({cell: (bench, book) for cell, bench, book in leasts}).items():
         if bench == book:
-            words += f" The bench and the Liberty both give {bench} as the least state of {_and(cells)}."
+            words += f" The bench and the Liberty both give {bench} as the least state of {rst.joined(cells)}."
         else:
-            words += f" The least state of {_and(cells)} is {bench} on the bench and {book} in the Liberty."
-    out += _paragraph(words)
+            words += f" The least state of {rst.joined(cells)} is {bench} on the bench and {book} in the Liberty."
+    out += rst.paragraph(words)
     return out
 
 
