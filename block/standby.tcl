@@ -5,14 +5,28 @@ proc standby_setting { name } {
   return $::env($name)
 }
 
-proc standby_report { set_name corners } {
-  foreach corner $corners {
-    puts "standby: report $set_name $corner"
-    report_power -corner $corner -digits 6
-    puts "standby: instances $set_name $corner"
-    report_power -corner $corner -digits 6 -instances [get_cells spare_*]
+# a constant cell has signal outputs and no signal input
+proc standby_constant { master } {
+  set outputs 0
+  foreach mterm [$master getMTerms] {
+    if { [$mterm getSigType] != "SIGNAL" } {
+      continue
+    }
+    if { [$mterm getIoType] != "OUTPUT" } {
+      return 0
+    }
+    incr outputs
   }
-  puts "standby: masters $set_name"
+  return [expr { $outputs > 0 }]
+}
+
+proc standby_report { set_name corner } {
+  puts "standby: report $set_name $corner"
+  report_power -digits 6
+  puts "standby: instances $set_name $corner"
+  report_power -digits 6 -instances [get_cells spare_*]
+
+  puts "standby: masters $set_name $corner"
   set masters {}
   foreach inst [[ord::get_db_block] getInsts] {
     dict incr masters [[$inst getMaster] getName]
@@ -20,20 +34,38 @@ proc standby_report { set_name corners } {
   dict for {master count} $masters {
     puts "standby: master $master $count"
   }
+
+  # constants that the flow inserted, with the pins they hold
+  foreach inst [[ord::get_db_block] getInsts] {
+    set master [$inst getMaster]
+    if { [string match spare_* [$inst getName]] || ![standby_constant $master] } {
+      continue
+    }
+    foreach iterm [$inst getITerms] {
+      set net [$iterm getNet]
+      if { $net == "NULL" || [[$iterm getMTerm] getSigType] != "SIGNAL" } {
+        continue
+      }
+      foreach load [$net getITerms] {
+        if { [$load getInst] != $inst } {
+          puts "standby: constant [$master getName] [[[$load getInst] getMaster] getName] [[$load getMTerm] getName]"
+        }
+      }
+    }
+  }
 }
 
-# liberty per corner
-set corners [standby_setting STANDBY_CORNERS]
-define_corners {*}$corners
-foreach corner $corners {
-  foreach library [standby_setting STANDBY_LIBS_[string toupper $corner]] {
-    read_liberty -corner $corner $library
-  }
+# liberty of one corner
+# each corner runs in a process of its own: with define_corners OpenSTA charges a cell that has no
+# leakage_power group the cell_leakage_power of the first corner's library at every corner
+set corner [standby_setting STANDBY_CORNER]
+foreach library [standby_setting STANDBY_LIBS] {
+  read_liberty $library
 }
 
 read_db [standby_setting STANDBY_ODB]
 read_sdc [standby_setting STANDBY_SDC]
-standby_report efidle $corners
+standby_report efidle $corner
 
 # kit spare set
 # the database in memory is the copy: the efidle spares are taken out and the plan of kit cells put in
@@ -62,4 +94,4 @@ foreach net $spare_nets {
 }
 set ::env(SPARE_PLAN) [standby_setting STANDBY_KIT_PLAN]
 source [standby_setting STANDBY_SPARES_TCL]
-standby_report kit $corners
+standby_report kit $corner

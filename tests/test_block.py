@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from efidle.block import LIBRARIES, WORK, flow, kit_libraries, report, standby
+from efidle.block import LIBRARIES, WORK, BlockError, flow, kit_libraries, report, standby
 from efidle.block import plan as spare_plan
 from efidle.block import __main__ as block_main
 
@@ -42,19 +42,15 @@ def fresh():
     return standby.read(WORK / "standby.csv")[0]
 
 
-def test_spares_total_matches_liberty_sum_at_tt(fresh):
-    records = read_plan(WORK / "spares.plan")
-    cells = spare_plan.read_cells(LIBRARIES["tt"])
-    expected = liberty_sum(records, cells)
-    assert fresh[("efidle", "tt", standby.SPARES)].leakage_pw == pytest.approx(expected, rel=0.01)
-
-
-def test_kit_spares_total_matches_liberty_sum_at_tt(fresh):
-    records = read_plan(WORK / "kit.plan")
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("set_name, plan_name", [("efidle", "spares.plan"), ("kit", "kit.plan")])
+def test_spares_total_matches_liberty_sum(fresh, corner, set_name, plan_name):
+    records = read_plan(WORK / plan_name)
     names = sorted({cell for _, cell, _, _ in records})
-    cells = spare_plan.read_cells(kit_libraries()["tt"], names)
+    paths = [LIBRARIES[corner]] if set_name == "efidle" else [kit_libraries()[corner]]
+    cells = spare_plan.read_libraries(paths, names)
     expected = liberty_sum(records, cells)
-    assert fresh[("kit", "tt", standby.SPARES)].leakage_pw == pytest.approx(expected, rel=0.01)
+    assert fresh[(set_name, corner, standby.SPARES)].leakage_pw == pytest.approx(expected, rel=0.01)
 
 
 def test_liberty_sum_counts_the_state_and_one_tie_a_level():
@@ -90,6 +86,14 @@ def test_efidle_spares_leak_less_than_the_kit_set(fresh):
         assert fresh[("efidle", corner, standby.SPARES)].leakage_pw < fresh[("kit", corner, standby.SPARES)].leakage_pw
 
 
+def test_recommended_spare_leaks_less_than_the_kit_nand2_in_the_same_state(fresh):
+    for corner in ("tt", "ss"):
+        mine, theirs = fresh[("efidle", corner, standby.RECOMMENDED)], fresh[("kit", corner, standby.RECOMMENDED)]
+        assert (mine.master, theirs.master) == (spare_plan.recommended_spare(), "sg13g2_nand2_1")
+        assert mine.state == theirs.state
+        assert mine.leakage_pw < theirs.leakage_pw
+
+
 def test_flow_ties_its_constants_with_efidle_cells():
     figures, _ = flow.read(WORK / "flow.csv")
     assert figures["flow_ties"] > 0
@@ -104,3 +108,49 @@ def test_counts_split_the_block():
     masters = {"sg13g2_decap_8": 7, "sg13g2_nand2_1": 3, "efi_tiehi_1": 5, "efi_tielo_1": 2, "efi_inv_1": 1}
     assert block_main.counts(masters, cells, records) == {
         "instances": 18, "fill_cells": 7, "spare_instances": 4, "flow_ties": 4, "logic_instances": 7}
+
+
+def test_counts_list_the_pins_that_each_constant_holds():
+    cells = {"sg13g2_dfrbpq_1": True, "efi_tiehi_1": True}
+    constants = {("efi_tiehi_1", "sg13g2_dfrbpq_1", "RESET_B"): 8, ("efi_tielo_1", "sg13g2_nand2_1", "B"): 1}
+    found = block_main.counts({"sg13g2_dfrbpq_1": 8, "efi_tiehi_1": 8}, cells, [], constants)
+    assert found["held:efi_tiehi_1:sg13g2_dfrbpq_1:RESET_B"] == 8
+    assert found["held:efi_tielo_1:sg13g2_nand2_1:B"] == 1
+
+
+# document sentences from the run
+
+def test_held_words_follow_the_run():
+    figures = {"flow_ties": 9, "held:efi_tiehi_1:sg13g2_dfrbpq_1:RESET_B": 8, "held:efi_tielo_1:sg13g2_nand2_1:B": 1}
+    assert report.held_words(figures) == (
+        "In the final netlist of this run, the flow's own tie insertion placed ties where efi_tiehi_1 holds 8 "
+        "RESET_B inputs of sg13g2_dfrbpq_1; efi_tielo_1 holds 1 B input of sg13g2_nand2_1.")
+    assert report.held_words({"flow_ties": 0}) == "The flow's own tie insertion placed no tie cell in this run."
+
+
+def test_held_words_refuse_a_garbled_figure():
+    with pytest.raises(BlockError, match="cannot read the flow figure held:efi_tiehi_1:RESET_B"):
+        report.held_words({"held:efi_tiehi_1:RESET_B": 8})
+
+
+def summary_table(clock, fill, block=1000.0):
+    table = {}
+    for corner in ("tt", "ss"):
+        for item, value in ((standby.CLOCK, clock), (standby.FILL, fill), (standby.BLOCK, block)):
+            table[("efidle", corner, item)] = standby.Row("", "", "", value)
+    return table
+
+
+@pytest.mark.parametrize("clock, fill, filed", [(980.0, 960.0, True), (980.0, 990.0, False), (980.0, 10.0, False)])
+def test_fill_words_give_the_shares_of_the_run(clock, fill, filed):
+    words = report.fill_words(summary_table(clock, fill))
+    assert f"holds {clock / 10:.0f} % of the block total at tt and {clock / 10:.0f} % of the block total at ss" in words
+    assert f"give {fill / 10:.0f} % at tt and {fill / 10:.0f} % at ss" in words
+    assert words.endswith("so OpenSTA files them under it.") is filed
+
+
+def test_recommended_spare_is_named_in_the_efidle_plan():
+    records = [spare_plan.Record("spare", "efi_nand2_min", "spare_efi_nand2_min", levels=(("A", "0"), ("B", "0")))]
+    assert block_main.recommended(records) == "spare_efi_nand2_min"
+    with pytest.raises(BlockError, match="holds 0 spares of efi_nand2_min"):
+        block_main.recommended([])

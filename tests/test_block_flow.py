@@ -238,3 +238,36 @@ def test_a_garbled_flow_table_is_refused(tmp_path, body, words):
         path.write_text(body)
     with pytest.raises(BlockError, match=words):
         flow.read(path)
+
+
+def test_flow_table_keeps_the_pins_held_by_constants(tmp_path):
+    path = tmp_path / "flow.csv"
+    instances = {"instances": 20, "logic_instances": 9, "spare_instances": 4, "fill_cells": 7, "flow_ties": 2,
+                 f"{flow.HELD}:efi_tiehi_1:sg13g2_dfrbpq_1:RESET_B": 2}
+    figures = flow.Figures(utilisation_pct=10.85, setup_slack_ns=2.1088, route_violations=0)
+    path.write_text(flow.text(figures, instances, 118.4, "a run"))
+    found, _ = flow.read(path)
+    assert found[f"{flow.HELD}:efi_tiehi_1:sg13g2_dfrbpq_1:RESET_B"] == 2
+
+
+# files that are not UTF-8 text
+
+def test_a_flow_table_that_is_not_utf8_is_refused_with_its_name(tmp_path):
+    path = tmp_path / "flow.csv"
+    path.write_bytes(b"# a run\nfigure,value\ninstances,\xff1\n")
+    with pytest.raises(BlockError, match=rf"{path}: not UTF-8 text"):
+        flow.read(path)
+
+
+def test_metrics_that_are_not_utf8_are_refused_with_their_name(tmp_path):
+    work = metrics(tmp_path)
+    (logs(work) / "6_report.json").write_bytes(b'{"finish__timing__setup__ws": \xff}')
+    with pytest.raises(BlockError, match="6_report.json: not UTF-8 text"):
+        flow.figures(work)
+
+
+def test_a_config_that_is_not_utf8_is_refused_with_its_name(tmp_path):
+    config = tmp_path / "config.mk"
+    config.write_bytes(b"export SPARE_ANTENNA_NET = \xffen\n")
+    with pytest.raises(BlockError, match="config.mk: not UTF-8 text"):
+        flow.setting("SPARE_ANTENNA_NET", config)

@@ -83,6 +83,17 @@ def test_a_missing_cell_is_refused():
         plan.read_cells(LIBRARY, ["efi_inv_1", "efi_nokit_1"])
 
 
+def test_named_cells_are_read_over_several_files():
+    found = plan.read_libraries([LIBRARY, KIT], ["efi_inv_1", "sg13g2_tiehi"])
+    assert sorted(found) == ["efi_inv_1", "sg13g2_tiehi"]
+    assert found["sg13g2_tiehi"].kind == "tie"
+
+
+def test_a_cell_in_none_of_several_files_is_refused():
+    with pytest.raises(BlockError, match="block_kit.lib: no Liberty cell efi_nokit_1$"):
+        plan.read_libraries([LIBRARY, KIT], ["efi_inv_1", "efi_nokit_1"])
+
+
 # ties
 
 def test_least_tied_state_follows_the_leakage_in_either_order():

@@ -3,14 +3,12 @@ from pathlib import Path
 import pytest
 
 from efidle.block import BlockError, standby
-from efidle.block.plan import Record
+from efidle.block.plan import Cell, Record
 
 CASES = Path(__file__).resolve().parent / "cases"
-OUTPUT = CASES / "block_standby.out"
 CORNERS = ("tt", "ss")
 NAND2S = ("efi_nand2_eq", "efi_nand2_lng", "efi_nand2_min")
-MASTERS = {"sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbpq_1", "sg13g2_tiehi", "sg13g2_tielo", "sg13g2_decap_8",
-           "sg13g2_fill_1", "efi_tiehi_1", "efi_tielo_1", "efi_inv_1", *NAND2S}
+RECOMMENDED = "spare_efi_nand2_min"
 # leakage of each efidle spare instance at tt in the fixture, in pW
 EFIDLE_TT = {"spare_efi_tiehi_1": 1.91633, "spare_efi_tielo_1": 1.91633, "spare_efi_inv_1": 25.0932,
              "spare_efi_inv_1_tielo": 1.91633, "spare_efi_nand2_eq": 35.2204, "spare_efi_nand2_eq_tielo": 1.91633,
@@ -31,54 +29,75 @@ def plans():
             "kit": spare_plan("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_1", "sg13g2_nand2_1")}
 
 
+def standby_output(corner):
+    return (CASES / f"block_standby_{corner}.out").read_text()
+
+
+def parsed(tt=None, ss=None):
+    """The report of both corners' runs, each from its fixture or from the text given."""
+    texts = {"tt": tt or standby_output("tt"), "ss": ss or standby_output("ss")}
+    return standby.combined([standby.parse(texts[corner], f"standby_{corner}", corner) for corner in CORNERS])
+
+
 def libraries():
-    return {corner: set(MASTERS) for corner in CORNERS}
+    found = parsed()
+    return {corner: {master for (_, at), masters in found.masters.items() if at == corner for master in masters}
+            for corner in CORNERS}
 
 
-def standby_output():
-    return OUTPUT.read_text()
-
-
-def edited(old, new):
-    text = standby_output()
-    assert old in text, f"{old!r} is not in {OUTPUT.name}"
+def edited(corner, old, new):
+    text = standby_output(corner)
+    assert old in text, f"{old!r} is not in the {corner} fixture"
     return text.replace(old, new, 1)
 
 
-def without(start, end=None):
-    """The fixture less its lines from the marker start up to the marker end, or to the end of the file."""
-    lines = standby_output().splitlines()
+def without(corner, start, end=None):
+    """A fixture less its lines from the marker start up to the marker end, or to the end of the file."""
+    lines = standby_output(corner).splitlines()
     first = lines.index(start)
     last = lines.index(end, first) if end else len(lines)
     return "\n".join(lines[:first] + lines[last:]) + "\n"
 
 
-def row(name, section="standby: instances efidle tt"):
-    """The line of an instance in the given instance report."""
-    lines = standby_output().splitlines()
-    start = lines.index(section)
+def row(corner, name, section=None):
+    """The line of an instance in an instance report, the efidle one unless named."""
+    lines = standby_output(corner).splitlines()
+    start = lines.index(section or f"standby: instances efidle {corner}")
     return next(line for line in lines[start:] if line.endswith(f" {name}"))
 
 
 # parse
 
 def test_totals_are_the_leakage_column_in_pw():
-    found = standby.parse(standby_output())
-    assert found.totals == pytest.approx({("efidle", "tt"): 474891.6, ("efidle", "ss"): 502994.6,
-                                          ("kit", "tt"): 475317.3, ("kit", "ss"): 503417.4})
+    assert parsed().totals == pytest.approx({("efidle", "tt"): 474891.6, ("efidle", "ss"): 157551.6,
+                                             ("kit", "tt"): 475317.3, ("kit", "ss"): 157704.4})
+
+
+def test_groups_are_the_leakage_column_in_pw():
+    groups = parsed().groups
+    assert groups[("efidle", "tt")]["Clock"] == pytest.approx(466238.6)
+    assert groups[("kit", "ss")]["Sequential"] == pytest.approx(17448.67)
+    assert set(groups[("efidle", "ss")]) == set(standby.GROUPS)
 
 
 def test_instance_rows_are_the_leakage_column_in_pw():
-    found = standby.parse(standby_output())
+    found = parsed()
     assert found.instances[("efidle", "tt")] == pytest.approx(EFIDLE_TT)
     assert found.instances[("kit", "ss")]["spare_efi_inv_1"] == pytest.approx(135.288)
+    assert found.instances[("kit", "ss")]["spare_efi_tiehi_1"] == pytest.approx(14.3388)
 
 
-def test_master_lists_are_read_by_set():
-    found = standby.parse(standby_output())
-    assert found.masters["efidle"]["efi_tielo_1"] == 5
-    assert found.masters["kit"]["sg13g2_tielo"] == 5 and found.masters["kit"]["efi_tiehi_1"] == 8
-    assert "efi_inv_1" not in found.masters["kit"]
+def test_master_lists_are_read_by_set_and_corner():
+    found = parsed()
+    assert found.masters[("efidle", "tt")]["efi_tielo_1"] == 5
+    assert found.masters[("kit", "ss")]["sg13g2_tielo"] == 5 and found.masters[("kit", "ss")]["efi_tiehi_1"] == 8
+    assert "efi_inv_1" not in found.masters[("kit", "tt")]
+
+
+def test_constants_are_counted_with_the_pins_they_hold():
+    found = parsed()
+    for key in found.constants:
+        assert found.constants[key] == {("efi_tiehi_1", "sg13g2_dfrbpq_1", "RESET_B"): 8}
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -88,79 +107,165 @@ def test_master_lists_are_read_by_set():
      "Total                1.125345e-04 1.193474e-05 4.748916e-07 1.249441e-04 100.0%\n"
      "Total                1.125345e-04 1.193474e-05 4.748916e-07 1.249441e-04 100.0%",
      "a second Total row of efidle at tt"),
+    ("Clock                2.177418e-05 9.064282e-06 4.662386e-07 3.130470e-05  25.1%",
+     "Clock                2.177418e-05 9.064282e-06 4.662386e-07  25.1%", "cannot read the Clock row"),
+    ("Clock                2.177418e-05 9.064282e-06 4.662386e-07 3.130470e-05  25.1%",
+     "Clock                2.177418e-05 9.064282e-06 4.662386e-07 3.130470e-05  25.1%\n"
+     "Clock                2.177418e-05 9.064282e-06 4.662386e-07 3.130470e-05  25.1%",
+     "a second Clock row of efidle at tt"),
     (" 5.238746e-08 0.000000e+00 3.522040e-11 5.242268e-08 spare_efi_nand2_eq",
      " 5.238746e-08 0.000000e+00 3.522040e-11 spare_efi_nand2_eq", "cannot read the instance row"),
     ("standby: report kit tt", "standby: report nokit tt", "unknown set nokit"),
+    ("standby: report kit tt", "standby: report kit ss", "a section at ss in the run of tt"),
     ("standby: instances efidle tt", "standby: instances efidle tt\nstandby: master efi_inv_1 1",
-     "a master outside the master list"),
-    ("standby: masters kit", "standby: instances efidle tt", "a second instance report of efidle at tt"),
+     "a master or constant outside the master list"),
+    ("standby: masters kit tt", "standby: instances efidle tt", "a second instances section of efidle at tt"),
+    ("standby: masters kit tt", "standby: masters efidle tt", "a second masters section of efidle at tt"),
+    ("standby: master sg13g2_decap_8 577", "standby: master sg13g2_decap_8 many", "cannot read"),
+    ("standby: master sg13g2_fill_1 28", "standby: master sg13g2_fill_1 28\nstandby: master sg13g2_fill_1 3",
+     "master sg13g2_fill_1 is listed twice"),
+    ("standby: constant efi_tiehi_1 sg13g2_dfrbpq_1 RESET_B",
+     "standby: constant efi_tiehi_1 sg13g2_dfrbpq_1", "cannot read"),
+    (" 2.677268e-08 0.000000e+00 2.509320e-11 2.679777e-08 spare_efi_inv_1",
+     " 2.677268e-08 0.000000e+00 2.509320e-11 2.679777e-08 spare_efi_inv_1\n"
+     " 2.677268e-08 0.000000e+00 9.509320e-11 2.679777e-08 spare_efi_inv_1", "instance spare_efi_inv_1 is shown twice"),
 ])
 def test_garbled_output_is_refused_with_its_line(old, new, words):
-    with pytest.raises(BlockError, match=rf"standby:\d+: {words}"):
-        standby.parse(edited(old, new))
+    with pytest.raises(BlockError, match=rf"standby_tt:\d+: {words}"):
+        standby.parse(edited("tt", old, new), "standby_tt", "tt")
 
 
-@pytest.mark.parametrize("old, new", [
-    pytest.param("standby: masters kit", "standby: masters nokit",
-                 id="unknown set of a master list"),
-    pytest.param("standby: master sg13g2_decap_8 577", "standby: master sg13g2_decap_8 many",
-                 id="garbled master line"),
-    pytest.param("standby: master sg13g2_fill_1 28", "standby: master sg13g2_fill_1 28\n"
-                 "standby: master sg13g2_fill_1 3",
-                 id="master listed twice"),
-    pytest.param("standby: masters kit", "standby: masters efidle",
-                 id="second master list of a set"),
-    pytest.param(" 2.677268e-08 0.000000e+00 2.509320e-11 2.679777e-08 spare_efi_inv_1",
-                 " 2.677268e-08 0.000000e+00 2.509320e-11 2.679777e-08 spare_efi_inv_1\n"
-                 " 2.677268e-08 0.000000e+00 9.509320e-11 2.679777e-08 spare_efi_inv_1",
-                 id="instance shown twice"),
-])
-def test_a_master_or_instance_line_out_of_place_is_refused(old, new):
-    with pytest.raises(BlockError):
-        standby.parse(edited(old, new))
+def test_a_corner_reported_by_two_runs_is_refused():
+    report = standby.parse(standby_output("tt"), "standby_tt", "tt")
+    with pytest.raises(BlockError, match="efidle at tt and kit at tt reported by two runs"):
+        standby.combined([report, report])
 
 
 # check
 
 def test_fixture_passes_the_check():
-    standby.check(standby.parse(standby_output()), CORNERS, plans(), libraries())
+    standby.check(parsed(), CORNERS, plans(), libraries())
 
 
-@pytest.mark.parametrize("start, end, words", [
-    ("standby: report kit ss", "standby: instances kit ss", "no Total row of the kit spares at ss"),
-    ("standby: instances efidle ss", "standby: masters efidle", "no instance report of the efidle spares at ss"),
-    ("standby: masters kit", None, "no master list of the kit spares"),
+@pytest.mark.parametrize("corner, start, end, words", [
+    ("ss", "standby: report kit ss", "standby: instances kit ss", "no Total row of the kit spares at ss"),
+    ("ss", "standby: instances efidle ss", "standby: masters efidle ss",
+     "no instance report of the efidle spares at ss"),
+    ("tt", "standby: masters kit tt", None, "no master list of the kit spares at tt"),
 ])
-def test_a_missing_section_is_refused(start, end, words):
-    found = standby.parse(without(start, end))
+def test_a_missing_section_is_refused(corner, start, end, words):
+    found = parsed(**{corner: without(corner, start, end)})
     with pytest.raises(BlockError, match=words):
         standby.check(found, CORNERS, plans(), libraries())
 
 
-def test_a_spare_missing_from_the_instance_report_is_refused():
-    found = standby.parse(edited(row("spare_efi_nand2_min_tielo", "standby: instances kit ss") + "\n", ""))
-    with pytest.raises(BlockError, match="instance report of the kit spares at ss lacks spare_efi_nand2_min_tielo"):
+def test_a_missing_group_row_is_refused():
+    text = edited("ss", "Clock                1.712380e-05 6.891012e-06 1.209731e-07 2.413578e-05  24.3%\n", "")
+    with pytest.raises(BlockError, match="no Clock row of the efidle spares at ss"):
+        standby.check(parsed(ss=text), CORNERS, plans(), libraries())
+
+
+# the groups' leakage adds up to 474891.6 pW against the Total row's 474891.6 pW; 50 pW is just past 1e-4
+@pytest.mark.parametrize("clock, passes", [("4.662586e-07", True), ("4.662886e-07", False)])
+def test_groups_must_add_up_to_the_total_row(clock, passes):
+    text = edited("tt", "Clock                2.177418e-05 9.064282e-06 4.662386e-07 3.130470e-05  25.1%",
+                  f"Clock                2.177418e-05 9.064282e-06 {clock} 3.130470e-05  25.1%")
+    found = parsed(tt=text)
+    if passes:
         standby.check(found, CORNERS, plans(), libraries())
+    else:
+        with pytest.raises(BlockError, match="the groups of the efidle spares at tt add up to"):
+            standby.check(found, CORNERS, plans(), libraries())
+
+
+def test_a_spare_missing_from_the_instance_report_is_refused():
+    text = edited("ss", row("ss", "spare_efi_nand2_min_tielo", "standby: instances kit ss") + "\n", "")
+    with pytest.raises(BlockError, match="instance report of the kit spares at ss lacks spare_efi_nand2_min_tielo"):
+        standby.check(parsed(ss=text), CORNERS, plans(), libraries())
 
 
 def test_a_placed_master_without_liberty_stops_the_block_step():
     # OpenSTA charges such a master nothing and warns of nothing, so the block total would read low
-    found = standby.parse(standby_output())
     cells = libraries()
     cells["ss"].discard("sg13g2_decap_8")
     with pytest.raises(BlockError, match="placed masters with no Liberty cell at ss: sg13g2_decap_8"):
-        standby.check(found, CORNERS, plans(), cells)
+        standby.check(parsed(), CORNERS, plans(), cells)
+
+
+def test_master_lists_that_differ_between_corners_are_refused():
+    text = edited("ss", "standby: master sg13g2_decap_8 577", "standby: master sg13g2_decap_8 576")
+    with pytest.raises(BlockError, match="master lists of the efidle spares differ between corners"):
+        standby.check(parsed(ss=text), CORNERS, plans(), libraries())
 
 
 def test_a_spare_instance_outside_the_plan_is_refused():
-    found = standby.parse(edited(row("spare_efi_inv_1"),
-                                 row("spare_efi_inv_1") + "\n 0.000000e+00 0.000000e+00 1.916330e-12 1.916330e-12 "
-                                                          "spare_efi_inv_1_tiehi"))
-    with pytest.raises(BlockError):
-        standby.check(found, CORNERS, plans(), libraries())
+    line = row("tt", "spare_efi_inv_1")
+    text = edited("tt", line, line + "\n 0.000000e+00 0.000000e+00 1.916330e-12 1.916330e-12 spare_efi_inv_1_tiehi")
+    with pytest.raises(BlockError, match="shows spare_efi_inv_1_tiehi, which no plan inserts"):
+        standby.check(parsed(tt=text), CORNERS, plans(), libraries())
+
+
+# liberty check
+
+def liberty_cells(scale=1.0):
+    """Cells whose Liberty leakage is the fixture's figure at each corner, times scale."""
+    found = parsed()
+    cells = {}
+    for corner in CORNERS:
+        cells[corner] = {}
+        for set_name in standby.SETS:
+            shown = found.instances[(set_name, corner)]
+            for item in standby.inserted(plans()[set_name]):
+                leakage = cells[corner].setdefault(item.master, {})
+                key = "" if item.name.endswith(("_tiehi_1", "_tielo_1", "_tiehi", "_tielo")) else item.state
+                leakage[key] = shown[item.name] * scale
+    return {corner: {name: Cell(name, (), (), "", leakage) for name, leakage in cells[corner].items()}
+            for corner in CORNERS}
+
+
+def test_instances_at_their_liberty_leakage_pass():
+    standby.check_liberty(parsed(), CORNERS, plans(), liberty_cells())
+
+
+@pytest.mark.parametrize("scale, passes", [(1.0099, True), (0.9901, True), (1.0102, False), (0.9898, False)])
+def test_an_instance_off_its_liberty_leakage_by_more_than_one_percent_is_refused(scale, passes):
+    cells = liberty_cells()
+    leakage = cells["ss"]["sg13g2_tiehi"].leakage
+    cells["ss"]["sg13g2_tiehi"] = Cell("sg13g2_tiehi", (), (), "", {"": leakage[""] * scale})
+    if passes:
+        standby.check_liberty(parsed(), CORNERS, plans(), cells)
+    else:
+        with pytest.raises(BlockError, match=r"OpenSTA charges spare_efi_tiehi_1 \(sg13g2_tiehi\) 14.34 pW at ss"):
+            standby.check_liberty(parsed(), CORNERS, plans(), cells)
+
+
+@pytest.mark.parametrize("corner, other", [("tt", "ss"), ("ss", "tt")])
+def test_typical_figures_charged_at_the_slow_corner_are_refused_in_either_order(corner, other):
+    cells = liberty_cells()
+    cells[corner] = liberty_cells()[other]
+    with pytest.raises(BlockError, match=f"at {corner}, where its Liberty leakage"):
+        standby.check_liberty(parsed(), CORNERS, plans(), cells)
+
+
+def test_a_spare_state_without_liberty_leakage_is_refused():
+    cells = liberty_cells()
+    cells["tt"]["efi_nand2_eq"] = Cell("efi_nand2_eq", ("A", "B"), ("Y",), "", {"01": 35.0, "10": 40.0})
+    with pytest.raises(BlockError, match="efi_nand2_eq: no Liberty leakage for state 00"):
+        standby.check_liberty(parsed(), CORNERS, plans(), cells)
+
+
+def test_an_inserted_master_without_liberty_is_refused():
+    cells = liberty_cells()
+    del cells["ss"]["sg13g2_inv_1"]
+    with pytest.raises(BlockError, match="no Liberty cell sg13g2_inv_1 at ss"):
+        standby.check_liberty(parsed(), CORNERS, plans(), cells)
 
 
 # table
+
+def fills():
+    return {(set_name, corner): 1000.0 for set_name in standby.SETS for corner in CORNERS}
+
 
 def test_inserted_instances_follow_the_plan_with_a_tie_for_each_level():
     items = standby.inserted([*spare_plan("efi_tiehi_1", "efi_tielo_1", "efi_inv_1")[:2],
@@ -173,32 +278,61 @@ def test_inserted_instances_follow_the_plan_with_a_tie_for_each_level():
         ("spare_efi_nand2_eq_tielo", "efi_tielo_1", "0", "spare_efi_nand2_eq")]
 
 
-def test_spares_total_is_the_sum_of_the_instance_rows():
-    table = standby.rows(standby.parse(standby_output()), CORNERS, plans())
+def test_summary_rows_are_the_sums_of_the_instance_rows():
+    table = standby.rows(parsed(), CORNERS, plans(), RECOMMENDED, fills())
     efidle_tt = [line for line in table if line[:2] == ["efidle", "tt"]]
-    instances = {line[2]: line[-1] for line in efidle_tt[:-2]}
+    instances = {line[2]: line[-1] for line in efidle_tt if line[2] not in standby.SUMMARIES}
+    summaries = {line[2]: line[3:] for line in efidle_tt if line[2] in standby.SUMMARIES}
     assert instances == pytest.approx(EFIDLE_TT)
-    assert efidle_tt[-2][2:] == ["spares", "", "", "", pytest.approx(sum(EFIDLE_TT.values()))]
-    assert efidle_tt[-1][2:] == ["block", "", "", "", pytest.approx(474891.6)]
-    assert len(table) == 2 * 2 * (len(EFIDLE_TT) + 2)
+    assert summaries == {
+        standby.RECOMMENDED: ["spare_efi_nand2_min", "efi_nand2_min", "00", pytest.approx(2.81119 + 1.91633)],
+        standby.SPARES: ["", "", "", pytest.approx(sum(EFIDLE_TT.values()))],
+        standby.FILL: ["", "", "", 1000.0],
+        standby.CLOCK: ["", "", "", pytest.approx(466238.6)],
+        standby.BLOCK: ["", "", "", pytest.approx(474891.6)],
+    }
+    assert len(table) == 2 * 2 * (len(EFIDLE_TT) + len(standby.SUMMARIES))
+
+
+def test_the_recommended_row_of_the_kit_set_is_its_counterpart_with_its_ties():
+    table = standby.rows(parsed(), CORNERS, plans(), RECOMMENDED, fills())
+    found = [line for line in table if line[:3] == ["kit", "ss", standby.RECOMMENDED]]
+    assert found == [["kit", "ss", standby.RECOMMENDED, "spare_efi_nand2_min", "sg13g2_nand2_1", "00",
+                      pytest.approx(45.5462 + 12.6011)]]
+
+
+def test_a_recommended_spare_outside_the_plan_is_refused():
+    with pytest.raises(BlockError, match="the efidle spare plan has no spare spare_efi_nand2_nokit"):
+        standby.rows(parsed(), CORNERS, plans(), "spare_efi_nand2_nokit", fills())
 
 
 def test_rows_are_picked_by_name_not_by_position():
-    first, second = row("spare_efi_nand2_eq"), row("spare_efi_tielo_1")
+    first, second = row("tt", "spare_efi_nand2_eq"), row("tt", "spare_efi_tielo_1")
     sequential = "Sequential           8.867730e-05 8.693049e-07 3.722981e-09 8.955033e-05  71.7%"
     clock = "Clock                2.177418e-05 9.064282e-06 4.662386e-07 3.130470e-05  25.1%"
-    text = standby_output()
+    text = standby_output("tt")
     for old, new in ((first, "@first"), (second, first), ("@first", second),
                      (sequential, "@sequential"), (clock, sequential), ("@sequential", clock)):
         assert text.count(old) >= 1
         text = text.replace(old, new, 1)
-    assert text != standby_output()
-    expected = standby.rows(standby.parse(standby_output()), CORNERS, plans())
-    assert standby.rows(standby.parse(text), CORNERS, plans()) == expected
+    assert text != standby_output("tt")
+    expected = standby.rows(parsed(), CORNERS, plans(), RECOMMENDED, fills())
+    assert standby.rows(parsed(tt=text), CORNERS, plans(), RECOMMENDED, fills()) == expected
+
+
+def test_fill_leakage_counts_the_cells_without_signal_pins():
+    masters = {"sg13g2_decap_8": 3, "sg13g2_fill_1": 2, "sg13g2_nand2_1": 5}
+    pinned = {"sg13g2_decap_8": False, "sg13g2_fill_1": False, "sg13g2_nand2_1": True}
+    cells = {"sg13g2_decap_8": Cell("sg13g2_decap_8", (), (), "", {"": 791.0}),
+             "sg13g2_fill_1": Cell("sg13g2_fill_1", (), (), "", {"": 0.5})}
+    assert standby.fill_leakage(masters, pinned, cells) == pytest.approx(3 * 791.0 + 2 * 0.5)
+    del cells["sg13g2_fill_1"]
+    with pytest.raises(BlockError, match="no Liberty cell sg13g2_fill_1 for the fill and decap cells"):
+        standby.fill_leakage(masters, pinned, cells)
 
 
 def test_table_reads_back_as_written(tmp_path):
-    table = standby.rows(standby.parse(standby_output()), CORNERS, plans())
+    table = standby.rows(parsed(), CORNERS, plans(), RECOMMENDED, fills())
     path = tmp_path / "standby.csv"
     path.write_text(standby.text(table, "test run"))
     found, note = standby.read(path)
@@ -224,6 +358,13 @@ def test_a_garbled_table_is_refused(tmp_path, text, words):
     path = tmp_path / "standby.csv"
     path.write_text("# test run\n" + text)
     with pytest.raises(BlockError, match=words):
+        standby.read(path)
+
+
+def test_a_table_that_is_not_utf8_is_refused_with_its_name(tmp_path):
+    path = tmp_path / "standby.csv"
+    path.write_bytes(b"# test run\nset,corner,item,spare,master,state,leakage_pW\nefidle,tt,block,,,,\xff\xfe1.5\n")
+    with pytest.raises(BlockError, match=rf"{path}: not UTF-8 text"):
         standby.read(path)
 
 

@@ -93,6 +93,8 @@ def test_liberty_name_outside_the_library_is_refused():
     ("kit_header_garbled.lib", ":10: .slew_lower_threshold_pct_rise. where .;. was expected"),
     ("kit_header_thresholds.lib", "differs from its falling twin"),
     ("kit_header_index.lib", "the load index is not positive and rising"),
+    ("kit_header_zero_slew.lib", "the slew index is not positive and rising"),
+    ("kit_header_zero_load.lib", "the load index is not positive and rising"),
 ])
 def test_bad_kit_headers_are_refused(case, message):
     with pytest.raises(CharacteriseError, match=message):

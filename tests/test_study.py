@@ -6,6 +6,7 @@ import pytest
 
 from efidle import leakage, liberty, spice, study
 from efidle.corners import Corner
+from efidle.lsweep import LOAD_COUNT
 from efidle.study import report, table
 from efidle.study.__main__ import main
 from efidle.study.table import StudyError
@@ -204,11 +205,21 @@ def test_unknown_corner_is_refused(capsys, tmp_path):
 
 # second calculations
 
-def test_study_power_of_one_state_matches_its_liberty_leakage():
-    figures = table.read(FRESH)
-    cell = liberty.read(ROOT / "lib" / "efidle_typ_1p20V_25C.lib").one("cell", "efi_nand2_eq")
-    listed = {group.value("when"): group.number("value") for group in cell.all("leakage_power")}
-    assert figures.get("efi_nand2_eq", "tt", "10", "p") == pytest.approx(listed["A&!B"], rel=0.01)
+# the high input carries 0.004 % of the power in state 10 and 44 % in state 01, where leaving it out shows
+@pytest.mark.parametrize("label", ["10", "01"])
+def test_standby_power_matches_a_deck_written_here(tmp_path, label):
+    # ngspice's i(v) flows into a source's positive node, so a source delivers minus its voltage times i(v)
+    volts = {"vdd": 1.2, "vss": 0.0, **{f"v{net.lower()}": 1.2 if bit == "1" else 0.0
+                                        for net, bit in zip(study.INPUTS, label)}}
+    deck = [f"* efi_nand2_eq standby power, state A={label[0]} B={label[1]}",
+            *spice.header(TT, [EXTRACTED / "efi_nand2_eq.spice"]),
+            "vdd VDD 0 1.2", "vss VSS 0 0", f"va A 0 {volts['va']}", f"vb B 0 {volts['vb']}",
+            "xdut A B Y VDD VSS efi_nand2_eq"]
+    names = [f"current_{source}" for source in volts]
+    deck += spice.control([f"let current_{source} = i({source})" for source in volts], names, analysis="op")
+    currents = spice.run(tmp_path / "power", deck, names)
+    power = -sum(volt * currents[f"current_{source}"] for source, volt in volts.items())
+    assert table.read(FRESH).get("efi_nand2_eq", "tt", label, "p") == pytest.approx(power * 1e12, rel=0.01)
 
 
 def wiring_at(netlist, pin):
@@ -252,8 +263,8 @@ def liberty_delays_ps():
 
 
 def test_delay_deck_at_a_liberty_grid_point_matches_the_typical_liberty(tmp_path):
-    # between its first two loads, 1 and 23.4 fF, the table's chord lies 7 % under the delay into four inverter
-    # inputs, so the deck is compared at a grid point; the rise and fall of one input are 7 % apart
+    # the deck drives the Liberty's second load, so that no interpolation stands between the two; the rise and
+    # the fall of one input lie 6 and 8 % apart there, which 2 % tells apart
     expected, load = liberty_delays_ps()
     circuit = spare_of().circuit
     kind, lines, names, copies = study.drive_deck(TT, circuit, None, 100000, lumped_pf=load)
@@ -263,15 +274,23 @@ def test_delay_deck_at_a_liberty_grid_point_matches_the_typical_liberty(tmp_path
         assert values[f"delay_{copy}2"] * 1e12 == pytest.approx(expected[f"delay_{copy}_rise"], rel=0.02)
 
 
-def test_study_delay_into_four_inverters_lies_between_the_liberty_loads_around_it():
+# the chord lies 4.6 to 7.6 % over the study's delay into four inverter inputs; 12 % holds that and refuses a
+# delay half or twice as large, and the grid-point test tells the edges apart
+CHORD_SHARE = 0.12
+
+
+def test_study_delay_into_four_inverters_matches_the_liberty_chord():
     lib = liberty.read(ROOT / "lib" / "efidle_typ_1p20V_25C.lib")
+    load = LOAD_COUNT * lib.one("cell", study.INVERTER).one("pin", "A").number("capacitance")
     figures = table.read(FRESH)
     for timing in lib.one("cell", "efi_nand2_eq").one("pin", "Y").all("timing"):
         for edge in ("rise", "fall"):
             slews, loads, rows = liberty.table(timing.one(f"cell_{edge}"))
-            row = rows[slews.index(SLEW_NS)]
+            assert loads[0] < load < loads[1]
+            near, far = rows[slews.index(SLEW_NS)][:2]
+            chord = 1000 * (near + (far - near) * (load - loads[0]) / (loads[1] - loads[0]))
             figure = f"delay_{timing.value('related_pin').lower()}_{edge}"
-            assert 1000 * row[0] < figures.get("efi_nand2_eq", "tt", "-", figure) < 1000 * row[1], figure
+            assert figures.get("efi_nand2_eq", "tt", "-", figure) == pytest.approx(chord, rel=CHORD_SHARE), figure
 
 
 # committed results
@@ -296,6 +315,22 @@ def test_committed_table_agrees_with_the_fresh_run():
     strays = [f"{key}: {committed.values[key]:.6g} committed, {value:.6g} now" for key, value in fresh.values.items()
               if abs(value - committed.values[key]) > max(AGREE_SHARE * abs(value), AGREE_FLOOR[unit(key[3])])]
     assert not strays, strays
+
+
+@pytest.fixture(scope="module")
+def written_again(tmp_path_factory):
+    """The report, the datasheet and its plots written again from the committed tables, with their run notes."""
+    folder = tmp_path_factory.mktemp("committed")
+    assert main(["--with", str(COMMITTED), "--with", str(TEMPS), "--report", str(folder / "leakage.md"),
+                 "--datasheet", str(folder / "datasheet.rst")]) == 0
+    return folder
+
+
+@pytest.mark.parametrize("path", ["reports/leakage.md", "doc/datasheet.rst", "doc/datasheet_efi_nand2_eq.svg",
+                                  "doc/datasheet_efi_nand2_min.svg", "doc/datasheet_efi_nand2_lng.svg"])
+def test_committed_file_follows_the_committed_tables(written_again, path):
+    assert (ROOT / path).read_text() == (written_again / Path(path).name).read_text(), \
+        "make datasheet has not been run since the report or the datasheet changed"
 
 
 def misses(figures):

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from efidle.study import INVERTER, KIT_SPARES, RIVALS, SPARES, TIES, datasheet
+from efidle.study import __main__ as command
 from efidle.study.table import STATES, WHOLE, Figures, StudyError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -179,3 +180,139 @@ def test_kit_leakage_reads_the_unit_and_every_form_of_when():
 def test_kit_leakage_refuses(case, cells, words):
     with pytest.raises(StudyError, match=words):
         datasheet.kit_leakage(CASES / case, cells)
+
+
+# greatest of unequal figures, in both orders
+
+def put_all(figures, changes):
+    for (cell, corner, state, figure), value in changes.items():
+        figures.put(cell, corner, state, figure, value)
+    return figures
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({("efi_nand2_eq", "ss", "10", "op_tran_pct"): 7.5, ("efi_nand2_lng", "tt", "01", "op_tran_pct"): 3.0},
+     "The greatest is 7.50 %, for efi_nand2_eq at ss (125 C) in state 10."),
+    ({("efi_nand2_eq", "ss", "10", "op_tran_pct"): 3.0, ("efi_nand2_lng", "tt", "01", "op_tran_pct"): 7.5},
+     "The greatest is 7.50 %, for efi_nand2_lng at tt (25 C) in state 01."),
+])
+def test_greatest_operating_point_share_of_unequal_figures(changes, words):
+    text = datasheet.text(put_all(study(), changes), TEMPERATURES, NOTES, KIT)
+    assert words in prose(text)
+
+
+# with 0.5 pW tie cells a least tied power of 2 pW gives them 25 % and one of 4 pW 12.5 %
+@pytest.mark.parametrize("eq, lng, words", [
+    (1.5, 3.5, "largest for efi_nand2_eq at tt_m40 (-40 C), where they give 25 % of its 2.00 pW tied in 00."),
+    (3.5, 1.5, "largest for efi_nand2_lng at ss (125 C), where they give 25 % of its 2.00 pW tied in 00."),
+])
+def test_largest_tie_share_of_unequal_figures(eq, lng, words):
+    figures = study({("efi_nand2_eq", "tt_m40"): (eq, 10, 15, 20), ("efi_nand2_lng", "ss"): (lng, 90, 70, 99)})
+    assert f"The tie cells' share is {words}" in prose(datasheet.text(figures, TEMPERATURES, NOTES, KIT))
+
+
+# i_pd is 4 pA at ss in state 00, so a tail of 5 pA lies 20 % off, one of 4.4 pA 9.09 % and the others 1.96 %
+@pytest.mark.parametrize("tails, largest", [
+    ({"efi_nand2_eq": (5.0, "-20.00"), "efi_nand2_lng": (4.4, "-9.09")}, "efi_nand2_eq"),
+    ({"efi_nand2_eq": (4.4, "-9.09"), "efi_nand2_lng": (5.0, "-20.00")}, "efi_nand2_lng"),
+])
+def test_largest_pull_down_difference_of_unequal_figures(tails, largest):
+    figures = put_all(study(), {(cell, "ss", "00", "i_pd_tail"): tail for cell, (tail, _) in tails.items()})
+    text = datasheet.text(figures, TEMPERATURES, NOTES, KIT)
+    table = rows(text, "i_pd against i_pd_tail at ss (125 C) in state 00, run 2")
+    assert table[0] == ["Cell", "i_pd (pA)", "i_pd_tail (pA)", "Difference (%)"]
+    assert {row[0]: row[3] for row in table[1:]} == {cell: tails[cell][1] if cell in tails else "-1.96"
+                                                     for cell in SPARES}
+    assert f"The largest difference is -20.00 %, for {largest}." in prose(text)
+
+
+# plots
+
+def scaled(factor):
+    figures = study()
+    for key, value in list(figures.values.items()):
+        if key[3] == "p":
+            figures.values[key] = value * factor
+    return figures
+
+
+def axis(svg):
+    """{tick label: height} of the power axis, and {bar title: (top, height)}."""
+    root = ET.fromstring(svg)
+    ticks = {element.text: float(element.get("y")) - 3.5 for element in root.iter(f"{SVG}text")
+             if element.get("text-anchor") == "end"}
+    bars = {element.find(f"{SVG}title").text: (float(element.get("y")), float(element.get("height")))
+            for element in root.iter(f"{SVG}rect") if element.find(f"{SVG}title") is not None}
+    return ticks, bars
+
+
+# the plot spans 240 px from y = 324 up to 84; every study below spans four decades, 60 px each, and
+# efi_nand2_eq draws 10 times the factor at tt in state 00, one decade above the axis's foot
+@pytest.mark.parametrize("factor, labels, bar", [
+    (1, ["1", "10", "100", "1000", "10000"], "10.0"),
+    (10, ["10", "100", "1000", "10000", "100000"], "100"),
+    (0.01, ["0.01", "0.1", "1", "10", "100"], "0.100"),
+])
+def test_plot_heights_follow_the_log_scale_whatever_its_foot(factor, labels, bar):
+    ticks, bars = axis(datasheet.plot(scaled(factor), TEMPERATURES, NOTES, "efi_nand2_eq"))
+    assert ticks == dict(zip(labels, (324.0, 264.0, 204.0, 144.0, 84.0)))
+    assert bars[f"efi_nand2_eq at tt, state 00: {bar} pW"] == (264.0, 60.0)
+
+
+def test_plot_is_wide_enough_for_every_panel():
+    # three panels of 194 px, two gaps of 16 px, 72 px on the left and 20 px on the right
+    root = ET.fromstring(datasheet.plot(study(), TEMPERATURES, NOTES, "efi_nand2_eq"))
+    assert (root.get("width"), root.get("viewBox")) == ("706", "0 0 706 380")
+    frames = [element for element in root.iter(f"{SVG}rect") if element.get("stroke") == "black"]
+    assert [float(frame.get("x")) for frame in frames] == [72.0, 282.0, 492.0]
+    assert float(frames[-1].get("x")) + float(frames[-1].get("width")) + 20 == 706.0
+
+
+# written from the study's own table
+
+class Measured:
+    """A stand-in for the study's runs, with figures that lose a digit of the report or the datasheet when the
+    table keeps them to six: 39.150004 pW shows as 39.2 in memory and 39.1 from 39.15, and 30.005004 pW
+    shows as 30.01 in memory and 30 from 30.005."""
+
+    def __init__(self, corners, work, extracted, lefs):
+        self.path = str(work)
+
+    def measure(self, workers):
+        figures = study()
+        figures.path = self.path
+        figures.put("efi_nand2_eq", "tt", "01", "p", 39.150004)
+        figures.put("efi_nand2_min", "ss", "10", "p", 30.005004)
+        return figures
+
+
+def test_report_and_datasheet_of_a_run_come_back_from_its_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(command, "Run", Measured)
+    first, second = tmp_path / "run", tmp_path / "again"
+    corners = ["--corner", "tt_m40", "--corner", "tt", "--corner", "ss"]
+    assert command.main([*corners, "--table", str(first / "leakage.csv"), "--report", str(first / "leakage.md"),
+                         "--datasheet", str(first / "datasheet.rst"), "--work", str(tmp_path / "work")]) == 0
+    assert command.main(["--with", str(first / "leakage.csv"), "--report", str(second / "leakage.md"),
+                         "--datasheet", str(second / "datasheet.rst")]) == 0
+    names = ["leakage.md", "datasheet.rst", *(datasheet.plot_name(rival) for rival in RIVALS)]
+    assert sorted(path.name for path in second.iterdir()) == sorted(names)
+    for name in names:
+        assert (second / name).read_text() == (first / name).read_text(), name
+    assert "| efi_nand2_min | ss | 160 | 120 | 30 | 40 |" in (first / "leakage.md").read_text()
+
+
+def test_recommended_spare_is_the_first_rival_of_the_ranking(tmp_path):
+    text = (write(tmp_path, study()) / "datasheet.rst").read_text()
+    ranked = rows(text, "Spares by tied standby power in the recommended state, runs 1 and 2")
+    assert [row[1] for row in ranked[1:]] == ["efi_nand2_eq", "efi_nand2_min", "efi_nand2_lng", "sg13g2_nand2_1",
+                                              "sg13g2_nand2_2"]
+    assert ranked[1][2:] == ["00", "ss (125 C)", "40.5"]
+    assert ("efi_nand2_eq is the recommended spare. Tied in 00, it draws 40.5 pW at ss (125 C), where the kit's "
+            "best spare, sg13g2_nand2_1 tied in 10, draws 141 pW at ss (125 C).") in prose(text)
+
+
+def test_greatest_operating_point_share_keeps_the_first_of_equals():
+    # efi_nand2_eq comes before efi_nand2_lng in the datasheet's order, and tt before ss
+    changes = {("efi_nand2_eq", "ss", "10", "op_tran_pct"): 7.5, ("efi_nand2_lng", "tt", "01", "op_tran_pct"): 7.5}
+    text = datasheet.text(put_all(study(), changes), TEMPERATURES, NOTES, KIT)
+    assert "The greatest is 7.50 %, for efi_nand2_eq at ss (125 C) in state 10." in prose(text)

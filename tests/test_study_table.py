@@ -53,6 +53,13 @@ def test_missing_or_empty_table_is_refused(tmp_path):
         table.read(written(tmp_path, []))
 
 
+def test_a_table_that_is_not_utf8_is_refused_with_its_name(tmp_path):
+    path = tmp_path / "leakage.csv"
+    path.write_bytes(b"# test table\ncell,corner,state,figure,value\nefi_nand2_eq,tt,00,p_pW,\xff35.2\n")
+    with pytest.raises(StudyError, match=rf"{path}: not UTF-8 text"):
+        table.read(path)
+
+
 def test_missing_figure_is_named():
     with pytest.raises(StudyError, match="no tail of efi_nand2_eq at ss for state 01"):
         table.Figures().get("efi_nand2_eq", "ss", "01", "tail")

@@ -26,6 +26,15 @@ def plans():
     return {"efidle": mine, "kit": plan.kit_plan(mine, kit, states, kit_hot)}
 
 
+def recommended(records):
+    """The instance name of the recommended spare in the efidle plan."""
+    cell = plan.recommended_spare()
+    names = [record.name for record in records if record.cell == cell and record.kind == "spare"]
+    if len(names) != 1:
+        raise BlockError(f"the efidle spare plan holds {len(names)} spares of {cell}, the recommended spare")
+    return names[0]
+
+
 def library_cells(paths):
     """{cell: whether it has signal pins} over Liberty files."""
     found = {}
@@ -37,48 +46,90 @@ def library_cells(paths):
     return found
 
 
-def counts(masters, cells, records):
+def counts(masters, cells, records, constants=None):
     """Instances of the block: all, fill and decap cells, inserted spares, ties that the flow itself inserted
-    from the plan's tie cells, and the rest."""
+    from the plan's tie cells, and the rest; then the pins that each of the flow's constants holds, as
+    held:TIE:MASTER:PIN."""
     total = sum(masters.values())
     fill = sum(count for master, count in masters.items() if not cells[master])
     inserted = standby.inserted(records)
     ties = {record.cell for record in records if record.kind == "tie"}
     flow_ties = sum(masters.get(cell, 0) for cell in ties) - sum(item.master in ties for item in inserted)
-    return {"instances": total, "fill_cells": fill, "spare_instances": len(inserted), "flow_ties": flow_ties,
-            "logic_instances": total - fill - len(inserted)}
+    found = {"instances": total, "fill_cells": fill, "spare_instances": len(inserted), "flow_ties": flow_ties,
+             "logic_instances": total - fill - len(inserted)}
+    for (tie, master, pin), count in sorted((constants or {}).items()):
+        found[f"{flow.HELD}:{tie}:{master}:{pin}"] = count
+    return found
 
 
-def measure(work, records, kit_plan_path):
-    """Run the standby script on the final database and return its table rows."""
-    final = results(work)
-    libraries = {corner: [kit_libraries()[corner], LIBRARIES[corner]] for corner in CORNERS}
+def standby_runs(work, odb, sdc, kit_plan_path, libraries):
+    """Run the standby script once for each corner, in parallel, each reading that corner's Liberty alone.
+    Returns {corner: (output path, exit status)}."""
     environment = dict(os.environ)
     environment.update({
-        "STANDBY_CORNERS": " ".join(CORNERS),
-        "STANDBY_ODB": str(final / "6_final.odb"),
-        "STANDBY_SDC": str(final / "6_final.sdc"),
+        "STANDBY_ODB": str(odb),
+        "STANDBY_SDC": str(sdc),
         "STANDBY_KIT_PLAN": str(kit_plan_path),
         "STANDBY_SPARES_TCL": str(SPARES_TCL),
         "SPARE_ANTENNA_NET": flow.setting("SPARE_ANTENNA_NET"),
     })
-    for corner in CORNERS:
-        environment[f"STANDBY_LIBS_{corner.upper()}"] = " ".join(str(path) for path in libraries[corner])
-    output = Path(work) / "standby.out"
-    with open(output, "w") as handle:
+    running, failure = {}, None
+    for corner, paths in libraries.items():
+        output = Path(work) / f"standby_{corner}.out"
+        handle = open(output, "w")
+        corner_environment = dict(environment, STANDBY_CORNER=corner,
+                                  STANDBY_LIBS=" ".join(str(path) for path in paths))
         try:
-            done = subprocess.run(["openroad", "-exit", "-no_init", str(STANDBY_TCL)], stdout=handle,
-                                  stderr=subprocess.STDOUT, env=environment, cwd=work)
+            process = subprocess.Popen(["openroad", "-exit", "-no_init", str(STANDBY_TCL)], stdout=handle,
+                                       stderr=subprocess.STDOUT, env=corner_environment, cwd=work)
         except OSError as error:
-            raise BlockError(f"standby: cannot run openroad: {error.strerror}") from None
-    text = output.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BlockError(f"standby: openroad failed with exit status {done.returncode}; the end of {output}:\n"
-                         + "\n".join(text.splitlines()[-25:]))
-    found = standby.parse(text, str(output))
+            handle.close()
+            failure = BlockError(f"standby: cannot run openroad: {error.strerror}")
+            break
+        running[corner] = (output, handle, process)
+
+    done = {}
+    for corner, (output, handle, process) in running.items():
+        done[corner] = (output, process.wait())
+        handle.close()
+    if failure:
+        raise failure
+    return done
+
+
+def measure(work, records, kit_plan_path, odb=None, sdc=None):
+    """Run the standby script on the final database at each corner, check its figures, and return its table
+    rows and the block's instance counts."""
+    final = results(work)
+    libraries = {corner: [kit_libraries()[corner], LIBRARIES[corner]] for corner in CORNERS}
+    done = standby_runs(work, odb or final / "6_final.odb", sdc or final / "6_final.sdc", kit_plan_path, libraries)
+    reports = []
+    for corner in CORNERS:
+        output, status = done[corner]
+        text = output.read_text(errors="replace")
+        if status != 0:
+            raise BlockError(f"standby: openroad failed at {corner} with exit status {status}; the end of {output}:\n"
+                             + "\n".join(text.splitlines()[-25:]))
+        reports.append(standby.parse(text, str(output), corner))
+    found = standby.combined(reports)
     cells = {corner: library_cells(paths) for corner, paths in libraries.items()}
     standby.check(found, CORNERS, records, cells)
-    return standby.rows(found, CORNERS, records), counts(found.masters["efidle"], cells["tt"], records["efidle"])
+    names = sorted({item.master for set_name in records for item in standby.inserted(records[set_name])})
+    leakage = {corner: plan.read_libraries(paths, names) for corner, paths in libraries.items()}
+    standby.check_liberty(found, CORNERS, records, leakage)
+    fills = {}
+    for corner, paths in libraries.items():
+        names = sorted({master for (_, at), masters in found.masters.items() if at == corner for master in masters
+                        if not cells[corner][master]})
+        fill_cells = plan.read_libraries(paths, names)
+        for set_name in standby.SETS:
+            fills[(set_name, corner)] = standby.fill_leakage(found.masters[(set_name, corner)], cells[corner],
+                                                             fill_cells)
+
+    first = CORNERS[0]
+    instances = counts(found.masters[("efidle", first)], cells[first], records["efidle"],
+                       found.constants[("efidle", first)])
+    return standby.rows(found, CORNERS, records, recommended(records["efidle"]), fills), instances
 
 
 def main(argv=None):
@@ -114,7 +165,7 @@ def main(argv=None):
         print(f"efidle.block: {error}", file=sys.stderr)
         return 1
     for set_name, corner, item, *_, value in table:
-        if item in (standby.SPARES, standby.BLOCK):
+        if item in (standby.RECOMMENDED, standby.SPARES, standby.BLOCK):
             print(f"efidle.block: {set_name} {item} at {corner}: {value:.4g} pW")
     print(f"efidle.block: wrote {work / 'standby.csv'} and {work / 'flow.csv'}")
     return 0

@@ -23,6 +23,9 @@ TABLE = ("instances", "logic_instances", "spare_instances", "fill_cells", "flow_
          "setup_slack_ns", "route_violations", "wall_s")
 TAIL_LINES = 25
 
+# prefix of the rows that count the pins held by the flow's own constants
+HELD = "held"
+
 
 @dataclass(frozen=True)
 class Figures:
@@ -36,9 +39,11 @@ class Figures:
 def setting(name, config=CONFIG):
     """A plain assignment in the design's config.mk."""
     try:
-        text = Path(config).read_text()
+        text = Path(config).read_text(encoding="utf-8")
     except FileNotFoundError:
         raise BlockError(f"{config}: missing") from None
+    except UnicodeDecodeError as error:
+        raise BlockError(f"{config}: not UTF-8 text ({error.reason} at byte {error.start})") from None
     assignments = re.findall(rf"^(?:export\s+|override\s+)*{re.escape(name)}\s*([:?+!]?=.*)$", text, re.M)
     if len(assignments) != 1:
         raise BlockError(f"{config}: {len(assignments)} assignments of {name}, one expected")
@@ -99,9 +104,11 @@ def run(work, settings, steps=STEPS, make="make"):
 
 def _metrics(path):
     try:
-        return json.loads(Path(path).read_text())
+        return json.loads(Path(path).read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise BlockError(f"{path}: missing") from None
+    except UnicodeDecodeError as error:
+        raise BlockError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
     except json.JSONDecodeError as error:
         raise BlockError(f"{path}: not JSON: {error}") from None
 
@@ -152,6 +159,8 @@ def read(path):
         lines = Path(path).read_text(encoding="utf-8").splitlines()
     except FileNotFoundError:
         raise BlockError(f"{path}: missing") from None
+    except UnicodeDecodeError as error:
+        raise BlockError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
     notes = [line[1:].strip() for line in lines if line.startswith("#")]
     body = [line for line in lines if not line.startswith("#")]
     if not body or body[0] != "figure,value":

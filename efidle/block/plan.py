@@ -97,16 +97,24 @@ def _cell(group, scale):
 
 def read_cells(path, names=None):
     """{name: Cell} of a Liberty file, for the named cells or for all."""
+    return read_libraries([path], names)
+
+
+def read_libraries(paths, names=None):
+    """{name: Cell} over Liberty files, for the named cells or for all; each named cell must be in one file."""
+    found = {}
     try:
-        top = liberty.read(path)
-        scale = liberty.leakage_scale(top)
-        groups = {group.args[0]: group for group in top.all("cell")}
-        missing = [name for name in names or () if name not in groups]
-        if missing:
-            raise BlockError(f"{path}: no Liberty cell {', '.join(missing)}")
-        return {name: _cell(groups[name], scale) for name in (names or groups)}
+        for path in paths:
+            top = liberty.read(path)
+            scale = liberty.leakage_scale(top)
+            groups = {group.args[0]: group for group in top.all("cell")}
+            found.update({name: _cell(groups[name], scale) for name in (names or groups) if name in groups})
     except liberty.LibertyError as error:
         raise BlockError(str(error)) from None
+    missing = [name for name in names or () if name not in found]
+    if missing:
+        raise BlockError(f"{' and '.join(str(path) for path in paths)}: no Liberty cell {', '.join(missing)}")
+    return found
 
 
 def tied_least(cell, ties):
@@ -130,15 +138,27 @@ def ties_by_level(cells):
     return found
 
 
+def _study(tables):
+    figures = table.read(tables[0])
+    for path in tables[1:]:
+        figures = figures.merged(table.read(path))
+    return figures, report.rows(figures), corner_temperatures()
+
+
 def study_states(tables=STUDY_TABLES):
     """The tie state that the datasheet recommends for each spare the study ranks, from its committed tables."""
     try:
-        figures = table.read(tables[0])
-        for path in tables[1:]:
-            figures = figures.merged(table.read(path))
-        temperatures = corner_temperatures()
-        found = report.rows(figures)
+        figures, found, temperatures = _study(tables)
         return {cell: report.recommend(found, cell, temperatures).state for cell in report.spares(figures)}
+    except (StudyError, CornerError) as error:
+        raise BlockError(str(error)) from None
+
+
+def recommended_spare(tables=STUDY_TABLES):
+    """The rival that the datasheet recommends, from its committed tables."""
+    try:
+        _, found, temperatures = _study(tables)
+        return report.recommended_spare(found, temperatures)
     except (StudyError, CornerError) as error:
         raise BlockError(str(error)) from None
 

@@ -27,8 +27,10 @@ def _pw(value):
 def spare_rows(table, corner):
     """One row for each spare: its efidle cell and state, the kit's, and each with its ties, in pW."""
     rows = []
-    efidle = {item: row for (set_name, at, item), row in table.items() if set_name == "efidle" and at == corner}
-    kit = {item: row for (set_name, at, item), row in table.items() if set_name == "kit" and at == corner}
+    efidle = {item: row for (set_name, at, item), row in table.items()
+              if set_name == "efidle" and at == corner and item not in standby.SUMMARIES}
+    kit = {item: row for (set_name, at, item), row in table.items()
+           if set_name == "kit" and at == corner and item not in standby.SUMMARIES}
     spares = [item for item, row in efidle.items() if row.spare == item]
     for spare in spares:
         if spare not in kit:
@@ -40,11 +42,54 @@ def spare_rows(table, corner):
     return rows
 
 
-def total(table, set_name, corner, item):
+def table_row(table, set_name, corner, item):
     key = (set_name, corner, item)
     if key not in table:
-        raise BlockError(f"no {item} total of the {set_name} set at {corner}")
-    return table[key].leakage_pw
+        raise BlockError(f"no {item} row of the {set_name} set at {corner}")
+    return table[key]
+
+
+def total(table, set_name, corner, item):
+    return table_row(table, set_name, corner, item).leakage_pw
+
+
+def held_words(figures):
+    """What the flow's own constants hold, from the run's held:TIE:MASTER:PIN rows."""
+    held = {}
+    for name, count in figures.items():
+        if name.startswith(f"{flow.HELD}:"):
+            fields = name.split(":")
+            if len(fields) != 4:
+                raise BlockError(f"cannot read the flow figure {name}")
+            held.setdefault(fields[1], []).append((int(count), fields[2], fields[3]))
+    if not held:
+        return "The flow's own tie insertion placed no tie cell in this run."
+    words = []
+    for tie, loads in sorted(held.items()):
+        pins = rst.joined(f"{count} {pin} input{'s' if count > 1 else ''} of {master}"
+                          for count, master, pin in sorted(loads, key=lambda load: load[1:]))
+        words.append(f"{tie} holds {pins}")
+    return f"In the final netlist of this run, the flow's own tie insertion placed ties where {'; '.join(words)}."
+
+
+def fill_words(table):
+    """The shares of the Clock group and of the fill and decap cells in the block's total, from the run."""
+    shares = []
+    for corner in CORNERS:
+        block = total(table, "efidle", corner, standby.BLOCK)
+        clock = total(table, "efidle", corner, standby.CLOCK)
+        fill = total(table, "efidle", corner, standby.FILL)
+        shares.append((corner, 100 * clock / block, 100 * fill / block, fill <= clock and fill > block - clock))
+    words = (f"With the efidle set, OpenSTA's Clock group holds "
+             f"{rst.joined(f'{clock:.0f} % of the block total at {corner}' for corner, clock, _, _ in shares)}. "
+             f"The placed fill and decap cells give "
+             f"{rst.joined(f'{fill:.0f} % at {corner}' for corner, _, fill, _ in shares)} by their Liberty "
+             f"leakage")
+    if all(inside for *_, inside in shares):
+        words += ", more than the block holds outside the Clock group, so OpenSTA files them under it."
+    else:
+        words += "."
+    return words
 
 
 def text(table, standby_note, figures, flow_note, generator=GENERATOR):
@@ -70,9 +115,8 @@ def text(table, standby_note, figures, flow_note, generator=GENERATOR):
         The die is 130 by 130 um, a size at which the platform's TopMetal1 power straps fit, and the clock
         period is 5 ns. The efidle views enter the flow as LEF from lef/, GDS from build/gds and Liberty from
         lib/. The platform's config.mk sets the tie cells of the flow's own tie insertion unconditionally, so
-        efi_tiehi_1 and efi_tielo_1 are named on the make command line. Synthesis maps the registers onto
-        flip-flops with an asynchronous reset input and ties that input high, so the flow inserts
-        efi_tiehi_1 there. The kit's fill and decap cells fill the rows.""")
+        efi_tiehi_1 and efi_tielo_1 are named on the make command line. The kit's fill and decap cells fill
+        the rows.""")
 
     out += rst.heading("Spare insertion", "=")
     out += rst.paragraph("""
@@ -98,22 +142,46 @@ def text(table, standby_note, figures, flow_note, generator=GENERATOR):
     out += rst.paragraph(f"The figures below come from the run: {flow_note}.")
     out += rst.table("Flow figures", ["Figure", "Value"],
                      [[label, form.format(figures[name])] for name, (label, form) in FLOW_FIGURES.items()])
+    out += rst.paragraph(held_words(figures))
     out += rst.paragraph("""
         The final database and GDS are the block of sign-off's routed check, which runs the kit's DRC and LVS on
         it. The flow's own make lvs is not used.""")
 
     out += rst.heading("Standby power of the spares", "=")
     out += rst.paragraph(f"""
-        OpenSTA reads the final database with the kit's and efidle's Liberty files at each corner, and the
-        leakage column of report_power gives each inserted instance and the block as a whole. OpenSTA
-        propagates the tie cells' constants, so each spare is charged the leakage of its tied state. The kit's
-        spare set is measured in the same run, after the efidle spares are taken out of the database in memory
-        and the same set is inserted from sg13g2_inv_1, sg13g2_nand2_1, sg13g2_tiehi and sg13g2_tielo under
-        the same names, each in the state that the datasheet or the kit's slow Liberty finds least. The block
-        step fails when a placed master has no Liberty cell, because OpenSTA charges such a master nothing and
-        warns of nothing. The figures come from the run: {standby_note}.""")
+        OpenSTA reads the final database with the kit's and efidle's Liberty files of one corner, in an
+        OpenROAD process of its own for each corner, and the leakage column of report_power gives each inserted
+        instance and the block as a whole. One process with both corners defined would charge a cell without
+        leakage_power groups, such as the kit's ties, fills and decaps, the typical cell_leakage_power at ss.
+        OpenSTA propagates the tie cells' constants, so each spare is charged the leakage of its tied state.
+        The kit's spare set is measured in the same process, after the efidle spares are taken out of the
+        database in memory and the same set is inserted from sg13g2_inv_1, sg13g2_nand2_1, sg13g2_tiehi and
+        sg13g2_tielo under the same names, each in the state that the datasheet or the kit's slow Liberty finds
+        least. The figures come from the run: {standby_note}.""")
+
+    out += rst.heading("Recommended spare", "-")
+    rows, chosen = [], None
     for corner in CORNERS:
-        out += rst.table(f"Spares at {corner} in pW, each with its ties",
+        mine, theirs = table_row(table, "efidle", corner, standby.RECOMMENDED), \
+            table_row(table, "kit", corner, standby.RECOMMENDED)
+        chosen = mine
+        rows.append([corner, mine.master, mine.state, _pw(mine.leakage_pw), theirs.master, theirs.state,
+                     _pw(theirs.leakage_pw), f"{100 * mine.leakage_pw / theirs.leakage_pw:.0f}"])
+    out += rst.paragraph(f"""
+        The datasheet recommends {chosen.master} as the spare NAND2 that leaks least in its recommended tie
+        state at the hottest corner run. The table sets it, with the efidle tie that holds it, beside the
+        kit's counterpart in the block, each charged by OpenSTA as placed.""")
+    out += rst.table("Recommended spare with its ties in pW",
+                     ["Corner", "efidle cell", "State", "efidle", "Kit cell", "State", "Kit", "efidle of kit (%)"],
+                     rows)
+
+    out += rst.heading("Routing set", "-")
+    out += rst.paragraph("""
+        The routing set holds one spare of every efidle cell, so that each cell is placed, routed and charged
+        its tied state in the block. It is not a ranking, because it holds the rivals that the datasheet does
+        not recommend.""")
+    for corner in CORNERS:
+        out += rst.table(f"Routing set at {corner} in pW, each spare with its ties",
                          ["Spare", "efidle cell", "State", "efidle", "Kit cell", "State", "Kit", "Saved"],
                          spare_rows(table, corner))
     rows = []
@@ -122,12 +190,14 @@ def text(table, standby_note, figures, flow_note, generator=GENERATOR):
         rows.append([corner, _pw(mine), _pw(theirs), f"{100 * mine / theirs:.0f}",
                      f"{total(table, 'efidle', corner, standby.BLOCK) / 1000:.1f}",
                      f"{total(table, 'kit', corner, standby.BLOCK) / 1000:.1f}"])
-    out += rst.table("Spare sets and block", ["Corner", "efidle spares (pW)", "Kit spares (pW)", "efidle of kit (%)",
-                                              "Block with efidle spares (nW)", "Block with kit spares (nW)"], rows)
-    out += rst.paragraph("""
-        Most of the block's total falls in OpenSTA's Clock group, under which it files the fill and decap
-        cells that fill the rows. A test sums the efidle spares' Liberty leakage in their tied states with
-        the project's own Liberty reader and holds the OpenSTA total at tt to it within 1 %.""")
+    out += rst.table("Routing sets and block", ["Corner", "efidle set (pW)", "Kit set (pW)", "efidle of kit (%)",
+                                                 "Block with efidle set (nW)", "Block with kit set (nW)"], rows)
+    out += rst.paragraph(fill_words(table))
+    out += rst.paragraph(f"""
+        The block step holds the figure of each inserted instance of both sets to its Liberty leakage in its
+        tied state, read by the project's own Liberty reader, within {100 * standby.LIBERTY_SHARE:g} % at every
+        corner. It fails when a placed master has no Liberty cell, because OpenSTA charges such a master
+        nothing and warns of nothing.""")
     return "\n".join(out)
 
 

@@ -10,90 +10,142 @@ SETS = ("efidle", "kit")
 HEADER = ["set", "corner", "item", "spare", "master", "state", "leakage_pW"]
 BLOCK = "block"
 SPARES = "spares"
-MARKER = re.compile(r"standby: (report|instances) (\w+) (\w+)$")
+CLOCK = "clock"
+FILL = "fill"
+RECOMMENDED = "recommended"
+SUMMARIES = (RECOMMENDED, SPARES, FILL, CLOCK, BLOCK)
+GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+MARKER = re.compile(r"standby: (report|instances|masters) (\w+) (\w+)$")
 MASTER = re.compile(r"standby: master (\S+) ([0-9]+)$")
+CONSTANT = re.compile(r"standby: constant (\S+) (\S+) (\S+)$")
 NUMBER = r"[-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?"
-TOTAL_ROW = re.compile(rf"Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+[0-9.]+%$")
+GROUP_ROW = re.compile(rf"(\w+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+[0-9.]+%$")
 INSTANCE_ROW = re.compile(rf"({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+(\S+)$")
+
+# the groups' leakage may stray from the Total row by this share, from rounding to six digits
+GROUP_SUM_SHARE = 1e-4
+
+# OpenSTA's figure of a spare may stray from its Liberty leakage by this share
+LIBERTY_SHARE = 0.01
 
 
 @dataclass
 class Report:
-    """What the OpenSTA run printed: the block's leakage and each spare's, by set and corner, in pW."""
+    """What the OpenSTA runs printed, by set and corner: the block's leakage and its groups', each spare's in
+    pW, the placed masters, and the pins that the flow's own constants hold."""
 
     totals: dict = field(default_factory=dict)
+    groups: dict = field(default_factory=dict)
     instances: dict = field(default_factory=dict)
     masters: dict = field(default_factory=dict)
+    constants: dict = field(default_factory=dict)
 
 
-def parse(text, source="standby"):
-    """The figures of the standby script's output; a line out of place in a section fails."""
+def _leakage_pw(row):
+    return float(row.group(4)) * 1e12
+
+
+def parse(text, source="standby", corner=None):
+    """The figures of the standby script's output; a line out of place in a section fails, and so does a
+    section of another corner than the one given."""
     found = Report()
     section = None
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
         marker = MARKER.match(line)
         if marker:
-            kind, set_name, corner = marker.groups()
+            kind, set_name, at = marker.groups()
             if set_name not in SETS:
                 raise BlockError(f"{source}:{number}: unknown set {set_name}")
-            section = (kind, set_name, corner)
-            if kind == "instances":
-                if (set_name, corner) in found.instances:
-                    raise BlockError(f"{source}:{number}: a second instance report of {set_name} at {corner}")
-                found.instances[(set_name, corner)] = {}
+            if corner is not None and at != corner:
+                raise BlockError(f"{source}:{number}: a section at {at} in the run of {corner}")
+            section = (kind, set_name, at)
+            store = {"report": found.groups, "instances": found.instances, "masters": found.masters}[kind]
+            if (set_name, at) in store:
+                raise BlockError(f"{source}:{number}: a second {kind} section of {set_name} at {at}")
+            store[(set_name, at)] = {}
+            if kind == "masters":
+                found.constants[(set_name, at)] = {}
             continue
-        if line.startswith("standby: masters "):
-            set_name = line.split()[-1]
-            if set_name not in SETS or set_name in found.masters:
-                raise BlockError(f"{source}:{number}: a master list of an unknown set or a second one: '{line}'")
-            section = ("masters", set_name, "")
-            found.masters[set_name] = {}
-            continue
-        if line.startswith("standby: master "):
-            master = MASTER.match(line)
-            if not master:
-                raise BlockError(f"{source}:{number}: cannot read the master line '{line}'")
+        if line.startswith("standby: "):
+            master, constant = MASTER.match(line), CONSTANT.match(line)
+            if not (master or constant):
+                raise BlockError(f"{source}:{number}: cannot read '{line}'")
             if section is None or section[0] != "masters":
-                raise BlockError(f"{source}:{number}: a master outside the master list")
-            if master.group(1) in found.masters[section[1]]:
-                raise BlockError(f"{source}:{number}: master {master.group(1)} is listed twice")
-            found.masters[section[1]][master.group(1)] = int(master.group(2))
+                raise BlockError(f"{source}:{number}: a master or constant outside the master list")
+            key = section[1:]
+            if master:
+                if master.group(1) in found.masters[key]:
+                    raise BlockError(f"{source}:{number}: master {master.group(1)} is listed twice")
+                found.masters[key][master.group(1)] = int(master.group(2))
+            else:
+                held = constant.groups()
+                found.constants[key][held] = found.constants[key].get(held, 0) + 1
             continue
         if section is None:
             continue
-        kind, set_name, corner = section
-        if kind == "report" and line.startswith("Total"):
-            row = TOTAL_ROW.match(line)
-            if not row:
-                raise BlockError(f"{source}:{number}: cannot read the Total row '{line}'")
-            if (set_name, corner) in found.totals:
-                raise BlockError(f"{source}:{number}: a second Total row of {set_name} at {corner}")
-            found.totals[(set_name, corner)] = float(row.group(3)) * 1e12
+        kind, set_name, at = section
+        if kind == "report" and line.startswith(("Total", *GROUPS)):
+            row = GROUP_ROW.match(line)
+            name = line.split()[0]
+            if not row or row.group(1) != name:
+                raise BlockError(f"{source}:{number}: cannot read the {name} row '{line}'")
+            if name == "Total":
+                if (set_name, at) in found.totals:
+                    raise BlockError(f"{source}:{number}: a second Total row of {set_name} at {at}")
+                found.totals[(set_name, at)] = _leakage_pw(row)
+            else:
+                if name in found.groups[(set_name, at)]:
+                    raise BlockError(f"{source}:{number}: a second {name} row of {set_name} at {at}")
+                found.groups[(set_name, at)][name] = _leakage_pw(row)
         elif kind == "instances" and line and not set(line) <= set("-") \
                 and not line.startswith(("Internal", "Power")):
             row = INSTANCE_ROW.match(line)
             if not row:
                 raise BlockError(f"{source}:{number}: cannot read the instance row '{line}'")
-            shown = found.instances[(set_name, corner)]
+            shown = found.instances[(set_name, at)]
             if row.group(5) in shown:
                 raise BlockError(f"{source}:{number}: instance {row.group(5)} is shown twice")
             shown[row.group(5)] = float(row.group(3)) * 1e12
     return found
 
 
+def combined(reports):
+    """One report of the runs of several corners; a set and corner reported twice fails."""
+    found = Report()
+    for report in reports:
+        for name in ("totals", "groups", "instances", "masters", "constants"):
+            mine, theirs = getattr(found, name), getattr(report, name)
+            twice = sorted(set(mine) & set(theirs))
+            if twice:
+                raise BlockError(f"{' and '.join(' at '.join(key) for key in twice)} reported by two runs")
+            mine.update(theirs)
+    return found
+
+
 def check(found, corners, records, libraries):
-    """Fail on a missing section, a spare that the report lacks, or a placed master with no Liberty cell.
+    """Fail on a missing section, a spare that the report lacks, groups that do not add up to the Total row,
+    or a placed master with no Liberty cell.
 
     records: {set: spare plan}; libraries: {corner: set of Liberty cell names}."""
     for set_name in SETS:
+        planned = instance_names(records[set_name])
+        placed = None
         for corner in corners:
-            if (set_name, corner) not in found.totals:
+            key = (set_name, corner)
+            if key not in found.totals:
                 raise BlockError(f"no Total row of the {set_name} spares at {corner}")
-            shown = found.instances.get((set_name, corner))
+            groups = found.groups[key]
+            missing = [name for name in GROUPS if name not in groups]
+            if missing:
+                raise BlockError(f"no {', '.join(missing)} row of the {set_name} spares at {corner}")
+            total = found.totals[key]
+            if abs(sum(groups.values()) - total) > GROUP_SUM_SHARE * abs(total):
+                raise BlockError(f"the groups of the {set_name} spares at {corner} add up to "
+                                 f"{sum(groups.values()):.6g} pW, the Total row gives {total:.6g} pW")
+            shown = found.instances.get(key)
             if shown is None:
                 raise BlockError(f"no instance report of the {set_name} spares at {corner}")
-            planned = instance_names(records[set_name])
             missing = [name for name in planned if name not in shown]
             if missing:
                 raise BlockError(f"the instance report of the {set_name} spares at {corner} lacks "
@@ -102,14 +154,42 @@ def check(found, corners, records, libraries):
             if extra:
                 raise BlockError(f"the instance report of the {set_name} spares at {corner} shows "
                                  f"{', '.join(extra)}, which no plan inserts")
-        masters = found.masters.get(set_name)
-        if not masters:
-            raise BlockError(f"no master list of the {set_name} spares")
-        for corner in corners:
+            masters = found.masters.get(key)
+            if not masters:
+                raise BlockError(f"no master list of the {set_name} spares at {corner}")
             unknown = sorted(master for master in masters if master not in libraries[corner])
             if unknown:
                 raise BlockError(f"placed masters with no Liberty cell at {corner}: {', '.join(unknown)}; "
                                  f"OpenSTA would charge them nothing")
+            if placed is not None and masters != placed:
+                raise BlockError(f"the master lists of the {set_name} spares differ between corners")
+            placed = masters
+
+
+def state_leakage(cell, state):
+    """The Liberty leakage of a cell held in a state, in pW; a cell without states leaks the same in all."""
+    if state in cell.leakage:
+        return cell.leakage[state]
+    if list(cell.leakage) == [""]:
+        return cell.leakage[""]
+    raise BlockError(f"{cell.name}: no Liberty leakage for state {state or 'without inputs'}")
+
+
+def check_liberty(found, corners, records, cells):
+    """Fail where OpenSTA charges an inserted instance other than its Liberty leakage in its tied state.
+
+    cells: {corner: {name: plan.Cell}}, read by the project's own Liberty reader."""
+    for set_name in SETS:
+        for corner in corners:
+            shown = found.instances[(set_name, corner)]
+            for item in inserted(records[set_name]):
+                if item.master not in cells[corner]:
+                    raise BlockError(f"no Liberty cell {item.master} at {corner}")
+                expected = state_leakage(cells[corner][item.master], item.state)
+                if abs(shown[item.name] - expected) > LIBERTY_SHARE * abs(expected):
+                    raise BlockError(f"OpenSTA charges {item.name} ({item.master}) {shown[item.name]:.4g} pW at "
+                                     f"{corner}, where its Liberty leakage in state {item.state} is "
+                                     f"{expected:.4g} pW")
 
 
 @dataclass(frozen=True)
@@ -149,17 +229,41 @@ def instance_names(records):
     return [item.name for item in inserted(records)]
 
 
-def rows(found, corners, records):
-    """Table rows: each inserted instance, the spares' total and the block's total, for each set and corner."""
+def fill_leakage(masters, pinned, cells):
+    """The Liberty leakage of the placed cells without signal pins, the fill and decap cells, in pW.
+
+    masters: {master: count}; pinned: {master: whether it has signal pins}; cells: {name: plan.Cell}."""
+    total = 0.0
+    for master, count in masters.items():
+        if not pinned[master]:
+            if master not in cells:
+                raise BlockError(f"no Liberty cell {master} for the fill and decap cells")
+            total += count * state_leakage(cells[master], "")
+    return total
+
+
+def rows(found, corners, records, recommended, fills):
+    """Table rows for each set and corner: each inserted instance, the recommended spare with its ties, the
+    spares' total, the Liberty leakage of the fill and decap cells, the block's Clock group and its total.
+
+    recommended: the instance name of the spare that the datasheet recommends; fills: {(set, corner): pW}."""
     table = []
     for set_name in SETS:
         items = inserted(records[set_name])
+        chosen = [item for item in items if item.name == recommended]
+        if not chosen:
+            raise BlockError(f"the {set_name} spare plan has no spare {recommended}")
         for corner in corners:
-            shown = found.instances[(set_name, corner)]
+            key = (set_name, corner)
+            shown = found.instances[key]
             table += [[set_name, corner, item.name, item.spare, item.master, item.state, shown[item.name]]
                       for item in items]
+            table.append([set_name, corner, RECOMMENDED, recommended, chosen[0].master, chosen[0].state,
+                          sum(shown[item.name] for item in items if item.spare == recommended)])
             table.append([set_name, corner, SPARES, "", "", "", sum(shown[item.name] for item in items)])
-            table.append([set_name, corner, BLOCK, "", "", "", found.totals[(set_name, corner)]])
+            table.append([set_name, corner, FILL, "", "", "", fills[key]])
+            table.append([set_name, corner, CLOCK, "", "", "", found.groups[key]["Clock"]])
+            table.append([set_name, corner, BLOCK, "", "", "", found.totals[key]])
     return table
 
 
@@ -179,6 +283,8 @@ def read(path):
         lines = open(path, encoding="utf-8").read().splitlines()
     except FileNotFoundError:
         raise BlockError(f"{path}: missing") from None
+    except UnicodeDecodeError as error:
+        raise BlockError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
     notes = [line[1:].strip() for line in lines if line.startswith("#")]
     body = [line for line in lines if not line.startswith("#")]
     if not body or body[0].split(",") != HEADER:

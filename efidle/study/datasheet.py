@@ -4,7 +4,7 @@ from decimal import Decimal
 from pathlib import Path
 from xml.sax.saxutils import escape
 
-from efidle import liberty, rst, spice
+from efidle import liberty, rst, selection, spice
 from efidle.lsweep import LOAD_COUNT
 from efidle.spice import SimulationError
 from efidle.study import (INPUTS, INVERTER, KIT_SPARES, OP_TRAN_LIMIT_PCT, RIVALS, SPARES, TAIL_SHARE,
@@ -256,7 +256,7 @@ def _tie_state(study, rows):
                          ["Cell", *STATES, "Least tied", "Tie cells' share of least tied (%)"], body)
 
     words = []
-    largest = max(rows.values(), key=lambda found: _tie_share(study, found))
+    largest = selection.greatest(rows.values(), key=lambda found: _tie_share(study, found))
     words.append(f"The tie cells' share is largest for {largest.cell} at {study.at(largest.corner)}, where they "
                  f"give {_tie_share(study, largest):.0f} % of its {_number(largest.tied[largest.tied_least])} pW "
                  f"tied in {largest.tied_least}.")
@@ -279,6 +279,23 @@ def _tie_state(study, rows):
                      [[choice.cell, choice.state, *(choice.by_corner[corner] for corner in study.corners)]
                    for choice in choices])
     out += rst.paragraph(" ".join(_recommendation_words(study, choices)))
+
+    out += rst.heading("Recommended spare", "-")
+    out += rst.paragraph(
+        "The spares are ranked by their standby power in the recommended tie state, tie cells included, at the "
+        "run on which the recommendation rests. The rival of least power is the recommended spare.")
+    ranked = report.ranking(found, study.temperatures, SPARES)
+    out += rst.table(f"Spares by tied standby power in the recommended state, {study.cite(study.corners)}",
+                     ["Rank", "Cell", "State", "Run", "Tied (pW)"],
+                     [[str(rank), cell, choice.state, study.at(choice.basis), _number(power)]
+                      for rank, (power, cell, choice) in enumerate(ranked, start=1)])
+    best = report.recommended_spare(found, study.temperatures)
+    power, _, choice = next(entry for entry in ranked if entry[1] == best)
+    kit_power, kit_cell, kit_choice = next(entry for entry in ranked if entry[1] in KIT_CELLS)
+    out += rst.paragraph(
+        f"{best} is the recommended spare. Tied in {choice.state}, it draws {_number(power)} pW at "
+        f"{study.at(choice.basis)}, where the kit's best spare, {kit_cell} tied in {kit_choice.state}, draws "
+        f"{_number(kit_power)} pW at {study.at(kit_choice.basis)}.")
     return out
 
 
@@ -409,7 +426,7 @@ def _tail(study):
                      ["Cell", "Corner", "op_tran_pct (%)", "State", "Longest tail run (us)",
                    f"Within {OP_TRAN_LIMIT_PCT:g} %"], body)
     over = [item for item in greatest if not item[4]]
-    share, cell, corner, label, _ = max(greatest)
+    share, cell, corner, label, _ = selection.greatest(greatest, key=lambda item: item[0])
     if over:
         words = (f"op_tran_pct is over the limit for "
                  f"{rst.joined(f'{item[1]} at {item[2]} in {item[3]}' for item in over)}.")
@@ -430,7 +447,7 @@ def _tail(study):
     out += rst.table(f"i_pd against i_pd_tail at {study.at(TAIL_CORNER)} in state {TAIL_STATE}, "
                      f"{study.cite([TAIL_CORNER])}",
                      ["Cell", "i_pd (pA)", "i_pd_tail (pA)", "Difference (%)"], body)
-    size, cell, difference = max(differences)
+    size, cell, difference = selection.greatest(differences, key=lambda item: item[0])
     if size < SHOWN_PCT:
         out += rst.paragraph(f"Every difference is below {SHOWN_PCT:g} %.")
     else:

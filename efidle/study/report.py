@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from efidle import selection
-from efidle.study import TIES, least_state, stack_order, worst_state
+from efidle.study import RIVALS, TIES, least_state, stack_order, worst_state
 from efidle.study.table import STATES, WHOLE, StudyError
 from efidle.tech import write_atomic
 
@@ -77,6 +77,25 @@ def recommend(found, cell, temperatures):
     basis = selection.greatest(hot, lambda item: item.tied[item.tied_least])
     agreed = len(set(by_corner.values())) == 1
     return Recommendation(cell, basis.tied_least, agreed, by_corner, basis.corner)
+
+
+def ranking(found, temperatures, cells):
+    """(power, cell, recommendation) of each cell in its recommended state with its ties, at the run that the
+    recommendation rests on, least first."""
+    ranked = []
+    for cell in cells:
+        choice = recommend(found, cell, temperatures)
+        basis = next(item for item in found if item.cell == cell and item.corner == choice.basis)
+        ranked.append((basis.tied[choice.state], cell, choice))
+    return sorted(ranked, key=lambda entry: entry[0])
+
+
+def recommended_spare(found, temperatures):
+    """The rival of least standby power in its recommended state with its ties, at the hottest run."""
+    rivals = [cell for cell in RIVALS if any(item.cell == cell for item in found)]
+    if not rivals:
+        raise StudyError("no rival in the study's runs")
+    return ranking(found, temperatures, rivals)[0][1]
 
 
 def _pw(value):

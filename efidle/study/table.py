@@ -120,9 +120,17 @@ def read(path):
     """A study table; anything out of shape fails with the file and data line named."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        content = path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise StudyError(f"{path}: missing") from None
+    except UnicodeDecodeError as error:
+        raise StudyError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+    return parse(content, path)
+
+
+def parse(content, path):
+    """The figures of a table's text, as read() gives them from its file."""
+    lines = content.splitlines()
     notes = []
     while lines and lines[0].startswith("#"):
         notes.append(lines.pop(0)[1:].strip())
