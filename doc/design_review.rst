@@ -264,10 +264,10 @@ pending list names what remains.
        its area and leakage.
      - test_a_placed_master_without_liberty_stops_the_block_step in
        tests/test_block_standby.py gives the check a master list with a
-       master that no Liberty file holds. A test in tests/test_block.py holds
-       the spares' OpenSTA total at tt to the sum of their Liberty leakage in
-       the tied states, within 1 %. The Liberty groups of the fill, decap and
-       antenna cells come with those cells and stay on the pending list.
+       master that no Liberty file holds. The block step holds every inserted
+       instance to its Liberty leakage at both corners (SB2). The Liberty
+       groups of the fill, decap and antenna cells come with those cells and
+       stay on the pending list.
    * - B2
      - efi_ant_1 would be in the library but never in the block, because the
        insertion script added logic cells only and the flow inserts its own
@@ -288,12 +288,13 @@ pending list names what remains.
        tie insertion.
      - Low
      - The spares' own ties are inserted by the script.
-     - The case does not hold for this build. Synthesis maps the counter's
-       registers to flip-flops with an asynchronous reset input, which it
-       ties high, and the flow inserts efi_tiehi_1 there. The flow figure
-       flow_ties in doc/block.rst counts them, and
+     - The case does not hold for this build. In the make block run on
+       commit 55fe48f the flow's own tie insertion placed efi_tiehi_1 on the
+       RESET_B inputs of the 8 sg13g2_dfrbpq_1, as the standby script lists
+       them from the final database and doc/block.rst gives them.
        test_flow_ties_its_constants_with_efidle_cells in tests/test_block.py
-       requires at least one. Sign-off's lvs of the routed block covers them.
+       requires at least one such tie. Sign-off's lvs of the routed block
+       covers them.
 
 Review of the rivals and the ties
 =================================
@@ -391,3 +392,147 @@ run that now covers it.
      - efidle.netlist reads ports and devices, with its own NetlistError.
      - A test in tests/test_netlist.py imports the three modules in a fresh
        interpreter and finds neither gdstk nor any layout module loaded.
+
+Review of the study and the block
+=================================
+
+A fresh CI run of the landed block, measured with OpenSTA one corner at a
+time, and a reading of the study's and the block's code, tests and documents
+found the eleven cases below. C1 is finding C1 of the plan's review of the
+block corners. Each is mended, and the table gives the test or run that now
+covers it. Block figures come from the make block run on commit 55fe48f.
+
+.. list-table:: Findings of the review of the study and the block
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - The standby script read both corners' Liberty files into one OpenSTA
+       with define_corners, which charges a master that has no
+       leakage_power group the typical cell_leakage_power at ss. The block
+       read 503.0 nW at ss, and the kit's sg13g2_tiehi 58.07 pW instead of
+       14.34 pW.
+     - High
+     - Each corner runs in an OpenROAD process of its own that reads that
+       corner's Liberty files alone.
+     - tests/test_block_corners.py builds a small clocked database with the
+       kit's sg13g2_tiehi and sg13g2_decap_4, whose single figures differ
+       between the corners, and holds each corner's charge to that corner's
+       Liberty. On the same database the standby script of commit 44a835c
+       charged sg13g2_tiehi 58.07 pW at ss. The block run gives 157.6 nW at
+       ss, and the kit's spare set 349 pW.
+   * - SB2
+     - The spares' OpenSTA total was held to their Liberty sum at tt and for
+       the efidle set only, so C1 went unseen.
+     - High
+     - The block step holds every inserted instance of both sets, at every
+       corner, to its Liberty leakage in its tied state, read by the
+       project's own Liberty reader, within 1 %.
+     - tests/test_block_standby.py moves one Liberty figure just inside and
+       just past 1 % either way and charges each corner the other's figures,
+       in both orders. tests/test_block.py holds both sets' totals to their
+       Liberty sums at tt and ss.
+   * - SB3
+     - doc/leakage_study.rst and a test comment said that the Liberty chord
+       lies 7 % under the study's delay into four inverter inputs. It lies
+       over it.
+     - Low
+     - Both now give the figures of a run.
+     - The chord test of SB6 and the second-calculation table of
+       doc/leakage_study.rst.
+   * - SB4
+     - doc/block.rst said whatever the run gave that synthesis ties the
+       flip-flops' reset high and that most of the block's total falls in
+       OpenSTA's Clock group.
+     - Low
+     - The standby script lists the pins that each of the flow's own
+       constants holds, and the parser reads every group row of
+       report_power. The document takes both sentences from the run.
+     - test_held_words_follow_the_run and
+       test_fill_words_give_the_shares_of_the_run in tests/test_block.py,
+       and the group and constant cases of tests/test_block_standby.py.
+   * - SB5
+     - The study's standby power of efi_nand2_eq was compared with the
+       Liberty written from the same decks, reader and netlist, so the two
+       could not disagree.
+     - Medium
+     - The test writes its own deck with ideal sources and sums the power
+       of every source, in states 10 and 01.
+     - test_standby_power_matches_a_deck_written_here in
+       tests/test_study.py. A copy of the study whose power counted VDD
+       alone gave 40.08 pW in state 01 against 71.26 pW and failed it.
+   * - SB6
+     - The study's delays were only held between the Liberty values at the
+       two loads around them, a window from 45.5 to 127.0 ps for A fall.
+     - Medium
+     - Each delay is held to the chord at four times efi_inv_1's input
+       capacitance within 12 %.
+     - test_study_delay_into_four_inverters_matches_the_liberty_chord in
+       tests/test_study.py. A fall of A scaled by 1.7 or 0.62 passed the
+       window and fails the chord.
+   * - SB7
+     - Three greatest-value picks of the datasheet and the hottest-run pick
+       of the recommendation had no test with unequal values in both orders.
+     - Medium
+     - Tests added. The datasheet's picks now keep the first of equals, like
+       the rest of the project.
+     - test_greatest_operating_point_share_of_unequal_figures,
+       test_largest_tie_share_of_unequal_figures and
+       test_largest_pull_down_difference_of_unequal_figures in
+       tests/test_study_datasheet.py, and
+       test_hottest_run_decides_wherever_it_is_listed in
+       tests/test_study_report.py.
+   * - SB8
+     - Only the study table was compared with a fresh run. The report and the
+       datasheet were written from unrounded figures, so one cell of
+       reports/leakage.md (39.11 pW) did not come back from the table
+       (39.10496 pW, 39.1).
+     - Medium
+     - The study writes its report and datasheet from its figures as its
+       table keeps them, and the generated files were written again by make
+       datasheet.
+     - test_committed_file_follows_the_committed_tables in
+       tests/test_study.py writes the report, the datasheet and its plots
+       from the committed tables and compares them with the committed files,
+       and test_report_and_datasheet_of_a_run_come_back_from_its_table in
+       tests/test_study_datasheet.py.
+   * - SB9
+     - doc/block.rst set the set of every efidle cell beside its kit copy,
+       which holds the rivals that lose, and gave no figure for the spare
+       that the datasheet recommends.
+     - Medium
+     - The datasheet ranks the spares and names the recommended one.
+       doc/block.rst gives it first, with its tie, beside sg13g2_nand2_1 and
+       the kit's tie in the same state at each corner, and labels the whole
+       set as the routing set.
+     - The ranking tests in tests/test_study_report.py and
+       tests/test_study_datasheet.py, and
+       test_recommended_spare_leaks_less_than_the_kit_nand2_in_the_same_state
+       in tests/test_block.py.
+   * - SB10
+     - The block's standby reader raised UnicodeDecodeError on a file that
+       is not UTF-8, and so did the flow table, the flow metrics, the design
+       config and the study table.
+     - Low
+     - Each reader fails with its file named.
+     - A garbled-byte test for each reader in tests/test_block_standby.py,
+       tests/test_block_flow.py and tests/test_study_table.py.
+   * - SB11
+     - Five one-token mutations of the measurement code survived the unit
+       tests: in efidle/study/datasheet.py the greatest op_tran_pct taken as
+       the least, the i_pd difference summed, the plot's log foot added and
+       its width divided, and in efidle/characterise a kit header whose first
+       load or slew is 0 accepted.
+     - Medium
+     - Tests added.
+     - In the same order, test_greatest_operating_point_share_of_unequal_figures,
+       test_largest_pull_down_difference_of_unequal_figures,
+       test_plot_heights_follow_the_log_scale_whatever_its_foot,
+       test_plot_is_wide_enough_for_every_panel, and the zero-slew and
+       zero-load cases of test_bad_kit_headers_are_refused. Each was run
+       against a mutated copy and failed.

@@ -152,6 +152,11 @@ runs is recommended, and of two runs at the same temperature the one of
 greater least-state power decides, because a standby budget is set where
 leakage is largest.
 
+The datasheet ranks the spares by their tied power in the recommended state,
+at the run on which that recommendation rests. The rival of least tied power
+there is the recommended spare, which the block sets beside sg13g2_nand2_1
+held in the same state by the kit's tie.
+
 Files
 =====
 
@@ -190,8 +195,8 @@ from a partial set.
 Checks
 ======
 
-The unit tests in tests/test_study.py and tests/test_study_report.py cover the
-following.
+The unit tests in tests/test_study.py, tests/test_study_report.py and
+tests/test_study_datasheet.py cover the following.
 
 - The selectors and the report writer pick the worst and least states of
   unequal figures in either order. The report test runs the writer on the
@@ -204,17 +209,27 @@ following.
 - A failed ngspice run, a garbled log, a log that lacks one of its results, a
   committed table that lacks a state and a tail that never flattens each fail
   with the run's folder or the missing figure named, and leave no table.
+- The datasheet's greatest op_tran_pct, its largest tie cells' share and its
+  largest difference of i_pd from its tail, and the recommended tie state with
+  the hottest run listed first and last, are each found among unequal values
+  in both orders. The plots' bars and gridlines are checked on log scales
+  whose foot lies below, at and above 1 pW, and the plot's width against its
+  panels.
 - The fresh figures of ``make study`` agree with reports/leakage.csv within
-  0.5 %, so a committed datasheet cannot go stale unnoticed.
+  0.5 %. The leakage report, the datasheet and its plots are written again
+  from the committed tables and must equal the committed files, so a
+  committed datasheet cannot go stale unnoticed. The study makes its report
+  and datasheet from its figures as its table keeps them, to six significant
+  digits, so that the committed tables give the same text.
 - The pending list holds exactly the rivals' broken stack orders and
   operating points more than 10 % from their tails, at every corner run.
 
 Sign-off's bench leakage_tail holds op_tran_pct of every efidle rival and
 state at tt and ss, and i_pd against its tail at ss in state 00.
 
-Four figures that sign-off does not simulate again are compared with a
+Five figures that sign-off does not simulate again are compared with a
 second calculation in the unit tests. The table gives each comparison with
-the figures of a run of the same calculations on the build of commit 044e659.
+the figures of a run of the same calculations on the build of commit c8f1d95.
 
 .. list-table::
    :header-rows: 1
@@ -224,11 +239,12 @@ the figures of a run of the same calculations on the build of commit 044e659.
      - Tolerance
      - Study
      - Second
-   * - Standby power of efi_nand2_eq in state 10 at tt (pW)
-     - The leakage of state A&!B in the typical Liberty
+   * - Standby power of efi_nand2_eq in states 10 and 01 at tt (pW)
+     - The power of every source at an operating point of a deck written in
+       the test
      - 1 %
-     - 37.149
-     - 37.149
+     - 37.149, 71.258
+     - 37.149, 71.258
    * - Wiring share of the input capacitance of efi_nand2_eq's A at tt (fF)
      - The sum of the extracted capacitors at A, the one to Y counted twice
        because Y swings the other way
@@ -245,12 +261,27 @@ the figures of a run of the same calculations on the build of commit 044e659.
      - 2 %
      - 126.97, 134.30
      - 126.96, 134.29
+   * - Delay of efi_nand2_eq from A and from B to the fall and the rise of Y
+       into four efi_inv_1 inputs at tt (ps)
+     - The chord of the typical Liberty at a slew of 0.0966 ns between its
+       loads of 1 and 23.4 fF, taken at four times the input capacitance of
+       efi_inv_1 in that Liberty, 9.62 fF
+     - 12 %
+     - 73.40, 78.74, 75.05, 83.22
+     - 76.83, 82.38, 80.79, 88.78
+
+The standby power is compared in state 10 and in state 01. In state 01 the
+high input B carries 44 % of the power, so a power that left out the input
+drivers would fail, while in state 10 the input carries 0.004 %.
 
 The wiring share is the input capacitance of the extracted netlist less that
-of the same netlist with its capacitors taken out. The delay is compared with
-the study's own deck driving a lumped load at a grid point of the Liberty
-table. Between the table's first two loads, 1 and 23.4 fF, its chord lies 7 %
-under the delay into the 9.6 fF of four inverter inputs, so the study's
-reported delay is only checked to lie between the table's values at those two
-loads. The rise and the fall of one input are 7 % apart, which the 2 %
-tolerance tells apart.
+of the same netlist with its capacitors taken out.
+
+The study's own delay deck is compared with the Liberty at a grid point,
+driving a lumped load of 23.4 fF. The rise and the fall of one input are 6
+and 8 % apart there, which the 2 % tolerance tells apart. The delay that the
+study reports, into four efi_inv_1 inputs, lies between the table's first two
+loads and is compared with the table's chord between them. In the run above
+the chord lies 4.6 to 7.6 % over the study's delays. The tolerance of 12 %
+holds that and refuses a delay half or twice as large, and a swapped rise and
+fall are left to the comparison at the grid point.
