@@ -64,6 +64,16 @@ def write_text(path, text, error):
         raise error(f"{path}: cannot write: {failure.strerror}") from None
 
 
+def read_text(path, error):
+    """A UTF-8 text file's content; a missing or undecodable file raises the given error with the path named."""
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise error(f"{path}: missing") from None
+    except UnicodeDecodeError as reason:
+        raise error(f"{path}: not UTF-8 text ({reason.reason} at byte {reason.start})") from None
+
+
 def write_generated(path, text, check):
     """Write a generated tech file and load it back before it replaces the old one."""
     try:

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from efidle.tech import RULE_NAMES, TEMPLATE_KEYS, TechError, load_rules, load_template
+from efidle.tech import RULE_NAMES, TEMPLATE_KEYS, TechError, load_rules, load_template, read_text
 
 ROOT = Path(__file__).resolve().parent.parent
 TECH = ROOT / "tech"
@@ -232,3 +232,18 @@ def test_load_rules_names_a_missing_rule(tmp_path, name):
     path.write_text("".join(kept))
     with pytest.raises(TechError, match=rf"rules missing: {re.escape(name)}$"):
         load_rules(path)
+
+
+class ReadError(Exception):
+    pass
+
+
+def test_read_text_names_a_missing_or_undecodable_file(tmp_path):
+    path = tmp_path / "table.csv"
+    with pytest.raises(ReadError, match=rf"{path}: missing"):
+        read_text(path, ReadError)
+    path.write_bytes(b"figure,value\n\xff\n")
+    with pytest.raises(ReadError, match=rf"{path}: not UTF-8 text \(invalid start byte at byte 13\)"):
+        read_text(path, ReadError)
+    path.write_text("figure,value\n", encoding="utf-8")
+    assert read_text(path, ReadError) == "figure,value\n"

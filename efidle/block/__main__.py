@@ -114,17 +114,17 @@ def measure(work, records, kit_plan_path, odb=None, sdc=None):
     found = standby.combined(reports)
     cells = {corner: library_cells(paths) for corner, paths in libraries.items()}
     standby.check(found, CORNERS, records, cells)
-    names = sorted({item.master for set_name in records for item in standby.inserted(records[set_name])})
-    leakage = {corner: plan.read_libraries(paths, names) for corner, paths in libraries.items()}
-    standby.check_liberty(found, CORNERS, records, leakage)
-    fills = {}
+
+    # the inserted instances' cells and the fill and decap cells, read once for each corner
+    inserted = {item.master for set_name in records for item in standby.inserted(records[set_name])}
+    leakage = {}
     for corner, paths in libraries.items():
-        names = sorted({master for (_, at), masters in found.masters.items() if at == corner for master in masters
-                        if not cells[corner][master]})
-        fill_cells = plan.read_libraries(paths, names)
-        for set_name in standby.SETS:
-            fills[(set_name, corner)] = standby.fill_leakage(found.masters[(set_name, corner)], cells[corner],
-                                                             fill_cells)
+        fill = {master for (_, at), masters in found.masters.items() if at == corner for master in masters
+                if not cells[corner][master]}
+        leakage[corner] = plan.read_libraries(paths, sorted(inserted | fill))
+    standby.check_liberty(found, CORNERS, records, leakage)
+    fills = {(set_name, corner): standby.fill_leakage(found.masters[(set_name, corner)], cells[corner], leakage[corner])
+             for set_name in standby.SETS for corner in CORNERS}
 
     first = CORNERS[0]
     instances = counts(found.masters[("efidle", first)], cells[first], records["efidle"],

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from efidle.block import CONFIG, SPARES_TCL, BlockError, flow_home, logs, results
+from efidle.tech import read_text
 
 # each step of OpenROAD-flow-scripts with the results that it must leave
 STEPS = (
@@ -38,12 +39,7 @@ class Figures:
 
 def setting(name, config=CONFIG):
     """A plain assignment in the design's config.mk."""
-    try:
-        text = Path(config).read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise BlockError(f"{config}: missing") from None
-    except UnicodeDecodeError as error:
-        raise BlockError(f"{config}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+    text = read_text(config, BlockError)
     assignments = re.findall(rf"^(?:export\s+|override\s+)*{re.escape(name)}\s*([:?+!]?=.*)$", text, re.M)
     if len(assignments) != 1:
         raise BlockError(f"{config}: {len(assignments)} assignments of {name}, one expected")
@@ -103,12 +99,9 @@ def run(work, settings, steps=STEPS, make="make"):
 
 
 def _metrics(path):
+    text = read_text(path, BlockError)
     try:
-        return json.loads(Path(path).read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise BlockError(f"{path}: missing") from None
-    except UnicodeDecodeError as error:
-        raise BlockError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+        return json.loads(text)
     except json.JSONDecodeError as error:
         raise BlockError(f"{path}: not JSON: {error}") from None
 
@@ -155,12 +148,7 @@ def text(figures, instances, wall_s, note):
 
 def read(path):
     """{figure: value} of a flow table, with its note."""
-    try:
-        lines = Path(path).read_text(encoding="utf-8").splitlines()
-    except FileNotFoundError:
-        raise BlockError(f"{path}: missing") from None
-    except UnicodeDecodeError as error:
-        raise BlockError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+    lines = read_text(path, BlockError).splitlines()
     notes = [line[1:].strip() for line in lines if line.startswith("#")]
     body = [line for line in lines if not line.startswith("#")]
     if not body or body[0] != "figure,value":

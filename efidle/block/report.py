@@ -4,7 +4,7 @@ from pathlib import Path
 
 from efidle import rst
 from efidle.block import CORNERS, WORK, BlockError, flow, standby
-from efidle.tech import ROOT, write_text
+from efidle.tech import ROOT, read_text, write_text
 
 GENERATOR = "make block-doc (python -m efidle.block.report)"
 FLOW_FIGURES = {
@@ -214,7 +214,7 @@ def main(argv=None):
         flow_figures, flow_note = flow.read(work / "flow.csv")
         document = text(table, standby_note, flow_figures, flow_note, args.generator)
         for name in ("standby", "flow"):
-            copied = (work / f"{name}.csv").read_text(encoding="utf-8")
+            copied = read_text(work / f"{name}.csv", BlockError)
             write_text(reports / f"block_{name}.csv", copied, BlockError)
         write_text(args.doc, document, BlockError)
     except BlockError as error:

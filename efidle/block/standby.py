@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass, field
 
 from efidle.block import BlockError
+from efidle.tech import read_text
 
 SETS = ("efidle", "kit")
 HEADER = ["set", "corner", "item", "spare", "master", "state", "leakage_pW"]
@@ -279,12 +280,7 @@ def text(table, note):
 
 def read(path):
     """{(set, corner, item): Row} of a standby table, with its note."""
-    try:
-        lines = open(path, encoding="utf-8").read().splitlines()
-    except FileNotFoundError:
-        raise BlockError(f"{path}: missing") from None
-    except UnicodeDecodeError as error:
-        raise BlockError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+    lines = read_text(path, BlockError).splitlines()
     notes = [line[1:].strip() for line in lines if line.startswith("#")]
     body = [line for line in lines if not line.startswith("#")]
     if not body or body[0].split(",") != HEADER:

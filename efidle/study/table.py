@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from efidle.tech import read_text
+
 STATES = ("00", "01", "10", "11")
 WHOLE = "-"
 HEADER = ["cell", "corner", "state", "figure", "value"]
@@ -119,13 +121,7 @@ def text(figures, note):
 def read(path):
     """A study table; anything out of shape fails with the file and data line named."""
     path = Path(path)
-    try:
-        content = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise StudyError(f"{path}: missing") from None
-    except UnicodeDecodeError as error:
-        raise StudyError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
-    return parse(content, path)
+    return parse(read_text(path, StudyError), path)
 
 
 def parse(content, path):
