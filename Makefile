@@ -9,7 +9,7 @@ export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: all lib venv layout extract characterise verilog cdl views lsweep study leakage-temps datasheet report-test \
-	block block-doc tech test unit signoff clean
+	decap-study block block-doc tech test unit signoff clean
 
 all: lib
 
@@ -25,12 +25,12 @@ venv:
 layout: venv
 	$(RUN) -m efidle.layout --out build $(CELLS)
 
-KIT_SPARES := sg13g2_nand2_1 sg13g2_nand2_2
+KIT_CELLS := sg13g2_nand2_1 sg13g2_nand2_2 sg13g2_decap_4 sg13g2_decap_8
 STUDY := $(RUN) -m efidle.study
 
 extract: layout
 	signoff extract signoff/efidle.toml
-	signoff extract signoff/efidle.toml $(KIT_SPARES)
+	signoff extract signoff/efidle.toml $(KIT_CELLS)
 
 characterise: extract
 	$(RUN) -m efidle.characterise $(LOGIC_CELLS)
@@ -71,6 +71,10 @@ datasheet: extract
 report-test: venv
 	$(RUN) -m pytest -q tests/test_study_report.py
 
+# the decap study draws and extracts each candidate geometry; its table and doc section are committed
+decap-study: extract
+	$(RUN) -m efidle.decapstudy --generator "make decap-study"
+
 # counter8 with one spare of every efidle cell, through OpenROAD-flow-scripts, and the spares' standby power
 BLOCK := $(RUN) -m efidle.block --generator "make block"
 
@@ -93,7 +97,7 @@ signoff: lib
 
 # the pending list is printed whatever the study, the block, the tests and the verdict give
 test: lib
-	rm -f build/study/leakage.csv build/study/leakage.md build/block/standby.csv build/block/flow.csv; \
+	rm -f build/study/leakage.csv build/study/leakage.md build/block/standby.csv build/block/flow.csv build/block/fillers.csv; \
 	$(STUDY_CI); study=$$?; \
 	$(BLOCK); block=$$?; \
 	$(RUN) -m pytest -q tests; unit=$$?; \

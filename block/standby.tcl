@@ -55,6 +55,20 @@ proc standby_report { set_name corner } {
   }
 }
 
+# fill and decap instances of the run's fill cells, each with its leakage
+proc standby_fillers { fill_set corner masters } {
+  puts "standby: fillers $fill_set $corner"
+  set names {}
+  foreach inst [[ord::get_db_block] getInsts] {
+    if { [lsearch -exact $masters [[$inst getMaster] getName]] >= 0 } {
+      lappend names [$inst getName]
+    }
+  }
+  if { [llength $names] > 0 } {
+    report_power -digits 6 -instances [get_cells $names]
+  }
+}
+
 # liberty of one corner
 # each corner runs in a process of its own: with define_corners OpenSTA charges a cell that has no
 # leakage_power group the cell_leakage_power of the first corner's library at every corner
@@ -65,6 +79,7 @@ foreach library [standby_setting STANDBY_LIBS] {
 
 read_db [standby_setting STANDBY_ODB]
 read_sdc [standby_setting STANDBY_SDC]
+standby_fillers [standby_setting STANDBY_FILL_SET] $corner [standby_setting STANDBY_FILLERS]
 standby_report efidle $corner
 
 # kit spare set

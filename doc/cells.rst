@@ -51,6 +51,26 @@ Built cells
        high with its gate on L_LO
      - 3
      - 5.4432
+   * - efi_decap_4
+     - none
+     - MP 1.24/1.13, gate on VSS, diffusion contacted on one side
+     - 4
+     - 7.2576
+   * - efi_decap_8
+     - none
+     - MP 1.24/3.05, gate on VSS, diffusion contacted on one side
+     - 8
+     - 14.515
+   * - efi_fill_1
+     - none
+     - none
+     - 1
+     - 1.8144
+   * - efi_fill_2
+     - none
+     - none
+     - 2
+     - 3.6288
 
 The areas are sign-off's figures CELL.area_um2 from its lvs check in
 ``signoff run signoff/efidle.toml``.
@@ -186,6 +206,84 @@ spec table of ``signoff run signoff/efidle.toml`` in the .ci/run of commit
 The settling time is the last time point at which the output is more than
 1 % of VDD from its rail.
 
+Fill and decap cells
+====================
+
+The fill and decap cells fill the gaps of a placed row. efi_fill_1 and
+efi_fill_2 hold the template's rails, NWell, implants and ties and no device.
+efi_decap_4 and efi_decap_8 hold one lv PMOS each in the NWell half, with its
+gate on VSS and its diffusion and well on VDD, so that its channel is inverted
+and the gate oxide is the capacitor. PMOS gate tunnelling is several times
+lower per fF than NMOS gate tunnelling in the kit's lv models, so no NMOS is
+drawn. The substrate half holds only a row of poly contacts below the gate,
+under a Metal1 plate that joins them to VSS. The NWell keeps the template's
+edge, because a well that reached the VSS rail would meet the NMOS of the
+flipped row below.
+
+The diffusion of a decap is contacted on the left of its gate only. The
+diffusion on the right is the 0.23 um that Act.c requires and is reached
+through the inverted channel, so the schematic gives it a net of its own,
+``far``. Without the second contact column the gate is 0.11 um longer, which
+lifts efi_decap_4 from 0.88 of the kit's capacitance per area to 0.94. The
+diffusion stays 0.11 um from each cell edge, which meets Act.b against any
+neighbour and pSD.c inside the template's pSD. The decap study in
+doc/decap_study.rst measured this geometry beside the others that were tried.
+
+The Liberty group of each cell carries its area and its leakage at each corner
+and is marked as the kit marks its own fill and decap cells, with
+cell_footprint, dont_touch, dont_use and is_filler_cell or is_decap_cell.
+The leakage is the supply's power at the operating point of the extracted
+netlist, as for every other cell, so a fill cell's is 0. OpenSTA charges
+nothing for a placed master that has no Liberty cell and says nothing of it,
+which is why every row cell has one. The LEF class is CORE SPACER, as in the
+kit.
+
+Benches
+-------
+
+Cells with no logic are judged by benches in place of logic and arcs.
+benches/decap.sp sets each decap beside the kit's decap of the nearer width,
+sg13g2_decap_4 for efi_decap_4 and sg13g2_decap_8 (7 sites) for efi_decap_8,
+and reads the capacitance between the rails from an AC run at 1 MHz and the
+leakage from the operating point. benches/fill.sp reads the fill cells' DC
+current and capacitance in the same way. Sign-off runs both at tt and ss on
+the extracted netlists, and their limits are the ``[[spec]]`` rows in
+signoff/efidle.toml. The table gives the figures of ``signoff run
+signoff/efidle.toml`` in the .ci/run of commit @RUN@.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 25 C
+     - ss, 125 C
+@DECAP_TABLE@
+
+A fill cell's netlist holds capacitors only, because Magic extracts no well
+diode, so its DC current is exactly 0. The DC row still fails on any device
+drawn between the rails. The reverse current of the NWell is therefore
+computed beside it from the drawn well, with the kit's NWell-to-substrate
+junction (ddnwpsub, the outer junction of its isolbox) on the area and
+perimeter of each cell's NWell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 25 C
+     - ss, 125 C
+@FILL_TABLE@
+
+At ss and 125 C the figure is mostly the perimeter junction: an operating
+point of efi_fill_1's well alone gave 24.2 pA in the edge diode of the 26.6 pA.
+At 25 C it is about 1 fA, and 86 % of that flows in the model's two diodes that
+are meant to carry capacitance only. They have no ibv of their own, so ngspice
+fits their breakdown knee to its default and they conduct at any reverse bias.
+In a row the wells of neighbouring cells merge, so the sides of each cell's
+well are no edge there and the figure overstates a cell in a row. Every cell has such a well, the
+logic cells and the kit's cells too. No Liberty file of this library carries
+it, and the kit's Liberty gives its fill cells 0.
+
 Pins
 ====
 
@@ -208,7 +306,8 @@ Pins
        drives
    * - VDD, VSS
      - power and ground
-     - Metal1 rails 0.44 um wide across the full cell width
+     - Metal1 rails 0.44 um wide across the full cell width, with a decap's
+       contact column and its poly contact plate strapped to them
 
 Planned cells
 =============
@@ -222,12 +321,6 @@ pending list, signoff/pending, until it is built.
    * - Cell
      - Function
      - Description
-   * - efi_decap_4, efi_decap_8
-     - none
-     - MOS gate capacitors with long L, 4 and 8 sites.
-   * - efi_fill_1, efi_fill_2
-     - none
-     - Rails, wells and ties, 1 and 2 sites.
    * - efi_ant_1
      - none
      - A dantenna diode on pin A, 2 sites.

@@ -68,6 +68,13 @@ holds the area, one leakage_power group without a ``when``, and the output pin
 with its constant function, "1" or "0", read from the ``buf`` of 1'b1 or 1'b0
 in its Verilog template.
 
+A fill or decap cell has no signal port. Its Verilog template declares a
+module with no port, and its schematic tells the two apart, a fill cell's
+holding no device. Its Liberty cell holds the area, cell_footprint "fill" or
+"decap", cell_leakage_power from the one operating point, dont_touch,
+dont_use and is_filler_cell or is_decap_cell, as the kit's own fill and decap
+cells do.
+
 The runs of a corner are shared by a pool with one worker for each core. Each
 run has its own folder under build/characterise/CORNER/CELL/, which holds its
 deck, its .spiceinit and its ngspice log.

@@ -239,9 +239,9 @@ case.
 Review of the block
 ===================
 
-The review of the plan's block and row support found the cases below. B1
-and B2 are held partly open until the row-support cells exist, and the
-pending list names what remains.
+The review of the plan's block and row support found the cases below. B2
+is held open until efi_ant_1 exists, and the pending list names what
+remains.
 
 .. list-table:: Findings of the review of the block
    :header-rows: 1
@@ -264,10 +264,18 @@ pending list names what remains.
        its area and leakage.
      - test_a_placed_master_without_liberty_stops_the_block_step in
        tests/test_block_standby.py gives the check a master list with a
-       master that no Liberty file holds. The block step holds every inserted
-       instance to its Liberty leakage at both corners (SB2). The Liberty
-       groups of the fill, decap and antenna cells come with those cells and
-       stay on the pending list.
+       master that no Liberty file holds, and
+       test_a_placed_filler_master_without_liberty_stops_either_run in
+       tests/test_block_fillers.py does so for the block filled with efidle's
+       cells and for the block filled with the kit's. The block step holds
+       every inserted instance to its Liberty leakage at both corners (SB2),
+       and the fill and decap cells' total to the sum of their Liberty
+       leakage within 1 % at both corners, in both blocks
+       (test_a_filler_total_off_its_liberty_sum_by_more_than_one_percent_is_refused).
+       efi_fill_1, efi_fill_2, efi_decap_4 and efi_decap_8 have Liberty
+       groups, marked as the kit marks its own, and doc/block.rst sets the
+       block filled with them beside the block filled with the kit's cells.
+       The antenna cell's group comes with efi_ant_1.
    * - B2
      - efi_ant_1 would be in the library but never in the block, because the
        insertion script added logic cells only and the flow inserts its own
@@ -282,6 +290,43 @@ pending list names what remains.
        dont_touch, with the antenna's input on the named net, and
        tests/test_block_plan.py writes an antenna record for a one-input cell
        of a test library. efi_ant_1 stays on the pending list.
+   * - B3
+     - The decap aim could not be met by efi_decap_4 drawn as the kit draws
+       its decap. A PMOS contacted on both sides is at most 1.24 by 1.03 um
+       in 4 sites, about 0.88 of the kit's capacitance per area, and the
+       PMOS leakage per fF at ss 125 C is about 0.40 of the kit's, which the
+       device type sets.
+     - Medium
+     - The aim at ss is 0.45, with its reason in the spec rows. The decap
+       study measured the geometry, and efi_decap_4 is contacted on one
+       side, which gives its gate 0.11 um more length.
+     - The decap study's table, reports/decap_study.csv, and
+       doc/decap_study.rst. Drawn with the template's margins, the 4-site
+       capacitor contacted on both sides gave 0.852 of the kit's capacitance
+       per area and missed the aim, and efi_decap_4 gives 0.942. Sign-off's
+       spec rows decap_cap_ratio_4, decap_leak_ratio_4_tt and
+       decap_leak_ratio_4_ss and the same rows of efi_decap_8 hold the aim at
+       tt and ss. test_capacitance_aim_at_its_limit and
+       test_leakage_aim_at_its_limit in tests/test_decap_study.py hold the
+       study's judgement at each limit.
+   * - B4
+     - The fill cell's DC bench could not fail. Magic extracts no well
+       diode, so a fill cell's netlist holds capacitors only and its
+       operating point is exactly 0 A whatever is drawn.
+     - Medium
+     - The fill bench holds the DC current between the rails below 1 pA,
+       which a device drawn between them breaks, and reports the
+       capacitance. The NWell's reverse current is computed from the drawn
+       well and reported beside it.
+     - The spec rows fill_dc_1 and fill_dc_2. In
+       test_a_device_between_the_rails_breaks_the_dc_row of
+       tests/test_fill_bench.py, an off NMOS of the kit's least size added
+       to the extracted efi_fill_1 gives 3.1 pA at tt by the bench's own
+       measurement line. The rows fill_nwell_1 and fill_nwell_2 report the
+       NWell current, and test_fill_bench_nwell_sides_are_the_drawn_nwell
+       and test_nwell_reverse_current_by_hand_is_ngspice_s in
+       tests/test_row_benches.py hold the bench's well to the GDS and its
+       current to a hand calculation from the kit's model cards.
    * - B5
      - The plan held that Yosys maps counter8 with no constant, so the tie
        cells named on the make command line would never serve the flow's own

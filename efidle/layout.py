@@ -5,14 +5,19 @@ from pathlib import Path
 
 import gdstk
 
-from efidle import lef, placer, router
+from efidle import lef, placer, rowcells, router
 from efidle.netlist import NetlistError, read_ports
 from efidle.placer import RAILS, Cell, Mos
 from efidle.primitives import LayoutError
 from efidle.router import RouteError
 from efidle.tech import ROOT, TechError, load_layers, load_rules, load_template, write_atomic
 
-__all__ = ["Cell", "Mos", "build", "least_sites"]
+__all__ = ["Cell", "Decap", "Fill", "Mos", "build", "least_sites"]
+
+Decap, Fill = rowcells.Decap, rowcells.Fill
+
+# fill and decap cells are spacers to the placer, as the kit's are
+SPACER = "CORE SPACER"
 
 
 def load_cell(folder):
@@ -26,7 +31,7 @@ def load_cell(folder):
     except Exception as error:
         raise LayoutError(f"{path}: {type(error).__name__}: {error}") from None
     cell = getattr(module, "CELL", None)
-    if not isinstance(cell, Cell):
+    if not isinstance(cell, (Cell, Fill, Decap)):
         raise LayoutError(f"{path}: defines no CELL")
     return cell
 
@@ -44,6 +49,28 @@ def build(name, out=ROOT / "build", cells=ROOT / "cells"):
     folder = Path(cells) / name
     cell = load_cell(folder)
     ports = read_ports(folder / f"{name}.spice", name)
+    if rowcells.is_row_cell(cell):
+        library, text = _row_cell(name, cell, ports, rules, template, layers)
+        placement = routing = None
+    else:
+        library, text, placement, routing = _logic_cell(name, cell, ports, rules, template, layers)
+    write_atomic(targets[0], library.write_gds)
+    write_atomic(targets[1], lambda path: Path(path).write_text(text))
+    return placement, routing
+
+
+def _write_shapes(top, drawing, layers):
+    for layer, boxes in drawing.shapes.items():
+        number, datatype = layers[layer]
+        for box in boxes:
+            x0, y0, x1, y1 = box.um()
+            top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    for layer, text, x, y in drawing.labels:
+        number, texttype = layers[layer]
+        top.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=texttype))
+
+
+def _logic_cell(name, cell, ports, rules, template, layers):
     placement = placer.place(cell, rules, template)
     routing = router.route(placement, rules, template, ports)
 
@@ -62,14 +89,7 @@ def build(name, out=ROOT / "build", cells=ROOT / "cells"):
             if anchor is None:
                 raise LayoutError(f"{name}: net {net} has no metal to label")
         drawing.label("Metal1.text", net, *anchor.centre)
-    for layer, boxes in drawing.shapes.items():
-        number, datatype = layers[layer]
-        for box in boxes:
-            x0, y0, x1, y1 = box.um()
-            top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-    for layer, text, x, y in drawing.labels:
-        number, texttype = layers[layer]
-        top.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=texttype))
+    _write_shapes(top, drawing, layers)
 
     pins = []
     for port in ports:
@@ -78,10 +98,22 @@ def build(name, out=ROOT / "build", cells=ROOT / "cells"):
         pins.append((port, direction, use, routing.pins[port], antenna))
     obstructions = [box for net, boxes in routing.nets.items() if net not in ports for box in boxes]
     text = lef.library([lef.macro(name, placement.width, template.height, template.site, pins, obstructions)])
+    return library, text, placement, routing
 
-    write_atomic(targets[0], library.write_gds)
-    write_atomic(targets[1], lambda path: Path(path).write_text(text))
-    return placement, routing
+
+def _row_cell(name, cell, ports, rules, template, layers):
+    if set(ports) != set(RAILS):
+        raise LayoutError(f"{name}: a fill or decap cell has the ports VDD and VSS alone, not {' '.join(ports)}")
+    drawn = rowcells.draw(cell, rules, template)
+    library = gdstk.Library("efidle", unit=1e-6, precision=1e-9)
+    top = library.new_cell(name)
+    for net in ports:
+        drawn.drawing.extend("Metal1.pin", drawn.nets[net])
+        drawn.drawing.label("Metal1.text", net, *drawn.nets[net][0].centre)
+    _write_shapes(top, drawn.drawing, layers)
+    pins = [(port, *lef.direction(port, []), drawn.nets[port], []) for port in ports]
+    text = lef.library([lef.macro(name, drawn.width, template.height, template.site, pins, klass=SPACER)])
+    return library, text
 
 
 def main(argv=None):

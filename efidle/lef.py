@@ -43,13 +43,13 @@ def antenna(direction, gate_nm2, diffusion_nm2):
     return []
 
 
-def macro(name, width, height, site, pins, obstructions=()):
+def macro(name, width, height, site, pins, obstructions=(), klass="CORE"):
     """One MACRO; pins is a list of (name, direction, use, boxes, antenna) in port order."""
     if not pins:
         raise LefError(f"{name}: a cell with no pins")
     lines = [
         f"MACRO {name}",
-        "  CLASS CORE ;",
+        f"  CLASS {klass} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {name} 0 0 ;",
         f"  SIZE {_um(width)} BY {_um(height)} ;",

@@ -250,6 +250,24 @@ def _table(kind, template, grid, rows, indent):
     return lines
 
 
+# fill and decap cells carry the attributes that the kit gives its own
+ROW_FLAGS = {"fill": "is_filler_cell", "decap": "is_decap_cell"}
+
+
+def _row_cell(cell, leakage):
+    kind = cell["row"]
+    if kind not in ROW_FLAGS:
+        raise LibertyError(f"{cell['name']}: {kind!r} is not a kind of row cell")
+    return [f"  cell ({cell['name']}) {{",
+            f"    area : {_number(cell['area'])};",
+            f'    cell_footprint : "{kind}";',
+            f"    cell_leakage_power : {_number(leakage)};",
+            "    dont_touch : true;",
+            "    dont_use : true;",
+            f"    {ROW_FLAGS[kind]} : true;",
+            "  }"]
+
+
 def write(corner, grid, cells, delay_template, energy_template):
     """Liberty text of one corner; cells are the descriptions that efidle.characterise builds."""
     name = corner.liberty.removesuffix(".lib")
@@ -299,6 +317,9 @@ def write(corner, grid, cells, delay_template, energy_template):
     ]
     for cell in cells:
         leakage = [value for _, value in cell["leakage"]]
+        if cell.get("row"):
+            lines += _row_cell(cell, sum(leakage) / len(leakage))
+            continue
         lines += [f"  cell ({cell['name']}) {{",
                   f"    area : {_number(cell['area'])};",
                   f"    cell_leakage_power : {_number(sum(leakage) / len(leakage))};"]

@@ -10,7 +10,7 @@ TECH = ROOT / "tech"
 
 # rules that the primitives, placer and router draw to, by their names in the kit's layout rules
 RULE_NAMES = (
-    "Act.a", "Act.b", "Act.d",
+    "Act.a", "Act.b", "Act.c", "Act.d",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
     "M1.a", "M1.b", "M1.c1", "M1.d", "M1.e",

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from efidle.block import LIBRARIES, WORK, BlockError, flow, kit_libraries, report, standby
+from efidle.block import LIBRARIES, WORK, BlockError, fillers, flow, kit_libraries, report, standby
 from efidle.block import plan as spare_plan
 from efidle.block import __main__ as block_main
 
@@ -78,7 +78,43 @@ def test_flow_within_budget():
 def test_document_follows_the_committed_tables():
     table, standby_note = standby.read(ROOT / "reports" / "block_standby.csv")
     figures, flow_note = flow.read(ROOT / "reports" / "block_flow.csv")
-    assert (ROOT / "doc" / "block.rst").read_text() == report.text(table, standby_note, figures, flow_note)
+    filler_table, filler_note = fillers.read(ROOT / "reports" / "block_fillers.csv")
+    assert (ROOT / "doc" / "block.rst").read_text() == report.text(table, standby_note, figures, flow_note,
+                                                                   filler_table, filler_note)
+
+
+@pytest.fixture(scope="module")
+def fresh_fillers():
+    return fillers.read(WORK / "fillers.csv")[0]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("fill_set", ["efidle", "kit"])
+def test_fillers_total_matches_liberty_sum(fresh_fillers, corner, fill_set):
+    counts = fillers.counts(fresh_fillers, fill_set, corner)
+    paths = [LIBRARIES[corner]] if fill_set == "efidle" else [kit_libraries()[corner]]
+    cells = spare_plan.read_libraries(paths, list(counts))
+    expected = sum(count * cells[master].leakage[""] for master, count in counts.items())
+    assert fresh_fillers[(fill_set, corner, fillers.FILLERS)] == pytest.approx(expected, rel=0.01)
+
+
+def test_the_efidle_filled_block_holds_every_efidle_row_cell(fresh_fillers):
+    for corner in ("tt", "ss"):
+        counts = fillers.counts(fresh_fillers, "efidle", corner)
+        assert list(counts) == ["efi_fill_1", "efi_fill_2", "efi_decap_4", "efi_decap_8"]
+        assert all(count > 0 for count in counts.values())
+
+
+def test_committed_fillers_table_follows_the_fresh_run(fresh_fillers):
+    committed, _ = fillers.read(ROOT / "reports" / "block_fillers.csv")
+    assert committed.keys() == fresh_fillers.keys()
+    for key, value in committed.items():
+        assert value == pytest.approx(fresh_fillers[key], rel=0.005), key
+
+
+def test_kit_filled_flow_within_budget():
+    figures, _ = flow.read(WORK / "flow.csv")
+    assert 0 < figures["kit_fill_wall_s"] <= FLOW_BUDGET_S
 
 
 def test_efidle_spares_leak_less_than_the_kit_set(fresh):

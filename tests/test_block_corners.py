@@ -34,7 +34,7 @@ def cell_leakage(corner, name):
 
 
 @pytest.fixture(scope="module")
-def measured(tmp_path_factory):
+def built(tmp_path_factory):
     assert shutil.which("openroad"), "openroad is not on PATH"
     work = tmp_path_factory.mktemp("corners")
     plan_path, kit_path, odb, sdc = work / "spares.plan", work / "kit.plan", work / "top.odb", work / "top.sdc"
@@ -48,9 +48,17 @@ def measured(tmp_path_factory):
     done = subprocess.run(["openroad", "-exit", "-no_init", str(BUILD)], cwd=work, env=env, capture_output=True,
                           text=True, timeout=300)
     assert done.returncode == 0 and odb.is_file(), done.stdout + done.stderr
-    table, instances = block_main.measure(work, {"efidle": EFIDLE, "kit": KIT}, kit_path, odb=odb, sdc=sdc)
+    return work, kit_path, odb, sdc
+
+
+@pytest.fixture(scope="module")
+def measured(built):
+    work, kit_path, odb, sdc = built
+    # the case's one decap is of the kit's fill set
+    table, instances, blocks = block_main.measure(work, {"efidle": EFIDLE, "kit": KIT}, kit_path, "kit", odb=odb,
+                                                  sdc=sdc)
     rows = {(set_name, corner, item): value for set_name, corner, item, *_, value in table}
-    return rows, instances
+    return rows, instances, blocks
 
 
 @pytest.mark.parametrize("name", SINGLE_FIGURE)
@@ -63,14 +71,14 @@ def test_the_case_holds_masters_whose_one_figure_differs_between_corners(name):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_each_corner_charges_a_tie_without_leakage_groups_its_own_figure(measured, corner):
-    rows, _ = measured
+    rows, _, _ = measured
     expected, _ = cell_leakage(corner, "sg13g2_tiehi")
     assert rows[("kit", corner, "spare_efi_tiehi_1")] == pytest.approx(expected, rel=0.001)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_each_corner_charges_a_decap_its_own_figure(measured, corner):
-    rows, _ = measured
+    rows, _, _ = measured
     expected, _ = cell_leakage(corner, "sg13g2_decap_4")
     for set_name in standby.SETS:
         assert rows[(set_name, corner, standby.FILL)] == pytest.approx(expected, rel=0.001)
@@ -78,29 +86,47 @@ def test_each_corner_charges_a_decap_its_own_figure(measured, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_each_corner_charges_the_fill_set_its_own_figure(measured, corner):
+    _, _, blocks = measured
+    expected, _ = cell_leakage(corner, "sg13g2_decap_4")
+    assert blocks[corner].fillers_pw == pytest.approx(expected, rel=0.001)
+    assert blocks[corner].liberty_pw == pytest.approx(expected, rel=1e-9)
+    assert blocks[corner].counts == {"sg13g2_fill_1": 0, "sg13g2_fill_2": 0, "sg13g2_decap_4": 1,
+                                     "sg13g2_decap_8": 0}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_each_corner_charges_efidle_spares_their_state_at_that_corner(measured, corner):
-    rows, _ = measured
+    rows, _, _ = measured
     cells = spare_plan.read_cells(LIBRARIES[corner], ["efi_nand2_min", "efi_tielo_1"])
     expected = cells["efi_nand2_min"].leakage["00"] + cells["efi_tielo_1"].leakage[""]
     assert rows[("efidle", corner, standby.RECOMMENDED)] == pytest.approx(expected, rel=0.001)
 
 
 def test_the_constants_of_the_design_are_counted_with_the_pins_they_hold(measured):
-    _, instances = measured
+    _, instances, _ = measured
     held = {name: count for name, count in instances.items() if name.startswith(f"{flow.HELD}:")}
     assert held == {f"{flow.HELD}:sg13g2_tiehi:sg13g2_dfrbpq_1:RESET_B": 1,
                     f"{flow.HELD}:sg13g2_tiehi:sg13g2_nand2_1:B": 1}
 
 
+def test_the_case_measured_as_the_efidle_filled_run_is_refused(built, tmp_path):
+    _, kit_path, odb, sdc = built
+    with pytest.raises(BlockError, match="the efidle-filled block holds sg13g2_decap_4 at tt, which is not among "
+                                         "its fill cells"):
+        block_main.measure(tmp_path, {"efidle": EFIDLE, "kit": KIT}, kit_path, "efidle", odb=odb, sdc=sdc)
+    assert "standby: fillers efidle tt" in (tmp_path / "standby_tt.out").read_text()
+
+
 def test_a_missing_openroad_stops_the_standby_step(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BlockError, match="standby: cannot run openroad"):
-        block_main.measure(tmp_path, {"efidle": EFIDLE, "kit": KIT}, tmp_path / "kit.plan",
+        block_main.measure(tmp_path, {"efidle": EFIDLE, "kit": KIT}, tmp_path / "kit.plan", "kit",
                            odb=tmp_path / "top.odb", sdc=tmp_path / "top.sdc")
 
 
 def test_a_failed_corner_run_stops_the_standby_step_with_its_corner(tmp_path):
     with pytest.raises(BlockError, match=r"standby: openroad failed at tt with exit status \d+; the end of "
                                          rf"{tmp_path}/standby_tt.out"):
-        block_main.measure(tmp_path, {"efidle": EFIDLE, "kit": KIT}, tmp_path / "kit.plan",
+        block_main.measure(tmp_path, {"efidle": EFIDLE, "kit": KIT}, tmp_path / "kit.plan", "kit",
                            odb=tmp_path / "none.odb", sdc=tmp_path / "none.sdc")

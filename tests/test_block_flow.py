@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from efidle.block import CONFIG, BlockError, flow, logs, results
+from efidle.block.plan import Record
 
 CASES = Path(__file__).resolve().parent / "cases"
 STEPS = (("synth", ("1_synth.odb",)), ("place", ("3_place.odb",)), ("route", ("5_route.odb", "5_route.def")))
@@ -101,6 +102,14 @@ def test_each_setting_is_one_make_argument(tmp_path, flow_home):
         "-C", str(flow_home), "TIEHI_CELL_AND_PORT=efi_tiehi_1 L_HI", "TIELO_CELL_AND_PORT=efi_tielo_1 L_LO", "synth"]
 
 
+def test_fill_cells_and_cores_are_one_make_argument_each():
+    ties = {"1": Record("tie", "efi_tiehi_1", "spare_efi_tiehi_1", pin="L_HI", level="1"),
+            "0": Record("tie", "efi_tielo_1", "spare_efi_tielo_1", pin="L_LO", level="0")}
+    found = flow.variables("work", "spares.plan", ties, ("sg13g2_fill_1", "sg13g2_decap_8"), 4)
+    assert (found["FILL_CELLS"], found["NUM_CORES"]) == ("sg13g2_fill_1 sg13g2_decap_8", "4")
+    assert "FILL_CELLS" not in flow.variables("work", "spares.plan", ties)
+
+
 def test_a_failed_step_stops_the_flow_with_the_step_named(tmp_path, flow_home):
     work = work_folder(tmp_path)
     with pytest.raises(BlockError, match=r"(?s)flow step place failed with exit status 2.*error: place stopped"):
@@ -118,6 +127,71 @@ def test_a_make_that_cannot_run_is_refused(tmp_path, flow_home):
     work = work_folder(tmp_path)
     with pytest.raises(BlockError, match="flow step synth: cannot run"):
         flow.run(work, {}, STEPS, make=str(tmp_path / "nomake"))
+
+
+# flows at once
+
+# each run's make waits, a bounded number of times, until every run has started, so flows run one after the
+# other would fail; the run named in failing stops
+BARRIER_MAKE = """#!/bin/sh
+for word in "$@"; do
+  case $word in WORK_HOME=*) work=${{word#WORK_HOME=}} ;; esac
+  step=$word
+done
+touch "$work/started"
+for other in {works}; do
+  tries=0
+  until [ -e "$other/started" ]; do
+    tries=$((tries + 1))
+    if [ $tries -gt 1000 ]; then
+      echo "$other never started"
+      exit 3
+    fi
+    sleep 0.01
+  done
+done
+if [ "$work" = "{failing}" ]; then
+  echo "error: $step stopped"
+  exit 2
+fi
+mkdir -p "$work/{results}"
+touch "$work/{results}/1_synth.odb"
+"""
+
+
+def barrier_runs(tmp_path, failing=""):
+    works = {name: tmp_path / name for name in ("efidle-filled", "kit-filled")}
+    for work in works.values():
+        work.mkdir()
+    make = tmp_path / "make"
+    make.write_text(BARRIER_MAKE.format(works=" ".join(str(work) for work in works.values()),
+                                        failing=works.get(failing, ""), results=results(Path()).as_posix()))
+    make.chmod(0o755)
+    return {name: (work, {"WORK_HOME": str(work)}) for name, work in works.items()}, str(make)
+
+
+def test_flows_run_at_once_and_each_gives_its_wall_time(tmp_path, flow_home):
+    runs, make = barrier_runs(tmp_path)
+    walls = flow.run_all(runs, STEPS[:1], make)
+    assert list(walls) == ["efidle-filled", "kit-filled"]
+    assert all(wall > 0 for wall in walls.values())
+    for work, _ in runs.values():
+        assert (results(work) / "1_synth.odb").is_file()
+
+
+def test_a_failed_flow_is_named_once_the_other_has_run_to_its_end(tmp_path, flow_home):
+    runs, make = barrier_runs(tmp_path, failing="kit-filled")
+    with pytest.raises(BlockError, match=r"(?s)^kit-filled flow: flow step synth failed with exit status 2.*"
+                                         r"error: synth stopped$"):
+        flow.run_all(runs, STEPS[:1], make)
+    assert (results(runs["efidle-filled"][0]) / "1_synth.odb").is_file()
+
+
+def test_flows_that_both_fail_are_both_named(tmp_path, flow_home):
+    runs, _ = barrier_runs(tmp_path)
+    with pytest.raises(BlockError, match=r"(?s)^efidle-filled flow: flow step synth: cannot run .*\n"
+                                         r"kit-filled flow: flow step synth: cannot run"):
+        flow.run_all(runs, STEPS[:1], str(tmp_path / "nomake"))
 
 
 def test_flow_home_unset_is_refused(tmp_path, monkeypatch):
@@ -215,15 +289,30 @@ def test_a_block_at_its_limits_passes():
     flow.check(flow.Figures(utilisation_pct=10.0, setup_slack_ns=0.0, route_violations=0))
 
 
+KIT_FILL = (flow.Figures(utilisation_pct=10.85, setup_slack_ns=2.0871, route_violations=1), 121.6)
+
+
 def test_flow_table_reads_back(tmp_path):
     path = tmp_path / "flow.csv"
     instances = {"instances": 20, "logic_instances": 9, "spare_instances": 4, "fill_cells": 7, "flow_ties": 2}
     figures = flow.Figures(utilisation_pct=10.85, setup_slack_ns=2.1088, route_violations=0)
-    path.write_text(flow.text(figures, instances, 118.4, "a run"))
+    path.write_text(flow.text(figures, instances, 118.4, "a run", KIT_FILL))
     found, note = flow.read(path)
     assert note == "a run"
     assert found == {**instances, "utilisation_pct": 10.85, "setup_slack_ns": 2.1088, "route_violations": 0,
-                     "wall_s": 118}
+                     "wall_s": 118, "kit_fill_setup_slack_ns": 2.0871, "kit_fill_route_violations": 1,
+                     "kit_fill_wall_s": 122}
+
+
+@pytest.mark.parametrize("name", ["kit_fill_setup_slack_ns", "kit_fill_route_violations", "kit_fill_wall_s"])
+def test_a_flow_table_without_a_figure_of_the_kit_filled_run_is_refused(tmp_path, name):
+    path = tmp_path / "flow.csv"
+    instances = {"instances": 20, "logic_instances": 9, "spare_instances": 4, "fill_cells": 7, "flow_ties": 2}
+    figures = flow.Figures(utilisation_pct=10.85, setup_slack_ns=2.1088, route_violations=0)
+    lines = flow.text(figures, instances, 118.4, "a run", KIT_FILL).splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith(f"{name},")) + "\n")
+    with pytest.raises(BlockError, match=f"no {name}"):
+        flow.read(path)
 
 
 @pytest.mark.parametrize("body, words", [
@@ -245,7 +334,7 @@ def test_flow_table_keeps_the_pins_held_by_constants(tmp_path):
     instances = {"instances": 20, "logic_instances": 9, "spare_instances": 4, "fill_cells": 7, "flow_ties": 2,
                  f"{flow.HELD}:efi_tiehi_1:sg13g2_dfrbpq_1:RESET_B": 2}
     figures = flow.Figures(utilisation_pct=10.85, setup_slack_ns=2.1088, route_violations=0)
-    path.write_text(flow.text(figures, instances, 118.4, "a run"))
+    path.write_text(flow.text(figures, instances, 118.4, "a run", KIT_FILL))
     found, _ = flow.read(path)
     assert found[f"{flow.HELD}:efi_tiehi_1:sg13g2_dfrbpq_1:RESET_B"] == 2
 

@@ -18,6 +18,9 @@ export ADDITIONAL_SLOW_LIBS = $(EFIDLE_ROOT)/lib/efidle_slow_1p08V_125C.lib
 
 export DONT_USE_CELLS += $(EFIDLE_CELLS)
 
+# efidle row cells fill every gap, so that sign-off's routed block holds each of them
+export FILL_CELLS = efi_fill_1 efi_fill_2 efi_decap_4 efi_decap_8
+
 # floorplan
 export DIE_AREA = 0 0 130 130
 export CORE_AREA = 17.76 17.64 112.32 112.14

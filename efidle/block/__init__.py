@@ -16,6 +16,9 @@ SPARES_TCL = SOURCES / "spares.tcl"
 STANDBY_TCL = SOURCES / "standby.tcl"
 WORK = ROOT / "build" / "block"
 
+# work folder of the run filled with the kit's cells, inside the block's own
+KIT_FILL_FOLDER = "kit_fill"
+
 LIBRARIES = {"tt": ROOT / "lib" / "efidle_typ_1p20V_25C.lib", "ss": ROOT / "lib" / "efidle_slow_1p08V_125C.lib"}
 KIT_LIBRARY_NAMES = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 

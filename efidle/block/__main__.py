@@ -2,14 +2,13 @@ import argparse
 import os
 import subprocess
 import sys
-import time
 from datetime import datetime, timezone
 from pathlib import Path
 
 from efidle import liberty
-from efidle.block import (CORNERS, HOT_CORNER, LIBRARIES, SPARES_TCL, STANDBY_TCL, WORK, BlockError,
-                          kit_libraries, results)
-from efidle.block import flow, plan, standby
+from efidle.block import (CORNERS, HOT_CORNER, KIT_FILL_FOLDER, LIBRARIES, SPARES_TCL, STANDBY_TCL, WORK,
+                          BlockError, kit_libraries, results)
+from efidle.block import fillers, flow, plan, standby
 from efidle.corners import workers
 from efidle.tech import revision, write_text
 
@@ -62,7 +61,7 @@ def counts(masters, cells, records, constants=None):
     return found
 
 
-def standby_runs(work, odb, sdc, kit_plan_path, libraries):
+def standby_runs(work, odb, sdc, kit_plan_path, libraries, fill_set):
     """Run the standby script once for each corner, in parallel, each reading that corner's Liberty alone.
     Returns {corner: (output path, exit status)}."""
     environment = dict(os.environ)
@@ -71,6 +70,8 @@ def standby_runs(work, odb, sdc, kit_plan_path, libraries):
         "STANDBY_SDC": str(sdc),
         "STANDBY_KIT_PLAN": str(kit_plan_path),
         "STANDBY_SPARES_TCL": str(SPARES_TCL),
+        "STANDBY_FILL_SET": fill_set,
+        "STANDBY_FILLERS": " ".join(fillers.FILL_CELLS[fill_set]),
         "SPARE_ANTENNA_NET": flow.setting("SPARE_ANTENNA_NET"),
     })
     running, failure = {}, None
@@ -97,12 +98,13 @@ def standby_runs(work, odb, sdc, kit_plan_path, libraries):
     return done
 
 
-def measure(work, records, kit_plan_path, odb=None, sdc=None):
-    """Run the standby script on the final database at each corner, check its figures, and return its table
-    rows and the block's instance counts."""
+def measure(work, records, kit_plan_path, fill_set, odb=None, sdc=None):
+    """Run the standby script on the final database of a run filled with fill_set's cells at each corner,
+    check its figures, and return its table rows, the block's instance counts and {corner: fillers.Block}."""
     final = results(work)
     libraries = {corner: [kit_libraries()[corner], LIBRARIES[corner]] for corner in CORNERS}
-    done = standby_runs(work, odb or final / "6_final.odb", sdc or final / "6_final.sdc", kit_plan_path, libraries)
+    done = standby_runs(work, odb or final / "6_final.odb", sdc or final / "6_final.sdc", kit_plan_path, libraries,
+                        fill_set)
     reports = []
     for corner in CORNERS:
         output, status = done[corner]
@@ -110,7 +112,7 @@ def measure(work, records, kit_plan_path, odb=None, sdc=None):
         if status != 0:
             raise BlockError(f"standby: openroad failed at {corner} with exit status {status}; the end of {output}:\n"
                              + "\n".join(text.splitlines()[-25:]))
-        reports.append(standby.parse(text, str(output), corner))
+        reports.append(standby.parse(text, str(output), corner, fill_set))
     found = standby.combined(reports)
     cells = {corner: library_cells(paths) for corner, paths in libraries.items()}
     standby.check(found, CORNERS, records, cells)
@@ -125,11 +127,31 @@ def measure(work, records, kit_plan_path, odb=None, sdc=None):
     standby.check_liberty(found, CORNERS, records, leakage)
     fills = {(set_name, corner): standby.fill_leakage(found.masters[(set_name, corner)], cells[corner], leakage[corner])
              for set_name in standby.SETS for corner in CORNERS}
+    blocks = fillers.blocks(found, fill_set, CORNERS, cells, leakage)
 
     first = CORNERS[0]
     instances = counts(found.masters[("efidle", first)], cells[first], records["efidle"],
                        found.constants[("efidle", first)])
-    return standby.rows(found, CORNERS, records, recommended(records["efidle"]), fills), instances
+    return standby.rows(found, CORNERS, records, recommended(records["efidle"]), fills), instances, blocks
+
+
+def fill_kinds():
+    """{cell: "fill" or "decap"} over the fill cells of every fill set, from the typical Liberty files."""
+    names = [name for fill_set in fillers.FILL_SETS for name in fillers.FILL_CELLS[fill_set]]
+    return fillers.kinds([kit_libraries()[CORNERS[0]], LIBRARIES[CORNERS[0]]], names)
+
+
+def run_flows(folders, plan_path, ties):
+    """Both runs' flows at once, the cores shared between them; returns {fill set: wall time in s}."""
+    cores = max(1, workers() // len(folders))
+    runs = {}
+    for fill_set, folder in folders.items():
+        fill_cells = None if fill_set == fillers.SIGNED_OFF else fillers.FILL_CELLS[fill_set]
+        flow.clean(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        runs[f"{fill_set}-filled"] = (folder, flow.variables(folder, plan_path, ties, fill_cells, cores))
+    walls = flow.run_all(runs)
+    return {fill_set: walls[f"{fill_set}-filled"] for fill_set in folders}
 
 
 def main(argv=None):
@@ -149,25 +171,51 @@ def main(argv=None):
             write_text(path, text, BlockError)
 
         ties = {record.level: record for record in records["efidle"] if record.kind == "tie"}
-        flow.clean(work)
-        start = time.monotonic()
-        flow.run(work, flow.variables(work, plan_path, ties))
-        wall = time.monotonic() - start
-        print(f"efidle.block: flow wall time {wall:.0f} s on {workers()} cores", flush=True)
-        figures = flow.figures(work)
-        flow.check(figures)
 
-        table, instances = measure(work, records, kit_path)
-        note = f"generated by {args.generator}, run at {stamp} on {revision()}, {workers()} cores"
+        # decaps first, so that a missing netlist stops the step before the flows
+        kinds = fill_kinds()
+        caps = fillers.capacitances(CORNERS, sorted(name for name, kind in kinds.items() if kind == "decap"), work,
+                                    workers())
+
+        folders = {"efidle": work, "kit": work / KIT_FILL_FOLDER}
+        walls = run_flows(folders, plan_path, ties)
+        for fill_set, wall in walls.items():
+            print(f"efidle.block: {fill_set}-filled flow wall time {wall:.0f} s", flush=True)
+        figures = {}
+        for fill_set, folder in folders.items():
+            figures[fill_set] = flow.figures(folder)
+            try:
+                flow.check(figures[fill_set])
+            except BlockError as error:
+                raise BlockError(f"{fill_set}-filled run: {error}") from None
+
+        measured, filler_rows = {}, []
+        for fill_set, folder in folders.items():
+            try:
+                measured[fill_set] = measure(folder, records, kit_path, fill_set)
+            except BlockError as error:
+                raise BlockError(f"{fill_set}-filled run: {error}") from None
+            filler_rows += fillers.rows(fill_set, measured[fill_set][2], kinds, caps)
+        table, instances, _ = measured[fillers.SIGNED_OFF]
+        note = f"generated by {args.generator}, run at {stamp} on {revision()}, {workers()} cores shared by two flows"
         write_text(work / "standby.csv", standby.text(table, note), BlockError)
-        write_text(work / "flow.csv", flow.text(figures, instances, wall, note), BlockError)
+        write_text(work / "flow.csv", flow.text(figures["efidle"], instances, walls["efidle"], note,
+                                                (figures["kit"], walls["kit"])), BlockError)
+        write_text(work / "fillers.csv", fillers.text(filler_rows, note), BlockError)
     except BlockError as error:
         print(f"efidle.block: {error}", file=sys.stderr)
         return 1
     for set_name, corner, item, *_, value in table:
         if item in (standby.RECOMMENDED, standby.SPARES, standby.BLOCK):
             print(f"efidle.block: {set_name} {item} at {corner}: {value:.4g} pW")
-    print(f"efidle.block: wrote {work / 'standby.csv'} and {work / 'flow.csv'}")
+    found = {(fill_set, corner, item): value for fill_set, corner, item, value in filler_rows}
+    for fill_set in fillers.FILL_SETS:
+        for corner, block in measured[fill_set][2].items():
+            print(f"efidle.block: {fill_set}-filled block at {corner}: {block.block_pw:.4g} pW, fill and decap "
+                  f"cells {block.fillers_pw:.4g} pW by OpenSTA and {block.liberty_pw:.4g} pW by Liberty, decap "
+                  f"{found[(fill_set, corner, fillers.DECAP)] / 1000:.4g} pF, "
+                  + ", ".join(f"{count} {master}" for master, count in block.counts.items()))
+    print(f"efidle.block: wrote {work / 'standby.csv'}, {work / 'flow.csv'} and {work / 'fillers.csv'}")
     return 0
 
 

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,9 +21,13 @@ STEPS = (
     ("finish", ("6_final.odb", "6_final.gds", "6_final.sdc", "6_final.v")),
 )
 FOLDERS = ("results", "logs", "reports", "objects")
-TABLE = ("instances", "logic_instances", "spare_instances", "fill_cells", "flow_ties", "utilisation_pct",
-         "setup_slack_ns", "route_violations", "wall_s")
 TAIL_LINES = 25
+
+# prefix of the figures of the run filled with the kit's cells
+KIT_FILL = "kit_fill"
+KIT_FILL_FIGURES = ("setup_slack_ns", "route_violations", "wall_s")
+TABLE = ("instances", "logic_instances", "spare_instances", "fill_cells", "flow_ties", "utilisation_pct",
+         "setup_slack_ns", "route_violations", "wall_s", *(f"{KIT_FILL}_{name}" for name in KIT_FILL_FIGURES))
 
 # prefix of the rows that count the pins held by the flow's own constants
 HELD = "held"
@@ -49,9 +54,10 @@ def setting(name, config=CONFIG):
     return plain.group(1)
 
 
-def variables(work, plan_path, ties):
+def variables(work, plan_path, ties, fill_cells=None, cores=None):
     """The make variables of a run. The tie cells go on the command line, because the platform's config.mk
-    sets TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT unconditionally."""
+    sets TIEHI_CELL_AND_PORT and TIELO_CELL_AND_PORT unconditionally, and so do fill cells other than the
+    design's, because its config.mk sets FILL_CELLS."""
     found = {
         "DESIGN_CONFIG": str(CONFIG),
         "WORK_HOME": str(Path(work).resolve()),
@@ -60,6 +66,10 @@ def variables(work, plan_path, ties):
         "TIEHI_CELL_AND_PORT": f"{ties['1'].cell} {ties['1'].pin}",
         "TIELO_CELL_AND_PORT": f"{ties['0'].cell} {ties['0'].pin}",
     }
+    if fill_cells:
+        found["FILL_CELLS"] = " ".join(fill_cells)
+    if cores:
+        found["NUM_CORES"] = str(cores)
     return found
 
 
@@ -73,7 +83,7 @@ def _tail(path):
     return "\n".join(lines[-TAIL_LINES:])
 
 
-def run(work, settings, steps=STEPS, make="make"):
+def run(work, settings, steps=STEPS, make="make", label=""):
     """Run each step in turn; a failed step or a missing result stops the flow with the step named.
     Returns the wall time of each step in s."""
     home = flow_home()
@@ -94,8 +104,31 @@ def run(work, settings, steps=STEPS, make="make"):
         missing = [name for name in expected if not (results(work) / name).is_file()]
         if missing:
             raise BlockError(f"flow step {step} left no {', '.join(missing)} in {results(work)}")
-        print(f"efidle.block: step {step} {times[step]:.0f} s", flush=True)
+        print(f"efidle.block: {f'{label} ' if label else ''}step {step} {times[step]:.0f} s", flush=True)
     return times
+
+
+def _timed(work, settings, steps, make, label):
+    start = time.monotonic()
+    run(work, settings, steps, make, label)
+    return time.monotonic() - start
+
+
+def run_all(runs, steps=STEPS, make="make"):
+    """Run several flows at once, each in its own work folder with its own chain of make processes.
+
+    runs: {name: (work, settings)}. Every flow runs to its end or to its failure before a failure is raised,
+    naming each run that failed. Returns the wall time of each flow in s."""
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(_timed, work, settings, steps, make, name)
+                   for name, (work, settings) in runs.items()}
+        failures = [(name, future.exception()) for name, future in futures.items() if future.exception()]
+    for name, error in failures:
+        if not isinstance(error, BlockError):
+            raise error
+    if failures:
+        raise BlockError("\n".join(f"{name} flow: {error}" for name, error in failures))
+    return {name: future.result() for name, future in futures.items()}
 
 
 def _metrics(path):
@@ -135,14 +168,21 @@ def check(figures):
         raise BlockError(f"{figures.route_violations} violations are left after detailed routing")
 
 
-def text(figures, instances, wall_s, note):
-    """The flow table: the block's instance counts, the flow's figures and its wall time."""
+def text(figures, instances, wall_s, note, kit_fill):
+    """The flow table: the block's instance counts, the flow's figures and its wall time, then the slack,
+    violations and wall time of the run filled with the kit's cells.
+
+    kit_fill: (Figures, wall time in s) of that run."""
+    kit_figures, kit_wall_s = kit_fill
     lines = [f"# {note}", "figure,value",
              *(f"{name},{value}" for name, value in instances.items()),
              f"utilisation_pct,{figures.utilisation_pct:.2f}",
              f"setup_slack_ns,{figures.setup_slack_ns:.4f}",
              f"route_violations,{figures.route_violations}",
-             f"wall_s,{wall_s:.0f}"]
+             f"wall_s,{wall_s:.0f}",
+             f"{KIT_FILL}_setup_slack_ns,{kit_figures.setup_slack_ns:.4f}",
+             f"{KIT_FILL}_route_violations,{kit_figures.route_violations}",
+             f"{KIT_FILL}_wall_s,{kit_wall_s:.0f}"]
     return "\n".join(lines) + "\n"
 
 

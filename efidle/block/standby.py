@@ -16,7 +16,7 @@ FILL = "fill"
 RECOMMENDED = "recommended"
 SUMMARIES = (RECOMMENDED, SPARES, FILL, CLOCK, BLOCK)
 GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
-MARKER = re.compile(r"standby: (report|instances|masters) (\w+) (\w+)$")
+MARKER = re.compile(r"standby: (report|instances|masters|fillers) (\w+) (\w+)$")
 MASTER = re.compile(r"standby: master (\S+) ([0-9]+)$")
 CONSTANT = re.compile(r"standby: constant (\S+) (\S+) (\S+)$")
 NUMBER = r"[-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?"
@@ -33,22 +33,24 @@ LIBERTY_SHARE = 0.01
 @dataclass
 class Report:
     """What the OpenSTA runs printed, by set and corner: the block's leakage and its groups', each spare's in
-    pW, the placed masters, and the pins that the flow's own constants hold."""
+    pW, the placed masters, and the pins that the flow's own constants hold; and by fill set and corner, each
+    fill and decap instance's leakage in pW."""
 
     totals: dict = field(default_factory=dict)
     groups: dict = field(default_factory=dict)
     instances: dict = field(default_factory=dict)
     masters: dict = field(default_factory=dict)
     constants: dict = field(default_factory=dict)
+    fillers: dict = field(default_factory=dict)
 
 
 def _leakage_pw(row):
     return float(row.group(4)) * 1e12
 
 
-def parse(text, source="standby", corner=None):
+def parse(text, source="standby", corner=None, fill_set=None):
     """The figures of the standby script's output; a line out of place in a section fails, and so does a
-    section of another corner than the one given."""
+    section of another corner, or a fillers section of another fill set, than the one given."""
     found = Report()
     section = None
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -60,8 +62,11 @@ def parse(text, source="standby", corner=None):
                 raise BlockError(f"{source}:{number}: unknown set {set_name}")
             if corner is not None and at != corner:
                 raise BlockError(f"{source}:{number}: a section at {at} in the run of {corner}")
+            if kind == "fillers" and fill_set is not None and set_name != fill_set:
+                raise BlockError(f"{source}:{number}: fillers of the {set_name} fill set in the {fill_set}-filled run")
             section = (kind, set_name, at)
-            store = {"report": found.groups, "instances": found.instances, "masters": found.masters}[kind]
+            store = {"report": found.groups, "instances": found.instances, "masters": found.masters,
+                     "fillers": found.fillers}[kind]
             if (set_name, at) in store:
                 raise BlockError(f"{source}:{number}: a second {kind} section of {set_name} at {at}")
             store[(set_name, at)] = {}
@@ -99,12 +104,12 @@ def parse(text, source="standby", corner=None):
                 if name in found.groups[(set_name, at)]:
                     raise BlockError(f"{source}:{number}: a second {name} row of {set_name} at {at}")
                 found.groups[(set_name, at)][name] = _leakage_pw(row)
-        elif kind == "instances" and line and not set(line) <= set("-") \
+        elif kind in ("instances", "fillers") and line and not set(line) <= set("-") \
                 and not line.startswith(("Internal", "Power")):
             row = INSTANCE_ROW.match(line)
             if not row:
                 raise BlockError(f"{source}:{number}: cannot read the instance row '{line}'")
-            shown = found.instances[(set_name, at)]
+            shown = (found.instances if kind == "instances" else found.fillers)[(set_name, at)]
             if row.group(5) in shown:
                 raise BlockError(f"{source}:{number}: instance {row.group(5)} is shown twice")
             shown[row.group(5)] = float(row.group(3)) * 1e12
@@ -115,7 +120,7 @@ def combined(reports):
     """One report of the runs of several corners; a set and corner reported twice fails."""
     found = Report()
     for report in reports:
-        for name in ("totals", "groups", "instances", "masters", "constants"):
+        for name in ("totals", "groups", "instances", "masters", "constants", "fillers"):
             mine, theirs = getattr(found, name), getattr(report, name)
             twice = sorted(set(mine) & set(theirs))
             if twice:
@@ -278,25 +283,37 @@ def text(table, note):
     return buffer.getvalue()
 
 
-def read(path):
-    """{(set, corner, item): Row} of a standby table, with its note."""
+def table_rows(path, header):
+    """The note of a generated table and (line number, fields, value) for each of its rows, whose last field
+    is a finite number."""
     lines = read_text(path, BlockError).splitlines()
     notes = [line[1:].strip() for line in lines if line.startswith("#")]
     body = [line for line in lines if not line.startswith("#")]
-    if not body or body[0].split(",") != HEADER:
-        raise BlockError(f"{path}: the header must be {','.join(HEADER)}")
-    found = {}
+    if not body or body[0].split(",") != header:
+        raise BlockError(f"{path}: the header must be {','.join(header)}")
+    rows = []
     for number, fields in enumerate(csv.reader(body[1:]), start=len(notes) + 2):
-        if len(fields) != len(HEADER):
-            raise BlockError(f"{path}:{number}: {len(fields)} fields, {len(HEADER)} expected")
-        set_name, corner, item, spare, master, state, value = fields
+        if len(fields) != len(header):
+            raise BlockError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
         try:
-            power = float(value)
+            value = float(fields[-1])
         except ValueError:
-            raise BlockError(f"{path}:{number}: {value!r} is not a number") from None
-        if not math.isfinite(power) or set_name not in SETS or (set_name, corner, item) in found:
+            raise BlockError(f"{path}:{number}: {fields[-1]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise BlockError(f"{path}:{number}: cannot take row {','.join(fields)}")
+        rows.append((number, fields, value))
+    return " ".join(notes), rows
+
+
+def read(path):
+    """{(set, corner, item): Row} of a standby table, with its note."""
+    note, rows = table_rows(path, HEADER)
+    found = {}
+    for number, fields, power in rows:
+        set_name, corner, item, spare, master, state, _ = fields
+        if set_name not in SETS or (set_name, corner, item) in found:
             raise BlockError(f"{path}:{number}: cannot take row {','.join(fields)}")
         found[(set_name, corner, item)] = Row(spare, master, state, power)
     if not found:
         raise BlockError(f"{path}: no rows")
-    return found, " ".join(notes)
+    return found, note

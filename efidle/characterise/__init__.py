@@ -6,7 +6,7 @@ from efidle import function, leakage, lef, liberty, selection, spice
 from efidle.characterise import decks
 from efidle.characterise.decks import Device
 from efidle.corners import workers
-from efidle.netlist import NetlistError, read_ports
+from efidle.netlist import NetlistError, read_devices, read_ports
 from efidle.spice import SimulationError
 from efidle.tech import ROOT, write_atomic
 
@@ -81,6 +81,17 @@ def read_grid(corner, path=None):
         if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
             raise CharacteriseError(f"{path}: the {name} index is not positive and rising")
     return Grid(slews, loads, thresholds)
+
+
+def row_kind(device, schematic):
+    """"decap" or "fill" for a cell with no signal port, as the kit marks such cells, or None for a logic cell.
+    A fill cell's schematic holds no device."""
+    if device.logic.inputs or device.logic.outputs:
+        return None
+    try:
+        return "decap" if read_devices(schematic, device.name) else "fill"
+    except NetlistError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def read_device(name, cells=ROOT / "cells", extracted=ROOT / "build" / "extracted", lefs=ROOT / "build" / "lef"):
@@ -177,10 +188,10 @@ def _edges(job, values, pin, side, vdd, supply_leak):
         yield edge, (side, values[f"delay{number}"], values[f"slew{number}"], energy)
 
 
-def describe(device, corner, grid, jobs, results, area):
-    """The Liberty description of one cell from its runs."""
+def describe(device, corner, grid, jobs, results, area, spacer=None):
+    """The Liberty description of one cell from its runs; spacer is "fill" or "decap" for a row-support cell."""
     vdd = corner.vdd
-    cell = {"name": device.name, "area": area, "leakage": [], "pins": {}, "outputs": {}}
+    cell = {"name": device.name, "area": area, "leakage": [], "pins": {}, "outputs": {}, "row": spacer}
 
     # leakage from every source
     supply_leak = {}
@@ -217,6 +228,8 @@ def describe(device, corner, grid, jobs, results, area):
         cell["outputs"][output] = {"function": device.logic.expression(output), "arcs": arcs}
 
     # pin capacitance as charge over swing
+    if spacer:
+        return cell
     for pin, edges in charges.items():
         if not edges["rise"]:
             raise CharacteriseError(f"{device.name}: input {pin} switches no output, so it has no capacitance")
@@ -242,7 +255,8 @@ def characterise(corner, names, out=ROOT / "build" / "lib", work=ROOT / "build" 
     for device, area in devices:
         own = {key[1:]: value for key, value in results.items() if key[0] == device.name}
         mine = {key[1:]: job for key, job in jobs.items() if key[0] == device.name}
-        described.append(describe(device, corner, grid, mine, own, area))
+        spacer = row_kind(device, Path(cells) / device.name / f"{device.name}.spice")
+        described.append(describe(device, corner, grid, mine, own, area, spacer))
     text = liberty.write(corner, grid, described, DELAY_TEMPLATE, ENERGY_TEMPLATE)
     write_atomic(target, lambda path: Path(path).write_text(text))
     return target, len(jobs), elapsed

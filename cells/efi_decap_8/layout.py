@@ -1,0 +1,3 @@
+from efidle.layout import Decap
+
+CELL = Decap(sites=8, contacts="one")

@@ -1,0 +1,61 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from efidle import spice
+from efidle.netlist import NetlistError, read_ports
+from efidle.spice import SimulationError
+
+# low enough that the channel of a long decap follows the supply in full
+FREQUENCY_HZ = 1e6
+
+RAILS = ("VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class Reading:
+    """Capacitance between the rails at FREQUENCY_HZ and the DC current that the supply delivers."""
+
+    cap_ff: float
+    leak_pa: float
+
+
+def deck(corner, name, netlist):
+    """An AC run at FREQUENCY_HZ and an operating point of one cell between the rails."""
+    try:
+        ports = tuple(read_ports(netlist, name))
+    except NetlistError as error:
+        raise SimulationError(str(error)) from None
+    if ports != RAILS:
+        raise SimulationError(f"{netlist}: {name} has ports {' '.join(ports)}, not {' '.join(RAILS)}")
+    omega = 2 * math.pi * FREQUENCY_HZ
+    lines = [f"{name} between the rails, capacitance at {FREQUENCY_HZ:g} Hz and DC current"]
+    lines += spice.header(corner, [netlist])
+    lines += [f"vsupply rail 0 {corner.vdd:g} ac 1", f"xdut rail 0 {name}",
+              ".control", "set num_threads=1",
+              f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+              f"let cap_ff = imag(-i(vsupply)) / {omega:.10g} * 1e15",
+              'echo "result cap_ff $&cap_ff"',
+              "op",
+              "let leak_pa = -i(vsupply) * 1e12",
+              'echo "result leak_pa $&leak_pa"',
+              ".endc", ".end"]
+    return lines
+
+
+def jobs(corner, netlists, work):
+    """One run folder for each cell at one corner; netlists maps a cell's name to its extracted netlist."""
+    found = {}
+    for name, netlist in netlists.items():
+        if not Path(netlist).is_file():
+            raise SimulationError(f"{netlist}: missing; run make extract")
+        folder = Path(work) / corner.name / name
+        found[name] = spice.Job(str(folder), tuple(deck(corner, name, netlist)), ("cap_ff", "leak_pa"),
+                                spice.POINT_LIMIT)
+    return found
+
+
+def measure(corner, netlists, work, pool_size):
+    """{cell: Reading} at one corner; a failed or unread run stops it with its folder named."""
+    results = spice.run_all(jobs(corner, netlists, work), pool_size)
+    return {name: Reading(values["cap_ff"], values["leak_pa"]) for name, values in results.items()}

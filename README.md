@@ -3,7 +3,8 @@
 efidle is a cell library for IHP SG13G2 that sits beside sg13g2_stdcell. It
 holds spare gates and row-support cells for library maintainers who seed ECO
 spares, fillers and decaps, and it ranks rival NAND2 designs by their standby
-power while idle. Every cell is generated in Python from a hand-written
+power while idle. Its fill and decap cells replace the kit's fillers, whose
+decaps carry most of a sparse block's standby power. Every cell is generated in Python from a hand-written
 schematic and a device order, wired by the project's Metal1 channel router,
 and written as GDS and LEF. Its extracted netlist is characterised in ngspice
 into Liberty at the typical and the slow corner, and its Verilog model takes
@@ -52,7 +53,7 @@ fails or sign-off says FAIL or ERROR.
 | target | result |
 |---|---|
 | `make layout` | GDS and LEF of every cell under build/ |
-| `make extract` | build/extracted/NAME.spice from `signoff extract`, for every cell and for the kit's sg13g2_nand2_1 and sg13g2_nand2_2 |
+| `make extract` | build/extracted/NAME.spice from `signoff extract`, for every cell and for the kit's sg13g2_nand2_1, sg13g2_nand2_2, sg13g2_decap_4 and sg13g2_decap_8 |
 | `make characterise` | both Liberty files under build/lib, with each run's deck and log under build/characterise |
 | `make verilog` | build/verilog/NAME.v from the typical Liberty |
 | `make cdl` | build/cdl/efidle.cdl from the schematics, in the kit's CDL form for its KLayout LVS deck |
@@ -61,8 +62,9 @@ fails or sign-off says FAIL or ERROR.
 | `make study` | the leakage study at tt and ss, build/study/leakage.csv and the leakage report build/study/leakage.md |
 | `make leakage-temps` | the study at tt and -40 C and 125 C into reports/leakage_temps.csv; not part of `make` or CI |
 | `make datasheet` | the study at tt and ss into reports/leakage.csv, with reports/leakage.md, doc/datasheet.rst and its plots; not part of `make` or CI |
-| `make block` | counter8 with a spare of every efidle cell through OpenROAD-flow-scripts into build/block, with the flow's wall time, and the spares' standby power against the kit's in build/block/standby.csv |
+| `make block` | counter8 with a spare of every efidle cell through OpenROAD-flow-scripts, once filled with efidle's fill and decap cells into build/block and once with the kit's into build/block/kit_fill, with each flow's wall time; the spares' standby power against the kit's in build/block/standby.csv and the block's standby power and decap capacitance with each fill set in build/block/fillers.csv |
 | `make block-doc` | copies the last block run's tables into reports/ and writes doc/block.rst from them; not part of `make` or CI |
+| `make decap-study` | the decap study, which draws and extracts each candidate decap geometry and measures it beside the kit's decaps into reports/decap_study.csv and doc/decap_study.rst; not part of `make` or CI |
 | `make report-test` | the test of the leakage report writer, which the planted fault swapped_selector must fail |
 | `make tech` | regenerates tech/rules.toml and tech/template.toml from the kit |
 | `make unit` | the unit tests alone |
@@ -73,21 +75,22 @@ fails or sign-off says FAIL or ERROR.
 | folder | holds |
 |---|---|
 | cells/NAME/ | the schematic NAME.spice, layout.py (device order and sizes) and the Verilog template NAME.v.in |
-| efidle/ | the Python package: netlist reader, primitives, placer, router, LEF writer, layout driver, characteriser, standby-power measurement, leakage study with its report and datasheet writers, L sweep, Liberty reader and writer, the Verilog and CDL writers, and the block's spare plan, flow driver and standby report |
+| efidle/ | the Python package: netlist reader, primitives, placer, router, fill and decap drawing, LEF writer, layout driver, characteriser, standby-power measurement, the bench of a cell between the rails, leakage study with its report and datasheet writers, decap study, L sweep, Liberty reader and writer, the Verilog and CDL writers, and the block's spare plan, flow driver and standby report |
 | tech/ | the rule table and cell template, generated from the kit by the scripts beside them, and the layer table |
 | lef/, lib/, verilog/, cdl/ | committed LEF, Liberty, Verilog and CDL views |
 | block/ | the spare-insertion and standby scripts for OpenROAD, and counter8's RTL, SDC and config.mk |
 | signoff/ | the sign-off configuration and the pending list |
-| benches/ | the tie cells' DC and supply-ramp benches, which sign-off runs on the extracted cells through its [[spec]] rows |
+| benches/ | the tie cells' DC and supply-ramp benches, the leakage tail bench, and the decap and fill benches, which sign-off runs on the extracted cells through its [[spec]] rows |
 | tests/ | unit tests, with inputs written here in tests/cases and the planted faults in tests/faults |
 | reports/ | the L sweep's table of every pair and the leakage study's tables and report, generated |
 | doc/ | cell descriptions, characterisation, the L sweep report, the leakage study, the datasheet and the design review |
 
 Committed views, tech/rules.toml, tech/template.toml, the L sweep's files,
-the schematic of efi_nand2_lng among them, and the leakage study's tables,
-report and datasheet, and the block's tables and doc/block.rst are generated
-files. After a change that moves them, run `make tech`, `make views`,
-`make lsweep`, `make leakage-temps`, `make datasheet` or `make block` and
-`make block-doc`, and commit the result. Unit tests hold reports/leakage.csv
+the schematic of efi_nand2_lng among them, the leakage study's tables,
+report and datasheet, the decap study's table and doc/decap_study.rst, and the
+block's tables and doc/block.rst are generated files. After a change that
+moves them, run `make tech`, `make views`, `make lsweep`, `make leakage-temps`,
+`make datasheet`, `make decap-study` or `make block` and `make block-doc`, and
+commit the result. Unit tests hold reports/leakage.csv
 to the fresh run of `make study` and reports/block_standby.csv to the fresh
 run of `make block`. The layout of efi_nand2_lng reads its lengths from that schematic.
