@@ -224,10 +224,11 @@ The diffusion of a decap is contacted on the left of its gate only. The
 diffusion on the right is the 0.23 um that Act.c requires and is reached
 through the inverted channel, so the schematic gives it a net of its own,
 ``far``. Without the second contact column the gate is 0.11 um longer, which
-lifts efi_decap_4 from 0.88 of the kit's capacitance per area to 0.94. The
-diffusion stays 0.11 um from each cell edge, which meets Act.b against any
-neighbour and pSD.c inside the template's pSD. The decap study in
-doc/decap_study.rst measured this geometry beside the others that were tried.
+lifts a 4-site decap from 0.852 of the kit's capacitance per area to 0.942 in
+the decap study. The diffusion stays 0.11 um from each cell edge, which meets
+Act.b against any neighbour and pSD.c inside the template's pSD. The decap
+study in doc/decap_study.rst measured this geometry beside the others that were
+tried.
 
 The Liberty group of each cell carries its area and its leakage at each corner
 and is marked as the kit marks its own fill and decap cells, with
@@ -249,7 +250,7 @@ leakage from the operating point. benches/fill.sp reads the fill cells' DC
 current and capacitance in the same way. Sign-off runs both at tt and ss on
 the extracted netlists, and their limits are the ``[[spec]]`` rows in
 signoff/efidle.toml. The table gives the figures of ``signoff run
-signoff/efidle.toml`` in the .ci/run of commit @RUN@.
+signoff/efidle.toml`` in the .ci/run of commit 936f45d.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +258,30 @@ signoff/efidle.toml`` in the .ci/run of commit @RUN@.
    * - Figure
      - tt, 25 C
      - ss, 125 C
-@DECAP_TABLE@
+   * - efi_decap_4 capacitance (fF)
+     - 16.97
+     - 16.27
+   * - efi_decap_4 leakage (pA)
+     - 109.2
+     - 33.73
+   * - efi_decap_4 capacitance per area, ratio to sg13g2_decap_4
+     - 0.942
+     - 0.945
+   * - efi_decap_4 leakage per fF, ratio to sg13g2_decap_4
+     - 0.354
+     - 0.394
+   * - efi_decap_8 capacitance (fF)
+     - 46.21
+     - 44.28
+   * - efi_decap_8 leakage (pA)
+     - 288.8
+     - 89.27
+   * - efi_decap_8 capacitance per area, ratio to sg13g2_decap_8
+     - 1.132
+     - 1.136
+   * - efi_decap_8 leakage per fF, ratio to sg13g2_decap_8
+     - 0.341
+     - 0.380
 
 A fill cell's netlist holds capacitors only, because Magic extracts no well
 diode, so its DC current is exactly 0. The DC row still fails on any device
@@ -272,7 +296,24 @@ perimeter of each cell's NWell.
    * - Figure
      - tt, 25 C
      - ss, 125 C
-@FILL_TABLE@
+   * - efi_fill_1 DC current (pA)
+     - 0
+     - 0
+   * - efi_fill_1 capacitance (fF)
+     - 0.0603
+     - 0.0603
+   * - efi_fill_1 NWell reverse current (pA)
+     - 0.000927
+     - 26.6
+   * - efi_fill_2 DC current (pA)
+     - 0
+     - 0
+   * - efi_fill_2 capacitance (fF)
+     - 0.0894
+     - 0.0894
+   * - efi_fill_2 NWell reverse current (pA)
+     - 0.000946
+     - 30.7
 
 At ss and 125 C the figure is mostly the perimeter junction: an operating
 point of efi_fill_1's well alone gave 24.2 pA in the edge diode of the 26.6 pA.
@@ -280,9 +321,9 @@ At 25 C it is about 1 fA, and 86 % of that flows in the model's two diodes that
 are meant to carry capacitance only. They have no ibv of their own, so ngspice
 fits their breakdown knee to its default and they conduct at any reverse bias.
 In a row the wells of neighbouring cells merge, so the sides of each cell's
-well are no edge there and the figure overstates a cell in a row. Every cell has such a well, the
-logic cells and the kit's cells too. No Liberty file of this library carries
-it, and the kit's Liberty gives its fill cells 0.
+well are no edge there and the figure overstates a cell in a row. Every cell
+has such a well, the logic cells and the kit's cells too. No Liberty file of
+this library carries it, and the kit's Liberty gives its fill cells 0.
 
 Pins
 ====

@@ -320,7 +320,7 @@ remains.
        well and reported beside it.
      - The spec rows fill_dc_1 and fill_dc_2. In
        test_a_device_between_the_rails_breaks_the_dc_row of
-       tests/test_fill_bench.py, an off NMOS of the kit's least size added
+       tests/test_bench_decks.py, an off NMOS of the kit's least size added
        to the extracted efi_fill_1 gives 3.1 pA at tt by the bench's own
        measurement line. The rows fill_nwell_1 and fill_nwell_2 report the
        NWell current, and test_fill_bench_nwell_sides_are_the_drawn_nwell

@@ -84,8 +84,8 @@ def read_grid(corner, path=None):
 
 
 def row_kind(device, schematic):
-    """"decap" or "fill" for a cell with no signal port, as the kit marks such cells, or None for a logic cell.
-    A fill cell's schematic holds no device."""
+    """The kind of a cell with no signal port as the kit marks such cells, decap or fill, or None for a logic
+    cell. A fill cell's schematic holds no device."""
     if device.logic.inputs or device.logic.outputs:
         return None
     try:

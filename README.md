@@ -4,9 +4,10 @@ efidle is a cell library for IHP SG13G2 that sits beside sg13g2_stdcell. It
 holds spare gates and row-support cells for library maintainers who seed ECO
 spares, fillers and decaps, and it ranks rival NAND2 designs by their standby
 power while idle. Its fill and decap cells replace the kit's fillers, whose
-decaps carry most of a sparse block's standby power. Every cell is generated in Python from a hand-written
-schematic and a device order, wired by the project's Metal1 channel router,
-and written as GDS and LEF. Its extracted netlist is characterised in ngspice
+decaps carry most of a sparse block's standby power. Every cell is generated
+in Python from a hand-written schematic and a device order, wired by the
+project's Metal1 channel router or drawn by the fill and decap generator, and
+written as GDS and LEF. Its extracted netlist is characterised in ngspice
 into Liberty at the typical and the slow corner, and its Verilog model takes
 its delays from that Liberty.
 
@@ -14,7 +15,9 @@ The cells are described in doc/cells.rst, characterisation and the
 standby-power measurement in doc/characterisation.rst, the L sweep that sets
 the lengths of efi_nand2_lng in doc/lsweep.rst, the leakage study of the spare
 NAND2 cells in doc/leakage_study.rst and its results in doc/datasheet.rst, the
-routed block counter8 with the spares' standby power in doc/block.rst, and
+decap study that chose the decaps' geometry in doc/decap_study.rst, the routed
+block counter8 with the spares' standby power and the block filled with
+efidle's and with the kit's fillers in doc/block.rst, and
 the findings of the design review with the test that covers each in
 doc/design_review.rst.
 
