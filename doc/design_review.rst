@@ -321,8 +321,8 @@ remains.
      - The spec rows fill_dc_1 and fill_dc_2. In
        test_a_device_between_the_rails_breaks_the_dc_row of
        tests/test_bench_decks.py, an off NMOS of the kit's least size added
-       to the extracted efi_fill_1 gives 3.1 pA at tt by the bench's own
-       measurement line. The rows fill_nwell_1 and fill_nwell_2 report the
+       to the extracted efi_fill_1 gave 3.10 pA at tt by the bench's own
+       measurement line, in a run of the test at commit 0e8dcc1. The rows fill_nwell_1 and fill_nwell_2 report the
        NWell current, and test_fill_bench_nwell_sides_are_the_drawn_nwell
        and test_nwell_reverse_current_by_hand_is_ngspice_s in
        tests/test_row_benches.py hold the bench's well to the GDS and its

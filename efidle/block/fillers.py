@@ -1,5 +1,3 @@
-import csv
-import io
 import math
 import re
 from dataclasses import dataclass
@@ -167,13 +165,7 @@ def rows(fill_set, measured, kinds, caps):
 
 
 def text(table, note):
-    buffer = io.StringIO()
-    buffer.write(f"# {note}\n")
-    writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(HEADER)
-    for fill_set, corner, item, value in table:
-        writer.writerow([fill_set, corner, item, f"{value:.6g}"])
-    return buffer.getvalue()
+    return standby.text(table, note, HEADER)
 
 
 def _item(item, value):

@@ -273,11 +273,12 @@ def rows(found, corners, records, recommended, fills):
     return table
 
 
-def text(table, note):
+def text(table, note, header=HEADER):
+    """A generated table with its note, the value last in each row."""
     buffer = io.StringIO()
     buffer.write(f"# {note}\n")
     writer = csv.writer(buffer, lineterminator="\n")
-    writer.writerow(HEADER)
+    writer.writerow(header)
     for *fields, value in table:
         writer.writerow([*fields, f"{value:.6g}"])
     return buffer.getvalue()
