@@ -46,10 +46,10 @@ def spare_rows(table, corner):
     return rows
 
 
-def table_row(table, set_name, corner, item):
+def table_row(table, set_name, corner, item, kind="set"):
     key = (set_name, corner, item)
     if key not in table:
-        raise BlockError(f"no {item} row of the {set_name} set at {corner}")
+        raise BlockError(f"no {item} row of the {set_name} {kind} at {corner}")
     return table[key]
 
 
@@ -97,10 +97,7 @@ def fill_words(table):
 
 
 def filler_value(table, fill_set, corner, item):
-    key = (fill_set, corner, item)
-    if key not in table:
-        raise BlockError(f"no {item} row of the {fill_set} fill set at {corner}")
-    return table[key]
+    return table_row(table, fill_set, corner, item, "fill set")
 
 
 def filler_counts(table, fill_set):

@@ -1,9 +1,4 @@
-proc harness_setting { name } {
-  if { ![info exists ::env($name)] || $::env($name) == "" } {
-    error "harness: $name is not set"
-  }
-  return $::env($name)
-}
+source [file join [file dirname [info script]] case_libraries.tcl]
 
 proc harness_terms { inst } {
   set terms {}
@@ -32,24 +27,15 @@ proc harness_dump { stage } {
   }
 }
 
-# libraries
-set kit [harness_setting SPARES_KIT]
-set library [harness_setting SPARES_LIBRARY]
-read_lef $kit/lef/sg13g2_tech.lef
-read_lef $kit/lef/sg13g2_stdcell.lef
-foreach lef [lsort [glob $library/lef/efi_*.lef]] {
-  read_lef $lef
-}
-read_liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-read_liberty $library/lib/efidle_typ_1p20V_25C.lib
+case_libraries [case_setting SPARES_KIT] [case_setting SPARES_LIBRARY]
 
 # design and spares
-read_verilog [harness_setting SPARES_NETLIST]
+read_verilog [case_setting SPARES_NETLIST]
 link_design spare_top
 harness_dump linked
 
 # a refused plan is dumped as well, to show that the script changed nothing before it stopped
-if { [catch { source [harness_setting SPARES_SCRIPT] } message] } {
+if { [catch { source [case_setting SPARES_SCRIPT] } message] } {
   puts "harness: refusal $message"
   harness_dump refused
   exit 1
@@ -67,4 +53,4 @@ if { [info exists ::env(SPARES_CLEAR)] } {
 # floorplan cleanup
 eliminate_dead_logic
 harness_dump kept
-write_db [harness_setting SPARES_ODB]
+write_db [case_setting SPARES_ODB]
