@@ -25,7 +25,7 @@ venv:
 layout: venv
 	$(RUN) -m efidle.layout --out build $(CELLS)
 
-KIT_CELLS := sg13g2_nand2_1 sg13g2_nand2_2 sg13g2_decap_4 sg13g2_decap_8
+KIT_CELLS := sg13g2_nand2_1 sg13g2_nand2_2 sg13g2_decap_4 sg13g2_decap_8 sg13g2_antennanp
 STUDY := $(RUN) -m efidle.study
 
 extract: layout

@@ -75,6 +75,16 @@ holding no device. Its Liberty cell holds the area, cell_footprint "fill" or
 dont_use and is_filler_cell or is_decap_cell, as the kit's own fill and decap
 cells do.
 
+An antenna cell has an input and no output. Its Liberty cell is measured by
+efidle.rowbench in one run, with gmin at 1e-15 S, where the default would add
+1.2 pA across each diode of the junction model. The run takes the standby
+power from every source with the input high and with it low, and the input's
+capacitance at 0 V from an AC run at 1 MHz, the largest that a reverse-biased
+junction shows over the swing. The cell holds the area, cell_footprint
+"antenna", cell_leakage_power as the mean of the two states, a leakage_power
+group for each state, dont_touch and dont_use, and the input pin with its
+capacitance.
+
 The runs of a corner are shared by a pool with one worker for each core. Each
 run has its own folder under build/characterise/CORNER/CELL/, which holds its
 deck, its .spiceinit and its ngspice log.

@@ -99,9 +99,8 @@ open in the pending list, signoff/pending, until that part is built.
        eliminate_dead_logic, and a control run with the flags cleared loses
        all of them. The tie cells go on the make command line in
        efidle.block.flow.variables. The script places any antenna cell of the
-       library, tried with the kit's sg13g2_antennanp as a stand-in. The
-       spare efi_ant_1 itself comes with that cell and stays on the pending
-       list as block:counter8.
+       library, tried with the kit's sg13g2_antennanp as a stand-in, and
+       places efi_ant_1 on the counter's input en.
    * - R6
      - A dog-bone column on the contacted poly pitch brings the widened Activ
        too close to the gate poly for Gat.d, and the kit's deck flags it.
@@ -275,7 +274,8 @@ remains.
        efi_fill_1, efi_fill_2, efi_decap_4 and efi_decap_8 have Liberty
        groups, marked as the kit marks its own, and doc/block.rst sets the
        block filled with them beside the block filled with the kit's cells.
-       The antenna cell's group comes with efi_ant_1.
+       efi_ant_1's group carries its area, pin A's capacitance and its
+       leakage with A low and high.
    * - B2
      - efi_ant_1 would be in the library but never in the block, because the
        insertion script added logic cells only and the flow inserts its own
@@ -289,7 +289,11 @@ remains.
        sg13g2_antennanp as stand-ins for new library cells, held and
        dont_touch, with the antenna's input on the named net, and
        tests/test_block_plan.py writes an antenna record for a one-input cell
-       of a test library. efi_ant_1 stays on the pending list.
+       of a test library. efi_ant_1 is placed on en in counter8, sign-off's
+       routed check passes with it in the block, and the block step fails
+       when the final database lacks it
+       (test_a_signed_off_block_lacking_the_antenna_cell_is_refused in
+       tests/test_block_fillers.py).
    * - B3
      - The decap aim could not be met by efi_decap_4 drawn as the kit draws
        its decap. A PMOS contacted on both sides is at most 1.24 by 1.03 um
@@ -581,3 +585,78 @@ covers it. Block figures come from the make block run on commit 55fe48f.
        test_plot_is_wide_enough_for_every_panel, and the zero-slew and
        zero-load cases of test_bad_kit_headers_are_refused. Each was run
        against a mutated copy and failed.
+
+Review of the antenna cell
+==========================
+
+Findings C2, C3 and C6 of the plan's review of the block corners, the antenna
+cell and the spare cluster concern efi_ant_1, and the plan was changed for
+each before the cell was drawn. The table gives the test or run that covers
+each. C4 and C5 concern efi_spare_c, which is not built yet.
+
+.. list-table:: Findings of the review of the antenna cell
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C2
+     - A 0.78 um junction in a 2-site cell sits 0.09 um from each cell edge,
+       0.18 um from the next efi_ant_1 and 0.20 um from the Activ of
+       sg13g2_xor2_1, below Act.b, so the routed block's DRC would depend on
+       the placer. Without the diode recognition layer Magic extracts no
+       diode and LVS fails.
+     - High
+     - The junction keeps half of Act.b from each cell edge and is 0.75 by
+       0.815 um. The primitive draws Recog.diode 0.02 um past the Activ, as
+       measured from the kit's cell into tech/template.toml.
+     - Sign-off's abutment check, whose array puts efi_ant_1 beside itself,
+       beside every other efidle cell and beside sg13g2_xor2_1, named in
+       library.abuts with the kit's default neighbours, and its lvs of
+       efi_ant_1. On a copy of the tree with the margin set to 0.09 um the
+       abutment check reported 5 Act.b violations, against efi_ant_1 and
+       sg13g2_xor2_1, and the drawn cell passed. The margin is held by
+       test_junction_keeps_half_act_b_from_each_side and
+       test_a_different_act_b_moves_the_margin in
+       tests/test_antenna_cell.py, and the measured overhang by the marker
+       cases of tests/test_tech.py.
+   * - C3
+     - The reverse current of the kit's dantenna at 1.2 V is the breakdown
+       term of its area diode, which ngspice does not scale by area, so a
+       hand check from the saturation current fails and one fitted to the
+       breakdown term cannot see a junction of half or twice the size. The
+       default gmin adds 1.2 pA a diode, 31 % of the reading at -40 C.
+     - Medium
+     - The bench and the Liberty measurement run with gmin at 1e-15 S. The
+       drawn size is checked through the capacitance of A at 0 V, and the
+       reverse current is stated beside its hand value and the kit's
+       Liberty figure.
+     - tests/test_antenna_bench.py. The capacitance by hand from the model's
+       area and perimeter terms and the extracted wiring is 0.7505 fF
+       against the bench's 0.7494 fF at tt
+       (test_capacitance_by_hand_is_the_bench_figure), the kit's 0.78 um
+       junction gives 0.627 fF, and a junction of twice the area gives 1.95
+       times the capacitance and the same current
+       (test_dantenna_at_double_area_draws_the_same_current_and_twice_the_capacitance).
+       The reverse current by hand is 84.98 pA at tt, as the bench reads it
+       (test_reverse_current_by_hand_is_the_bench_figure). The kit's 4.32 pW
+       is three diodes times the default gmin times the square of 1.2 V
+       (test_kit_antennanp_liberty_leakage_is_only_the_gmin_current_of_three_diodes).
+       test_bench_gmin_is_the_liberty_deck_s holds the bench's gmin to the
+       Liberty measurement's.
+   * - C6
+     - The CDL view wrote M devices only. The kit writes the antenna diode
+       anode first, and a line with A first would be forward biased
+       whenever A is high and unmatched in the kit's LVS deck.
+     - Low
+     - efidle.cdl writes D lines in the kit's form, VSS first, with w, l, a
+       and p, and refuses a dantenna whose anode is not VSS.
+     - test_antenna_line_has_the_form_of_the_kit_s_antenna_line and
+       test_kit_sizes_reproduce_the_kit_s_antenna_lines in
+       tests/test_cdl.py hold efi_ant_1's line to the kit's sg13g2_antennanp
+       line. The kit's KLayout LVS deck matches efi_ant_1's GDS against the
+       view and refuses a view written cathode first
+       (test_kit_lvs_deck_refuses_an_antenna_written_cathode_first).

@@ -1,7 +1,7 @@
 import argparse
 import re
 import sys
-from decimal import Decimal, InvalidOperation
+from decimal import ROUND_HALF_UP, Decimal, InvalidOperation
 from pathlib import Path
 
 from efidle import function
@@ -9,6 +9,8 @@ from efidle.netlist import NetlistError, read_devices, read_ports
 from efidle.tech import ROOT, write_text
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+# the terminal each antenna diode keeps on a supply, by position in anode, cathode order
+DIODES = {"dantenna": (0, "anode", "substrate", "VSS"), "dpantenna": (1, "cathode", "NWell", "VDD")}
 SUPPLIES = ("VDD", "VSS")
 SCALES = {"": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 NUMBER = re.compile(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)", re.I)
@@ -46,6 +48,23 @@ def kit_form(metres):
     return f"{value:.{places}f}{unit}"
 
 
+def short_form(metres):
+    """A length as the kit writes a diode's w, l and p: 780n, 1.05u, 3.12u."""
+    value, unit = (metres.scaleb(9), "n") if metres < Decimal("1e-6") else (metres.scaleb(6), "u")
+    return f"{value.normalize():f}{unit}"
+
+
+def area_form(square_metres):
+    """An area as the kit writes a diode's a: 608.4f, 1.407p, 35.003p."""
+    # the kit rounds an area to three decimals (1.26u by 27.78u is written 35.003p), so the unit is
+    # chosen after rounding to keep 999.9996f from coming out as 1000f
+    value = square_metres.scaleb(15).quantize(Decimal("0.001"), ROUND_HALF_UP)
+    unit = "f"
+    if value >= 1000:
+        value, unit = square_metres.scaleb(12).quantize(Decimal("0.001"), ROUND_HALF_UP), "p"
+    return f"{value.normalize():f}{unit}"
+
+
 def _count(text, name, where):
     if not re.fullmatch(r"[1-9][0-9]*", text):
         raise CdlError(f"{where}: {name}={text} is not a positive whole number")
@@ -68,10 +87,35 @@ def _body_lines(path, name):
     return found
 
 
+def diode_line(device, where):
+    where = f"{where}: {device.name}"
+    if len(device.nets) != 2:
+        raise CdlError(f"{where} has {len(device.nets)} nets where a diode has 2")
+    index, terminal, region, supply = DIODES[device.model]
+    if device.nets[index] != supply:
+        raise CdlError(f"{where} is a {device.model} with its {terminal} on {device.nets[index]}, but its "
+                       f"{terminal} is the {region} and must be {supply}; nets are given anode first")
+    unknown = sorted(set(device.parameters) - {"w", "l", "m"})
+    if unknown:
+        raise CdlError(f"{where} has parameters {', '.join(unknown)}, where a diode takes only w, l and m")
+    for key in ("w", "l"):
+        if key not in device.parameters:
+            raise CdlError(f"{where} has no {key}")
+    width = length(device.parameters["w"], where)
+    size = length(device.parameters["l"], where)
+    multiplier = _count(device.parameters.get("m", "1"), "m", where)
+    return (f"D{device.name[1:]} {' '.join(device.nets)} {device.model} m={multiplier} "
+            f"w={short_form(width)} l={short_form(size)} a={area_form(width * size)} "
+            f"p={short_form(2 * (width + size))}")
+
+
 def device_line(device, where):
+    if device.model in DIODES:
+        return diode_line(device, where)
     where = f"{where}: {device.name}"
     if device.model not in MODELS:
-        raise CdlError(f"{where} calls {device.model}, which is not one of the kit's MOS models")
+        raise CdlError(f"{where} calls {device.model}, "
+                       "which is not one of the kit's MOS models or antenna diodes")
     if len(device.nets) != 4:
         raise CdlError(f"{where} has {len(device.nets)} nets where a MOS device has 4")
     unknown = sorted(set(device.parameters) - {"w", "l", "ng", "m"})
@@ -123,11 +167,14 @@ def cell_text(name, cells=ROOT / "cells"):
     if len(set(names)) != len(names):
         raise CdlError(f"{schematic}: .subckt {name} names a device twice")
     lines = [device_line(device, schematic) for device in devices]
-    gates = {device.nets[1] for device in devices}
-    channels = {net for device in devices for net in (device.nets[0], device.nets[2])}
+    transistors = [device for device in devices if device.model not in DIODES]
+    gates = {device.nets[1] for device in transistors}
+    channels = {net for device in transistors for net in (device.nets[0], device.nets[2])}
+    # an input that only meets the free terminal of an antenna diode is legal
+    junctions = {net for device in devices if device.model in DIODES for net in device.nets} - set(SUPPLIES)
     for port in logic.inputs:
-        if port not in gates:
-            raise CdlError(f"{schematic}: input {port} of {template} reaches no gate")
+        if port not in gates | junctions:
+            raise CdlError(f"{schematic}: input {port} of {template} reaches no gate or diode")
     for port in logic.outputs:
         if port not in channels:
             raise CdlError(f"{schematic}: output {port} of {template} reaches no drain or source")

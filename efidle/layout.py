@@ -12,12 +12,13 @@ from efidle.primitives import LayoutError
 from efidle.router import RouteError
 from efidle.tech import ROOT, TechError, load_layers, load_rules, load_template, write_atomic
 
-__all__ = ["Cell", "Decap", "Fill", "Mos", "build", "least_sites"]
+__all__ = ["Antenna", "Cell", "Decap", "Fill", "Mos", "build", "least_sites"]
 
-Decap, Fill = rowcells.Decap, rowcells.Fill
+Antenna, Decap, Fill = rowcells.Antenna, rowcells.Decap, rowcells.Fill
 
-# fill and decap cells are spacers to the placer, as the kit's are
+# fill and decap cells are spacers to the placer and the antenna diode an antenna cell, as the kit's are
 SPACER = "CORE SPACER"
+ANTENNA = "CORE ANTENNACELL"
 
 
 def load_cell(folder):
@@ -31,7 +32,7 @@ def load_cell(folder):
     except Exception as error:
         raise LayoutError(f"{path}: {type(error).__name__}: {error}") from None
     cell = getattr(module, "CELL", None)
-    if not isinstance(cell, (Cell, Fill, Decap)):
+    if not isinstance(cell, (Cell, Fill, Decap, Antenna)):
         raise LayoutError(f"{path}: defines no CELL")
     return cell
 
@@ -102,7 +103,11 @@ def _logic_cell(name, cell, ports, rules, template, layers):
 
 
 def _row_cell(name, cell, ports, rules, template, layers):
-    if set(ports) != set(RAILS):
+    if isinstance(cell, Antenna):
+        # the kit's order, which the antenna bench and the Liberty measurement take
+        if list(ports) != ["A", "VDD", "VSS"]:
+            raise LayoutError(f"{name}: an antenna cell has the ports A VDD VSS in that order, not {' '.join(ports)}")
+    elif set(ports) != set(RAILS) or len(ports) != len(RAILS):
         raise LayoutError(f"{name}: a fill or decap cell has the ports VDD and VSS alone, not {' '.join(ports)}")
     drawn = rowcells.draw(cell, rules, template)
     library = gdstk.Library("efidle", unit=1e-6, precision=1e-9)
@@ -111,8 +116,16 @@ def _row_cell(name, cell, ports, rules, template, layers):
         drawn.drawing.extend("Metal1.pin", drawn.nets[net])
         drawn.drawing.label("Metal1.text", net, *drawn.nets[net][0].centre)
     _write_shapes(top, drawn.drawing, layers)
-    pins = [(port, *lef.direction(port, []), drawn.nets[port], []) for port in ports]
-    text = lef.library([lef.macro(name, drawn.width, template.height, template.site, pins, klass=SPACER)])
+    pins = []
+    for port in ports:
+        if port in RAILS:
+            pins.append((port, *lef.direction(port, []), drawn.nets[port], []))
+        else:
+            # the diode is the whole load of A on the diffusion, as the kit gives its antenna cell
+            area = drawn.junction.width * drawn.junction.height
+            pins.append((port, "INPUT", "SIGNAL", drawn.nets[port], lef.antenna("OUTPUT", 0, area)))
+    klass = ANTENNA if isinstance(cell, Antenna) else SPACER
+    text = lef.library([lef.macro(name, drawn.width, template.height, template.site, pins, klass=klass)])
     return library, text
 
 

@@ -234,7 +234,8 @@ def table(group):
 
 
 def _number(value):
-    return f"{value:.6g}"
+    # a current of exactly zero may come back signed from ngspice
+    return f"{value + 0.0:.6g}"
 
 
 def _table(kind, template, grid, rows, indent):
@@ -252,6 +253,24 @@ def _table(kind, template, grid, rows, indent):
 
 # fill and decap cells carry the attributes that the kit gives its own
 ROW_FLAGS = {"fill": "is_filler_cell", "decap": "is_decap_cell"}
+
+
+def _antenna_cell(cell, leakage, max_transition):
+    lines = [f"  cell ({cell['name']}) {{",
+             f"    area : {_number(cell['area'])};",
+             '    cell_footprint : "antenna";',
+             f"    cell_leakage_power : {_number(leakage)};",
+             "    dont_touch : true;",
+             "    dont_use : true;"]
+    for when, value in cell["leakage"]:
+        lines += ["    leakage_power () {", f"      value : {_number(value)};", f'      when : "{when}";', "    }"]
+    for pin, capacitance in cell["pins"].items():
+        lines += [f"    pin ({pin}) {{",
+                  '      direction : "input";',
+                  f"      max_transition : {_number(max_transition)};",
+                  f"      capacitance : {_number(capacitance)};",
+                  "    }"]
+    return lines + ["  }"]
 
 
 def _row_cell(cell, leakage):
@@ -317,6 +336,9 @@ def write(corner, grid, cells, delay_template, energy_template):
     ]
     for cell in cells:
         leakage = [value for _, value in cell["leakage"]]
+        if cell.get("row") == "antenna":
+            lines += _antenna_cell(cell, sum(leakage) / len(leakage), grid.slews[-1])
+            continue
         if cell.get("row"):
             lines += _row_cell(cell, sum(leakage) / len(leakage))
             continue

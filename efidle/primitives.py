@@ -78,6 +78,32 @@ def poly_contact(rules, x, y, pin_width, pin_height):
     return cont, poly, centred(x, y, width, height)
 
 
+def contact_grid(rules, activ):
+    """Cont boxes in rows and columns inside an Activ box, centred in it."""
+    size, space, enclosure = rules["Cnt.a"], rules["Cnt.b"], rules["Cnt.c"]
+    counts = []
+    for extent in (activ.width, activ.height):
+        fit = (extent - 2 * enclosure + space) // (size + space)
+        if fit < 1:
+            raise LayoutError(f"Activ {activ.width} by {activ.height} nm is too small for a contact")
+        counts.append(fit)
+    columns, rows = counts
+    x0 = activ.x0 + rules.snap_down((activ.width - columns * size - (columns - 1) * space) // 2)
+    y0 = activ.y0 + rules.snap_down((activ.height - rows * size - (rows - 1) * space) // 2)
+    return [Rect(x0 + i * (size + space), y0 + j * (size + space), x0 + i * (size + space) + size,
+                 y0 + j * (size + space) + size) for j in range(rows) for i in range(columns)]
+
+
+def dantenna(drawing, rules, template, activ):
+    """The kit's dantenna: n+ Activ on the substrate under the diode marker, contacted all over, with its
+    Metal1. Returns the contacts' Metal1."""
+    drawing.add("Activ", activ)
+    drawing.add("Recog.diode", activ.grown(template.diode_recog_overhang))
+    contacts = contact_grid(rules, activ)
+    drawing.extend("Cont", contacts)
+    return contact_metal(rules, contacts)
+
+
 def tie_contacts(template, width, bottom):
     size, pitch = template.tie_cont_size, template.tie_cont_pitch
     contacts = []

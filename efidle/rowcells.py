@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from efidle import primitives
@@ -28,6 +29,15 @@ class Decap:
 
 
 @dataclass(frozen=True)
+class Antenna:
+    """A dantenna from VSS (anode) to A (cathode) in the substrate half, of at least junction um2, as wide as
+    the Activ margins at the cell's sides allow."""
+
+    sites: int
+    junction: float
+
+
+@dataclass(frozen=True)
 class Device:
     """One MOS as drawn: kind "p" or "n", W and L in nm, and the nets of drain, gate, source and body."""
 
@@ -46,14 +56,15 @@ class RowLayout:
     drawing: Drawing
     nets: dict = field(default_factory=dict)
     devices: list = field(default_factory=list)
+    junction: Rect | None = None
 
 
 def is_row_cell(cell):
-    return isinstance(cell, (Fill, Decap))
+    return isinstance(cell, (Fill, Decap, Antenna))
 
 
 def draw(cell, rules, template):
-    """The layout of a fill or decap cell: shapes, the Metal1 of each rail net and the devices drawn."""
+    """The layout of a row-support cell: shapes, the Metal1 of each net and the devices drawn."""
     if not isinstance(cell.sites, int) or isinstance(cell.sites, bool) or cell.sites < 1:
         raise LayoutError(f"sites must be a whole number of at least 1, not {cell.sites!r}")
     width = cell.sites * template.site_width
@@ -62,6 +73,8 @@ def draw(cell, rules, template):
     layout = RowLayout(width, drawing, {net: [box] for net, box in primitives.rails(template, width).items()})
     if isinstance(cell, Decap):
         _decap(cell, rules, template, layout)
+    elif isinstance(cell, Antenna):
+        _antenna(cell, rules, template, layout)
     for net, boxes in layout.nets.items():
         drawing.extend("Metal1", boxes)
     return layout
@@ -70,6 +83,28 @@ def draw(cell, rules, template):
 def _margin(rules, template):
     """Least distance from the cell edge to diffusion, for abutment and for the PMOS implant's enclosure."""
     return rules.snap_up(max(rules["Act.b"] // 2, rules["pSD.c"] - template.psd_pmos_overhang))
+
+
+def _antenna(cell, rules, template, layout):
+    if (isinstance(cell.junction, bool) or not isinstance(cell.junction, (int, float))
+            or not math.isfinite(cell.junction) or not cell.junction > 0):
+        raise LayoutError(f"junction must be an area in um2 above zero, not {cell.junction!r}")
+
+    # n+ Activ keeps half of Act.b from each side, pSD.j from both implants and NW.d from the NWell
+    margin = rules.snap_up(rules["Act.b"] // 2)
+    width = layout.width - 2 * margin
+    low = template.psd_tie_top + rules["pSD.j"]
+    high = min(template.psd_pmos_bottom - rules["pSD.j"], template.nwell_bottom - rules["NW.d"])
+    # a junction lower than one contact row is drawn one row high
+    height = max(rules.snap_up(-(-round(cell.junction * 1e6) // width)), rules["Act.a"],
+                 rules["Cnt.a"] + 2 * rules["Cnt.c"])
+    if low + height > high:
+        raise LayoutError(f"{cell.sites} sites hold a junction of at most {width * (high - low) / 1e6:g} um2, "
+                          f"not {cell.junction:g} um2")
+    bottom = low + rules.snap_down((high - low - height) // 2)
+    junction = Rect(margin, bottom, margin + width, bottom + height)
+    layout.nets["A"] = [primitives.dantenna(layout.drawing, rules, template, junction)]
+    layout.junction = junction
 
 
 def _gates(cell, rules, margin, width):

@@ -172,6 +172,7 @@ class Template:
     ntap_cont_bottom: int
     track_pitch: int
     track_offset: int
+    diode_recog_overhang: int
 
 
 TEMPLATE_KEYS = {
@@ -184,6 +185,7 @@ TEMPLATE_KEYS = {
     "ntap": ("activ_bottom", "activ_top", "cont_bottom"),
     "tie_cont": ("x0", "pitch", "size"),
     "metal1": ("pitch", "offset"),
+    "diode": ("recog_overhang",),
 }
 
 
@@ -230,6 +232,7 @@ def load_template(path=TECH / "template.toml"):
         ntap_cont_bottom=length("ntap.cont_bottom"),
         track_pitch=length("metal1.pitch"),
         track_offset=length("metal1.offset"),
+        diode_recog_overhang=length("diode.recog_overhang"),
     )
 
 

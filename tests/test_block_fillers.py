@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from efidle.block import CONFIG, BlockError, fillers, report, standby
+from efidle.block import __main__ as block_main
 from efidle.block.plan import Cell, Record
 from efidle.rowbench import Reading
 from efidle.spice import SimulationError
@@ -231,6 +232,185 @@ def test_a_placed_fill_cell_without_liberty_leakage_is_refused():
     del liberty["ss"]["efi_decap_4"]
     with pytest.raises(BlockError, match="no Liberty cell efi_decap_4 at ss"):
         fillers.blocks(parsed("efidle"), "efidle", CORNERS, pinned("efidle"), liberty)
+
+
+# library cells in the signed-off block
+
+LIBRARY_CELLS = ("efi_decap_4", "efi_decap_8", "efi_fill_1", "efi_fill_2", "efi_inv_1", "efi_nand2_eq",
+                 "efi_nand2_lng", "efi_nand2_min", "efi_tiehi_1", "efi_tielo_1")
+WITH_ANTENNA = (*LIBRARY_CELLS, "efi_ant_1")
+
+
+def configuration(tmp_path, body):
+    path = tmp_path / "efidle.toml"
+    path.write_text(f'kind = "cells"\nkit = "ihp-sg13g2"\n\n{body}')
+    return path
+
+
+def library_table(names):
+    return "[library]\ncells = [" + ", ".join(f'"{name}"' for name in names) + "]\n"
+
+
+def with_master(corner, master, count=1):
+    """The efidle-filled fixture at a corner with one more placed master."""
+    marker = f"standby: masters efidle {corner}\n"
+    return edited("efidle", corner, marker, f"{marker}standby: master {master} {count}\n")
+
+
+def test_the_configuration_names_the_efidle_row_cells():
+    names = fillers.library_names()
+    assert set(fillers.FILL_CELLS["efidle"]) <= set(names)
+
+
+def test_a_signed_off_block_holding_every_library_cell_passes(tmp_path):
+    names = fillers.library_names(configuration(tmp_path, library_table(LIBRARY_CELLS)))
+    assert names == list(LIBRARY_CELLS)
+    fillers.check_library(parsed("efidle"), CORNERS, names)
+
+
+@pytest.mark.parametrize("corner, other", [("tt", "ss"), ("ss", "tt")])
+def test_a_signed_off_block_lacking_the_antenna_cell_is_refused(tmp_path, corner, other):
+    names = fillers.library_names(configuration(tmp_path, library_table(WITH_ANTENNA)))
+    found = parsed("efidle", **{other: with_master(other, "efi_ant_1")})
+    with pytest.raises(BlockError, match=f"the efidle-filled block lacks efi_ant_1 at {corner}; sign-off's routed "
+                                         f"block must hold every library cell"):
+        fillers.check_library(found, CORNERS, names)
+
+
+@pytest.mark.parametrize("count, passes", [(1, True), (0, False)])
+def test_one_placed_antenna_cell_is_enough(count, passes):
+    found = parsed("efidle", **{corner: with_master(corner, "efi_ant_1", count) for corner in CORNERS})
+    if passes:
+        fillers.check_library(found, CORNERS, WITH_ANTENNA)
+    else:
+        with pytest.raises(BlockError, match="the efidle-filled block lacks efi_ant_1 at tt"):
+            fillers.check_library(found, CORNERS, WITH_ANTENNA)
+
+
+def test_every_absent_library_cell_is_named():
+    text = output("efidle", "ss")
+    lines = [line for line in text.splitlines() if not line.startswith("standby: master efi_inv_1 ")]
+    assert len(lines) == len(text.splitlines()) - 1
+    found = parsed("efidle", tt=with_master("tt", "efi_ant_1"), ss="\n".join(lines) + "\n")
+    with pytest.raises(BlockError, match="the efidle-filled block lacks efi_inv_1, efi_ant_1 at ss; "):
+        fillers.check_library(found, CORNERS, WITH_ANTENNA)
+
+
+def test_a_signed_off_block_without_a_master_list_is_refused():
+    lines = output("efidle", "ss").splitlines()
+    first = lines.index("standby: masters efidle ss")
+    lines = lines[:first] + lines[lines.index("standby: report kit ss"):]
+    with pytest.raises(BlockError, match="no master list of the efidle-filled block at ss"):
+        fillers.check_library(parsed("efidle", ss="\n".join(lines) + "\n"), CORNERS, LIBRARY_CELLS)
+
+
+def test_an_empty_list_of_library_cells_is_refused():
+    with pytest.raises(BlockError, match="no library cells to look for in the signed-off block"):
+        fillers.check_library(parsed("efidle"), CORNERS, [])
+
+
+@pytest.mark.parametrize("body, words", [
+    ('[routed]\nodb = "6_final.odb"\n', "no \\[library\\] table"),
+    ('library = "efi_inv_1"\n', "no \\[library\\] table"),
+    ('[library]\nlayout = "build/gds/{cell}.gds"\n', "\\[library\\] cells is not a list of cell names"),
+    ('[library]\ncells = "efi_inv_1"\n', "\\[library\\] cells is not a list of cell names"),
+    ('[library]\ncells = []\n', "\\[library\\] cells is not a list of cell names"),
+    ('[library]\ncells = ["efi_inv_1", 4]\n', "\\[library\\] cells is not a list of cell names"),
+    ('[library]\ncells = ["efi_inv_1", ""]\n', "\\[library\\] cells is not a list of cell names"),
+    ('[library]\ncells = ["efi_inv_1", "efi ant_1"]\n', "\\[library\\] cells is not a list of cell names"),
+    ('[library]\ncells = ["efi_inv_1", ["efi_ant_1"]]\n', "\\[library\\] cells is not a list of cell names"),
+    ('[library]\ncells = ["efi_ant_1", "efi_inv_1", "efi_ant_1"]\n',
+     "\\[library\\] cells names efi_ant_1 more than once"),
+    ('[library\ncells = ["efi_inv_1"]\n', "not readable TOML"),
+])
+def test_a_garbled_library_table_is_refused(tmp_path, body, words):
+    path = configuration(tmp_path, body)
+    with pytest.raises(BlockError, match=f"{path}: {words}"):
+        fillers.library_names(path)
+
+
+def test_a_missing_configuration_is_refused(tmp_path):
+    with pytest.raises(BlockError, match=f"{tmp_path / 'efidle.toml'}: missing"):
+        fillers.library_names(tmp_path / "efidle.toml")
+
+
+def test_a_configuration_that_is_not_utf8_is_refused(tmp_path):
+    path = tmp_path / "efidle.toml"
+    path.write_bytes(b'[library]\ncells = ["efi_inv_1\xff\xfe"]\n')
+    with pytest.raises(BlockError, match=f"{path}: not UTF-8 text"):
+        fillers.library_names(path)
+
+
+def test_a_configuration_that_is_a_folder_is_refused(tmp_path):
+    with pytest.raises(BlockError, match=f"{tmp_path}: Is a directory"):
+        fillers.library_names(tmp_path)
+
+
+def fixture_runs(tmp_path, fill_set):
+    """A stand-in for the standby runs that hands back the fixture of each corner."""
+    def runs(work, odb, sdc, kit_plan_path, libraries, run_fill_set):
+        done = {}
+        for corner in CORNERS:
+            path = tmp_path / f"standby_{corner}.out"
+            path.write_text(output(fill_set, corner))
+            done[corner] = (path, 0)
+        return done
+    return runs
+
+
+def fixture_cells(fill_set, corner):
+    """Liberty cells of the fill cells and of every inserted instance, at the leakage that the fixture shows."""
+    found = parsed(fill_set)
+    known = dict(cells()[corner])
+    for set_name, records in spare_plans().items():
+        shown = found.instances[(set_name, corner)]
+        for item in standby.inserted(records):
+            known[item.master] = Cell(item.master, (), (), "", {"": shown[item.name]})
+    return known
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """The block step's measurement with the fixtures in place of the OpenROAD runs and the Liberty files."""
+    def corner_of(paths):
+        return next(corner for corner in CORNERS if block_main.LIBRARIES[corner] in paths)
+
+    def use(fill_set):
+        monkeypatch.setattr(block_main, "kit_libraries", lambda: {corner: tmp_path / "nokit.lib" for corner in CORNERS})
+        monkeypatch.setattr(block_main, "standby_runs", fixture_runs(tmp_path, fill_set))
+        monkeypatch.setattr(block_main, "library_cells", lambda paths: pinned(fill_set)[corner_of(paths)])
+        monkeypatch.setattr(block_main.plan, "read_libraries",
+                            lambda paths, names=None: fixture_cells(fill_set, corner_of(paths)))
+    return use
+
+
+def test_the_block_step_passes_a_signed_off_run_holding_every_library_cell(tmp_path, stand_in):
+    stand_in("efidle")
+    _, _, measured = block_main.measure(tmp_path, spare_plans(), tmp_path / "kit.plan", "efidle",
+                                        library=LIBRARY_CELLS)
+    assert measured["ss"].counts == COUNTS["efidle"]
+
+
+def test_the_block_step_refuses_a_signed_off_run_lacking_a_library_cell(tmp_path, stand_in):
+    stand_in("efidle")
+    with pytest.raises(BlockError, match="the efidle-filled block lacks efi_ant_1 at tt; sign-off's routed block "
+                                         "must hold every library cell"):
+        block_main.measure(tmp_path, spare_plans(), tmp_path / "kit.plan", "efidle", library=WITH_ANTENNA)
+
+
+def test_the_block_step_reads_the_library_cells_from_the_configuration(tmp_path, stand_in, monkeypatch):
+    config = configuration(tmp_path, library_table(WITH_ANTENNA))
+    read = fillers.library_names
+    monkeypatch.setattr(fillers, "library_names", lambda: read(config))
+    stand_in("efidle")
+    with pytest.raises(BlockError, match="the efidle-filled block lacks efi_ant_1 at tt"):
+        block_main.measure(tmp_path, spare_plans(), tmp_path / "kit.plan", "efidle")
+
+
+def test_the_kit_filled_run_is_not_held_to_the_library(tmp_path, stand_in):
+    stand_in("kit")
+    _, _, measured = block_main.measure(tmp_path, spare_plans(), tmp_path / "kit.plan", "kit", library=WITH_ANTENNA)
+    assert measured["tt"].counts == COUNTS["kit"]
 
 
 # rows and table

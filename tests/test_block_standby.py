@@ -205,6 +205,55 @@ def test_a_spare_instance_outside_the_plan_is_refused():
         standby.check(parsed(tt=text), CORNERS, plans(), libraries())
 
 
+# antenna record
+
+# the antenna spare's instance row, whose figures the check does not read
+ANTENNA_ROW = " 0.000000e+00 0.000000e+00 0.000000e+00 0.000000e+00 spare_efi_ant_1"
+ANTENNA_MASTERS = {"efidle": "efi_ant_1", "kit": "sg13g2_antennanp"}
+
+
+def antenna_plans():
+    found = plans()
+    return {set_name: [*records, Record("antenna", ANTENNA_MASTERS[set_name], "spare_efi_ant_1", pin="A")]
+            for set_name, records in found.items()}
+
+
+def with_antenna(corner, shown=standby.SETS):
+    """A fixture whose block holds the antenna spare, shown in the instance reports of the sets named."""
+    text = standby_output(corner)
+    for set_name, master in ANTENNA_MASTERS.items():
+        marker = f"standby: masters {set_name} {corner}\n"
+        row = f"{ANTENNA_ROW}\n" if set_name in shown else ""
+        text = text.replace(marker, f"{row}{marker}standby: master {master} 1\n", 1)
+    return text
+
+
+def antenna_libraries():
+    found = parsed(tt=with_antenna("tt"), ss=with_antenna("ss"))
+    return {corner: {master for (_, at), masters in found.masters.items() if at == corner for master in masters}
+            for corner in CORNERS}
+
+
+def test_a_plan_with_the_antenna_passes_where_the_report_shows_it():
+    found = parsed(tt=with_antenna("tt"), ss=with_antenna("ss"))
+    assert found.instances[("efidle", "ss")]["spare_efi_ant_1"] == 0.0
+    standby.check(found, CORNERS, antenna_plans(), antenna_libraries())
+
+
+def test_a_block_without_the_antenna_spare_is_refused():
+    with pytest.raises(BlockError, match="the instance report of the efidle spares at tt lacks spare_efi_ant_1"):
+        standby.check(parsed(), CORNERS, antenna_plans(), libraries())
+
+
+@pytest.mark.parametrize("corner, set_name", [("tt", "efidle"), ("ss", "efidle"), ("tt", "kit"), ("ss", "kit")])
+def test_an_instance_report_lacking_the_antenna_spare_is_refused(corner, set_name):
+    texts = {at: with_antenna(at) for at in CORNERS}
+    texts[corner] = with_antenna(corner, [name for name in standby.SETS if name != set_name])
+    with pytest.raises(BlockError, match=f"the instance report of the {set_name} spares at {corner} lacks "
+                                         f"spare_efi_ant_1"):
+        standby.check(parsed(**texts), CORNERS, antenna_plans(), antenna_libraries())
+
+
 # liberty check
 
 def liberty_cells(scale=1.0):
@@ -371,3 +420,27 @@ def test_a_table_that_is_not_utf8_is_refused_with_its_name(tmp_path):
 def test_a_missing_table_is_refused(tmp_path):
     with pytest.raises(BlockError, match="standby.csv: missing"):
         standby.read(tmp_path / "standby.csv")
+
+
+# an antenna's input held by nothing
+
+def antenna(low, high, default):
+    return Cell("efi_ant_1", ("A",), (), "", {"0": low, "1": high}, default)
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 101.971), (101.971, 0.0)])
+def test_a_state_of_no_leakage_leaves_its_duty_to_the_cell_default(low, high):
+    assert standby.unheld_leakage(antenna(low, high, 50.9855)) == pytest.approx(76.478, abs=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [(4.32, 4.32002), (4.32002, 4.32), (3.0, 5.0), (5.0, 3.0)])
+def test_states_that_all_leak_are_charged_their_mean(low, high):
+    assert standby.unheld_leakage(antenna(low, high, 100.0)) == pytest.approx((low + high) / 2, rel=1e-9)
+
+
+def test_without_a_cell_default_a_state_of_no_leakage_costs_nothing():
+    assert standby.unheld_leakage(antenna(0.0, 731.248, None)) == pytest.approx(365.624, rel=1e-9)
+
+
+def test_a_cell_without_states_is_charged_its_one_figure():
+    assert standby.unheld_leakage(Cell("sg13g2_fill_1", (), (), "", {"": 0.5})) == 0.5

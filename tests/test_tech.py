@@ -13,7 +13,7 @@ from efidle.tech import RULE_NAMES, TEMPLATE_KEYS, TechError, load_rules, load_t
 ROOT = Path(__file__).resolve().parent.parent
 TECH = ROOT / "tech"
 CASES = Path(__file__).resolve().parent / "cases"
-KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_fill_1")
+KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_fill_1", "sg13g2_antennanp")
 
 
 def kit_file(relative):
@@ -148,6 +148,7 @@ def test_copied_kit_cells_measure_like_the_kit(tmp_path):
     ("sg13g2_nand2_1", False),
     ("sg13g2_fill_1", False),
     ("sg13g2_fill_1", True),
+    ("sg13g2_antennanp", False),
 ])
 def test_gds_lacking_a_kit_cell_fails_and_writes_nothing(tmp_path, dropped, older):
     gds = tmp_path / "cells.gds"
@@ -177,6 +178,61 @@ def test_cells_that_disagree_fail_naming_cell_and_item(tmp_path):
     folder.mkdir()
     result = run("measure_template.py", "--gds", gds, "--out", folder / "template.toml")
     assert_failed_cleanly(result, folder, {}, "sg13g2_nand2_1", "nwell.bottom")
+
+
+# read from the kit's sg13g2_stdcell.gds, cell sg13g2_antennanp, Recog.diode 99/31 over the Activ (350,490;1130,1270)
+KIT_DIODE_MARKER = db.Box(330, 470, 1150, 1290)
+
+
+def diode_marker(replacement):
+    """An edit that puts the replacement box, or nothing, in place of the substrate diode's marker."""
+    def edit(layout, cell):
+        if cell.name != "sg13g2_antennanp":
+            return
+        shapes = cell.shapes(layout.layer(99, 31))
+        found = [shape for shape in shapes.each() if shape.bbox() == KIT_DIODE_MARKER]
+        assert len(found) == 1, "the kit's sg13g2_antennanp has moved its diode marker"
+        shapes.erase(found[0])
+        if replacement is not None:
+            shapes.insert(replacement)
+    return edit
+
+
+@pytest.mark.parametrize("marker, words", [
+    (db.Box(330, 470, 1155, 1290), "passes its Activ by unequal amounts"),
+    (db.Box(325, 470, 1150, 1290), "passes its Activ by unequal amounts"),
+    (db.Box(330, 475, 1150, 1290), "passes its Activ by unequal amounts"),
+    (db.Box(330, 470, 1150, 1285), "passes its Activ by unequal amounts"),
+    (db.Box(300, 470, 1150, 1320), "passes its Activ by unequal amounts"),
+    (db.Box(500, 1400, 700, 1600), "covers no Activ"),
+    (None, "diode.recog_overhang"),
+], ids=["right", "left", "bottom", "top", "wider", "no_activ", "no_marker"])
+def test_diode_marker_that_does_not_measure_fails_and_writes_nothing(tmp_path, marker, words):
+    gds = tmp_path / "cells.gds"
+    copy_kit_cells(gds, KIT_CELLS, diode_marker(marker))
+    folder = tmp_path / "out"
+    folder.mkdir()
+    result = run("measure_template.py", "--gds", gds, "--out", folder / "template.toml")
+    assert_failed_cleanly(result, folder, {}, "diode.recog_overhang", words)
+
+
+def test_diode_marker_moved_by_one_grid_step_measures_it(tmp_path):
+    gds = tmp_path / "cells.gds"
+    copy_kit_cells(gds, KIT_CELLS, diode_marker(db.Box(325, 465, 1155, 1295)))
+    out = tmp_path / "template.toml"
+    result = run("measure_template.py", "--gds", gds, "--out", out)
+    assert result.returncode == 0, result.stderr
+    with open(out, "rb") as handle:
+        assert tomllib.load(handle)["diode"] == {"recog_overhang": 0.025}
+
+
+def test_diode_marker_inside_its_activ_fails_and_writes_nothing(tmp_path):
+    gds = tmp_path / "cells.gds"
+    copy_kit_cells(gds, KIT_CELLS, diode_marker(db.Box(360, 500, 1120, 1260)))
+    folder = tmp_path / "out"
+    folder.mkdir()
+    result = run("measure_template.py", "--gds", gds, "--out", folder / "template.toml")
+    assert_failed_cleanly(result, folder, {}, "diode.recog_overhang")
 
 
 # hand check

@@ -147,6 +147,6 @@ def test_committed_delays_agree_with_the_committed_liberty(path):
         stated[(pin, output, "rise")], stated[(pin, output, "fall")] = float(rise), float(fall)
     assert stated.keys() == expected.keys()
     logic = function.read(ROOT / "cells" / path.stem / f"{path.stem}.v.in", path.stem)
-    assert bool(stated) == bool(logic.inputs)
+    assert bool(stated) == bool(logic.inputs and logic.outputs)
     for key, value in stated.items():
         assert value == pytest.approx(expected[key], abs=0.0005), key

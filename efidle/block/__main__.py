@@ -98,9 +98,11 @@ def standby_runs(work, odb, sdc, kit_plan_path, libraries, fill_set):
     return done
 
 
-def measure(work, records, kit_plan_path, fill_set, odb=None, sdc=None):
+def measure(work, records, kit_plan_path, fill_set, odb=None, sdc=None, library=None):
     """Run the standby script on the final database of a run filled with fill_set's cells at each corner,
-    check its figures, and return its table rows, the block's instance counts and {corner: fillers.Block}."""
+    check its figures, and return its table rows, the block's instance counts and {corner: fillers.Block}.
+
+    library: the cells that the signed-off run must hold, read from sign-off's configuration if not given."""
     final = results(work)
     libraries = {corner: [kit_libraries()[corner], LIBRARIES[corner]] for corner in CORNERS}
     done = standby_runs(work, odb or final / "6_final.odb", sdc or final / "6_final.sdc", kit_plan_path, libraries,
@@ -128,6 +130,8 @@ def measure(work, records, kit_plan_path, fill_set, odb=None, sdc=None):
     fills = {(set_name, corner): standby.fill_leakage(found.masters[(set_name, corner)], cells[corner], leakage[corner])
              for set_name in standby.SETS for corner in CORNERS}
     blocks = fillers.blocks(found, fill_set, CORNERS, cells, leakage)
+    if fill_set == fillers.SIGNED_OFF:
+        fillers.check_library(found, CORNERS, fillers.library_names() if library is None else library)
 
     first = CORNERS[0]
     instances = counts(found.masters[("efidle", first)], cells[first], records["efidle"],
@@ -172,7 +176,9 @@ def main(argv=None):
 
         ties = {record.level: record for record in records["efidle"] if record.kind == "tie"}
 
-        # decaps first, so that a missing netlist stops the step before the flows
+        # library and decaps first, so that a bad configuration or a missing netlist stops the step before
+        # the flows
+        library = fillers.library_names()
         kinds = fill_kinds()
         caps = fillers.capacitances(CORNERS, sorted(name for name, kind in kinds.items() if kind == "decap"), work,
                                     workers())
@@ -192,7 +198,7 @@ def main(argv=None):
         measured, filler_rows = {}, []
         for fill_set, folder in folders.items():
             try:
-                measured[fill_set] = measure(folder, records, kit_path, fill_set)
+                measured[fill_set] = measure(folder, records, kit_path, fill_set, library=library)
             except BlockError as error:
                 raise BlockError(f"{fill_set}-filled run: {error}") from None
             filler_rows += fillers.rows(fill_set, measured[fill_set][2], kinds, caps)

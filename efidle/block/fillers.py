@@ -7,7 +7,7 @@ from efidle import liberty, rowbench
 from efidle.block import CORNERS, BlockError, standby
 from efidle.corners import CornerError, read_corners
 from efidle.spice import SimulationError
-from efidle.tech import ROOT
+from efidle.tech import ROOT, read_toml
 
 FILL_SETS = ("efidle", "kit")
 
@@ -21,6 +21,7 @@ FILL_CELLS = {
 SIGNED_OFF = "efidle"
 
 NETLISTS = ROOT / "build" / "extracted"
+CONFIG = ROOT / "signoff" / "efidle.toml"
 
 HEADER = ["fill_set", "corner", "item", "value"]
 BLOCK = "block_pW"
@@ -64,7 +65,7 @@ def kinds(paths, names):
     return found
 
 
-def capacitances(corners, names, work, pool_size, netlists=NETLISTS, config=ROOT / "signoff" / "efidle.toml"):
+def capacitances(corners, names, work, pool_size, netlists=NETLISTS, config=CONFIG):
     """{corner: {decap: capacitance in fF}} from an AC run of each decap's extracted netlist at each corner."""
     missing = [name for name in names if not (Path(netlists) / f"{name}.spice").is_file()]
     if missing:
@@ -143,6 +144,43 @@ def blocks(found, fill_set, corners, pinned, cells):
                              f"{charged:.6g} pW at {corner}, where their Liberty leakage adds up to {expected:.6g} pW")
         measured[corner] = Block(found.totals[("efidle", corner)], charged, expected, counts)
     return measured
+
+
+def library_names(config=CONFIG):
+    """The cells of the [library] table of sign-off's configuration, in its order."""
+    try:
+        data = read_toml(config, BlockError)
+    except OSError as error:
+        raise BlockError(f"{config}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise BlockError(f"{config}: not UTF-8 text") from None
+    library = data.get("library")
+    if not isinstance(library, dict):
+        raise BlockError(f"{config}: no [library] table")
+    names = library.get("cells")
+    if not isinstance(names, list) or not names \
+            or not all(isinstance(name, str) and re.fullmatch(r"\S+", name) for name in names):
+        raise BlockError(f"{config}: [library] cells is not a list of cell names")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise BlockError(f"{config}: [library] cells names {', '.join(twice)} more than once")
+    return list(names)
+
+
+def check_library(found, corners, names):
+    """Fail where the master list of the signed-off block at a corner lacks one of the named library cells.
+
+    found: standby.Report of the signed-off run; names: the cells of sign-off's [library] table."""
+    if not names:
+        raise BlockError("no library cells to look for in the signed-off block")
+    for corner in corners:
+        masters = found.masters.get(("efidle", corner))
+        if not masters:
+            raise BlockError(f"no master list of the {SIGNED_OFF}-filled block at {corner}")
+        absent = [name for name in names if not masters.get(name)]
+        if absent:
+            raise BlockError(f"the {SIGNED_OFF}-filled block lacks {', '.join(absent)} at {corner}; sign-off's "
+                             f"routed block must hold every library cell")
 
 
 def rows(fill_set, measured, kinds, caps):

@@ -25,13 +25,15 @@ KIT_COUNTERPARTS = {
 
 @dataclass(frozen=True)
 class Cell:
-    """A Liberty cell as the spare plan sees it, with its leakage by input state in pW."""
+    """A Liberty cell as the spare plan sees it, with its leakage by input state and its cell_leakage_power,
+    where it has one, in pW."""
 
     name: str
     inputs: tuple
     outputs: tuple
     constant: str
     leakage: dict
+    default: float | None = None
 
     @property
     def kind(self):
@@ -88,11 +90,12 @@ def _cell(group, scale):
         if len(outputs) != 1 or functions[0] not in ("0", "1"):
             raise BlockError(f"{group.where}: outputs with no input and no constant function")
         constant = functions[0]
+    default = group.number("cell_leakage_power") * scale if "cell_leakage_power" in group.attributes else None
     if any("when" in power.attributes for power in group.all("leakage_power")):
         leakage = liberty.state_leakage(group, scale, tuple(inputs), tuple(outputs))
     else:
         leakage = {"": group.number("cell_leakage_power") * scale}
-    return Cell(group.args[0], tuple(inputs), tuple(outputs), constant, leakage)
+    return Cell(group.args[0], tuple(inputs), tuple(outputs), constant, leakage, default)
 
 
 def read_cells(path, names=None):

@@ -187,12 +187,14 @@ def text(table, standby_note, figures, flow_note, filler_table, filler_note, gen
         tie cells, one tie instance for each level, and whose output is left open. Its state is the one that
         doc/datasheet.rst recommends where the leakage study ranks the cell, and otherwise the state of least
         leakage with its ties in the slow Liberty, because a standby budget is set where leakage is largest.
-        One efi_tiehi_1 and one efi_tielo_1 are added with open outputs as ECO constants, and an antenna cell
-        would be placed with its input on the net named by SPARE_ANTENNA_NET. Every inserted instance and net
-        is dont_touch, because the floorplan step's eliminate_dead_logic removes logic with no load, and every
-        inserted instance is joined to VDD and VSS by the script, because the power grid's global_connect skips
-        dont_touch instances. A plan that names a master the libraries do not hold, an input the cell lacks,
-        or an input twice or not at all is refused before the database is changed.""")
+        One efi_tiehi_1 and one efi_tielo_1 are added with open outputs as ECO constants. One efi_ant_1 is
+        placed, dont_touch, with its input A on the counter's input en, the net that SPARE_ANTENNA_NET names,
+        because the flow inserts its own platform diode only where it finds an antenna violation and sign-off's
+        routed check needs every row cell in the block. Every inserted instance and net is dont_touch, because
+        the floorplan step's eliminate_dead_logic removes logic with no load, and every inserted instance is
+        joined to VDD and VSS by the script, because the power grid's global_connect skips dont_touch instances.
+        A plan that names a master the libraries do not hold, an input the cell lacks, or an input twice or not
+        at all is refused before the database is changed.""")
     out += rst.table("Records of a spare plan", ["Record", "Inserts"], [
         ["``tie CELL PIN LEVEL``", "the tie cell of that level, and one spare of it with its output open"],
         ["``spare CELL PIN=LEVEL ...``", "one spare, each input on a new tie of its level"],
@@ -264,6 +266,15 @@ def text(table, standby_note, figures, flow_note, filler_table, filler_note, gen
         tied state, read by the project's own Liberty reader, within {100 * standby.LIBERTY_SHARE:g} % at every
         corner. It fails when a placed master has no Liberty cell, because OpenSTA charges such a master
         nothing and warns of nothing.""")
+    out += rst.paragraph("""
+        The antenna cell's input is the counter's input en, which nothing holds, so OpenSTA takes it at its
+        default duty of 0.5. It leaves efi_ant_1's low state, whose leakage is zero, out of the share that
+        the states cover and charges the cell's mean over that share, so efi_ant_1 is charged three quarters of
+        its leakage with A high, and the block step holds it to that figure. That leakage is the reverse
+        current of the kit's dantenna model, which sg13g2_antennanp draws as well in the same bench
+        (doc/cells.rst). The kit's Liberty gives sg13g2_antennanp only the current of the simulator's default
+        gmin, so the antenna row sets efidle's cell far above the kit's, and at ss it outweighs every spare
+        that the efidle set saves.""")
 
     out += rst.heading("Fill and decap cells", "=")
     names = {fill_set: rst.joined(fillers.FILL_CELLS[fill_set]) for fill_set in fillers.FILL_SETS}

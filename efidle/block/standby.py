@@ -181,6 +181,20 @@ def state_leakage(cell, state):
     raise BlockError(f"{cell.name}: no Liberty leakage for state {state or 'without inputs'}")
 
 
+def unheld_leakage(cell):
+    """What OpenSTA charges a cell whose inputs it takes at its default duty of 0.5, in pW.
+
+    OpenSTA weighs each state's leakage by the state's duty, but it leaves a state whose leakage is zero out of
+    the duty that the states cover and charges cell_leakage_power over the rest, so an antenna cell with no
+    leakage in its low state is charged the mean of its states over half the time as well."""
+    if list(cell.leakage) == [""]:
+        return cell.leakage[""]
+    share = 0.5 ** len(cell.inputs)
+    covered = sum(share for value in cell.leakage.values() if value > 0)
+    rest = cell.default * (1 - covered) if cell.default is not None else 0.0
+    return sum(share * value for value in cell.leakage.values()) + rest
+
+
 def check_liberty(found, corners, records, cells):
     """Fail where OpenSTA charges an inserted instance other than its Liberty leakage in its tied state.
 
@@ -191,7 +205,9 @@ def check_liberty(found, corners, records, cells):
             for item in inserted(records[set_name]):
                 if item.master not in cells[corner]:
                     raise BlockError(f"no Liberty cell {item.master} at {corner}")
-                expected = state_leakage(cells[corner][item.master], item.state)
+                cell = cells[corner][item.master]
+                # an antenna cell's input is a net of the design, held by nothing
+                expected = unheld_leakage(cell) if cell.inputs and not item.state else state_leakage(cell, item.state)
                 if abs(shown[item.name] - expected) > LIBERTY_SHARE * abs(expected):
                     raise BlockError(f"OpenSTA charges {item.name} ({item.master}) {shown[item.name]:.4g} pW at "
                                      f"{corner}, where its Liberty leakage in state {item.state} is "

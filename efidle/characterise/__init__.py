@@ -2,7 +2,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from efidle import function, leakage, lef, liberty, selection, spice
+from efidle import function, leakage, lef, liberty, rowbench, selection, spice
 from efidle.characterise import decks
 from efidle.characterise.decks import Device
 from efidle.corners import workers
@@ -84,10 +84,12 @@ def read_grid(corner, path=None):
 
 
 def row_kind(device, schematic):
-    """The kind of a cell with no signal port as the kit marks such cells, decap or fill, or None for a logic
-    cell. A fill cell's schematic holds no device."""
-    if device.logic.inputs or device.logic.outputs:
+    """The kind of a row-support cell as the kit marks such cells, or None for a logic cell. An antenna cell
+    has inputs and no output, and of the cells with no signal port a fill cell's schematic holds no device."""
+    if device.logic.outputs:
         return None
+    if device.logic.inputs:
+        return "antenna"
     try:
         return "decap" if read_devices(schematic, device.name) else "fill"
     except NetlistError as error:
@@ -189,9 +191,12 @@ def _edges(job, values, pin, side, vdd, supply_leak):
 
 
 def describe(device, corner, grid, jobs, results, area, spacer=None):
-    """The Liberty description of one cell from its runs; spacer is "fill" or "decap" for a row-support cell."""
+    """The Liberty description of one cell from its runs; spacer is "fill", "decap" or "antenna" for a
+    row-support cell."""
     vdd = corner.vdd
     cell = {"name": device.name, "area": area, "leakage": [], "pins": {}, "outputs": {}, "row": spacer}
+    if spacer == "antenna":
+        return _antenna(device, cell, results)
 
     # leakage from every source
     supply_leak = {}
@@ -237,6 +242,19 @@ def describe(device, corner, grid, jobs, results, area, spacer=None):
     return cell
 
 
+def _antenna(device, cell, results):
+    """The antenna bench's figures: leakage with the input low and high, and its capacitance at 0 V."""
+    if len(device.logic.inputs) != 1:
+        raise CharacteriseError(f"{device.name}: an antenna cell has one input, not {len(device.logic.inputs)}")
+    pin = device.logic.inputs[0]
+    reading = rowbench.antenna_reading(results[("antenna",)])
+    if not reading.cap_ff > 0:
+        raise CharacteriseError(f"{device.name}: input {pin} reads {reading.cap_ff:g} fF at 0 V")
+    cell["leakage"] = [(f"!{pin}", reading.low_pw), (pin, reading.high_pw)]
+    cell["pins"][pin] = reading.cap_ff * 1e-3
+    return cell
+
+
 def characterise(corner, names, out=ROOT / "build" / "lib", work=ROOT / "build" / "characterise",
                  cells=ROOT / "cells", extracted=ROOT / "build" / "extracted", lefs=ROOT / "build" / "lef",
                  pool_size=None, limit=spice.POINT_LIMIT, grid=None):
@@ -245,8 +263,15 @@ def characterise(corner, names, out=ROOT / "build" / "lib", work=ROOT / "build" 
     target.unlink(missing_ok=True)
     grid = grid or read_grid(corner)
     devices = [read_device(name, cells, extracted, lefs) for name in names]
+    kinds = {device.name: row_kind(device, Path(cells) / device.name / f"{device.name}.spice") for device, _ in devices}
     jobs = {}
     for device, _ in devices:
+        if kinds[device.name] == "antenna":
+            try:
+                jobs[(device.name, "antenna")] = rowbench.antenna_job(corner, device.name, device.netlist, work)
+            except SimulationError as error:
+                raise CharacteriseError(str(error)) from None
+            continue
         jobs.update({(device.name, *key): job for key, job in plan(device, corner, grid, work, limit).items()})
     start = time.monotonic()
     results = run_jobs(jobs, pool_size or workers())
@@ -255,8 +280,7 @@ def characterise(corner, names, out=ROOT / "build" / "lib", work=ROOT / "build" 
     for device, area in devices:
         own = {key[1:]: value for key, value in results.items() if key[0] == device.name}
         mine = {key[1:]: job for key, job in jobs.items() if key[0] == device.name}
-        spacer = row_kind(device, Path(cells) / device.name / f"{device.name}.spice")
-        described.append(describe(device, corner, grid, mine, own, area, spacer))
+        described.append(describe(device, corner, grid, mine, own, area, kinds[device.name]))
     text = liberty.write(corner, grid, described, DELAY_TEMPLATE, ENERGY_TEMPLATE)
     write_atomic(target, lambda path: Path(path).write_text(text))
     return target, len(jobs), elapsed

@@ -1,0 +1,3 @@
+from efidle.layout import Antenna
+
+CELL = Antenna(sites=2, junction=0.6084)

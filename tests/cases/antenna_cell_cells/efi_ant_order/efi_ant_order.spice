@@ -1,0 +1,3 @@
+.subckt efi_ant_order VSS A VDD
+XD1 VSS A dantenna w=0.75u l=0.815u
+.ends efi_ant_order

@@ -1,0 +1,2 @@
+.subckt efi_fill_a A VDD VSS
+.ends efi_fill_a

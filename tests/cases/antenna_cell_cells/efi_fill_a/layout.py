@@ -1,0 +1,3 @@
+from efidle.layout import Fill
+
+CELL = Fill(sites=2)

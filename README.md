@@ -2,12 +2,12 @@
 
 efidle is a cell library for IHP SG13G2 that sits beside sg13g2_stdcell. It
 holds spare gates and row-support cells for library maintainers who seed ECO
-spares, fillers and decaps, and it ranks rival NAND2 designs by their standby
-power while idle. Its fill and decap cells replace the kit's fillers, whose
-decaps carry most of a sparse block's standby power. Every cell is generated
-in Python from a hand-written schematic and a device order, wired by the
-project's Metal1 channel router or drawn by the fill and decap generator, and
-written as GDS and LEF. Its extracted netlist is characterised in ngspice
+spares, fillers, decaps and antenna diodes, and it ranks rival NAND2 designs
+by their standby power while idle. Its fill and decap cells replace the kit's
+fillers, whose decaps carry most of a sparse block's standby power. Every cell
+is generated in Python from a hand-written schematic and a device order, wired
+by the project's Metal1 channel router or drawn by the generator of fill,
+decap and antenna cells, and written as GDS and LEF. Its extracted netlist is characterised in ngspice
 into Liberty at the typical and the slow corner, and its Verilog model takes
 its delays from that Liberty.
 
@@ -56,7 +56,7 @@ fails or sign-off says FAIL or ERROR.
 | target | result |
 |---|---|
 | `make layout` | GDS and LEF of every cell under build/ |
-| `make extract` | build/extracted/NAME.spice from `signoff extract`, for every cell and for the kit's sg13g2_nand2_1, sg13g2_nand2_2, sg13g2_decap_4 and sg13g2_decap_8 |
+| `make extract` | build/extracted/NAME.spice from `signoff extract`, for every cell and for the kit's sg13g2_nand2_1, sg13g2_nand2_2, sg13g2_decap_4, sg13g2_decap_8 and sg13g2_antennanp |
 | `make characterise` | both Liberty files under build/lib, with each run's deck and log under build/characterise |
 | `make verilog` | build/verilog/NAME.v from the typical Liberty |
 | `make cdl` | build/cdl/efidle.cdl from the schematics, in the kit's CDL form for its KLayout LVS deck |
