@@ -80,8 +80,6 @@ def test_flow_within_budget():
     assert 0 < figures["wall_s"] <= FLOW_BUDGET_S
 
 
-@pytest.mark.xfail(strict=True, reason="doc/block.rst predates the efi_ant_1 sentence of report.text and is not "
-                                       "written again until make block-doc runs on a fresh make block")
 def test_document_follows_the_committed_tables():
     table, standby_note = standby.read(ROOT / "reports" / "block_standby.csv")
     figures, flow_note = flow.read(ROOT / "reports" / "block_flow.csv")
