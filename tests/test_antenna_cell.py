@@ -17,6 +17,7 @@ from efidle.primitives import LayoutError
 from efidle.rowcells import Antenna
 from efidle.spice import SimulationError, kit_root
 from efidle.tech import load_layers, load_rules, load_template, nm
+from test_rowcells import rules_with
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -30,18 +31,6 @@ BUILT_LEF = ROOT / "build" / "lef" / f"{NAME}.lef"
 KIT_CELL = "sg13g2_antennanp"
 KIT_LIBRARY = kit_root() / "libs.ref" / "sg13g2_stdcell"
 CORNERS = read_corners()
-
-
-def rules_with(tmp_path, changes):
-    """The rule table with some values replaced, written as tech/rules.toml writes them."""
-    text = (ROOT / "tech" / "rules.toml").read_text()
-    for name, value in changes.items():
-        line = re.search(rf'^"{re.escape(name)}" = .*$', text, re.M)
-        assert line, f"rule {name} is not in tech/rules.toml"
-        text = text.replace(line.group(), f'"{name}" = {value}')
-    path = tmp_path / "rules.toml"
-    path.write_text(text)
-    return load_rules(path)
 
 
 def template_with(tmp_path, table, key, value):
