@@ -7,7 +7,7 @@ import pytest
 
 from efidle import function, lef, liberty, rowbench, rowcells
 from efidle.cdl import length
-from efidle.characterise import row_kind
+from efidle.characterise import characterise, row_kind
 from efidle.characterise.decks import Device
 from efidle.corners import read_corners
 from efidle.geometry import Rect
@@ -430,6 +430,40 @@ def test_liberty_pin_a_is_an_input_with_capacitance(corner):
 def test_liberty_area_is_the_lef_size(corner):
     width, height = lef.size(BUILT_LEF, NAME)
     assert library_cell(corner).number("area") == pytest.approx(width * height, rel=1e-9)
+
+
+@pytest.fixture(scope="module")
+def fresh_libraries(tmp_path_factory):
+    """Both corners' Liberty of efi_ant_1 alone, characterised again from its extracted netlist."""
+    folder = tmp_path_factory.mktemp("characterised")
+    found = {}
+    for corner in CORNERS:
+        target, runs, _ = characterise(corner, [NAME], out=folder / "lib", work=folder / "work", pool_size=1)
+        assert runs == 1
+        found[corner.name] = liberty.read(target).one("cell", NAME)
+    return found
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_fresh_characterisation_gives_the_committed_group(fresh_libraries, corner):
+    fresh, committed = fresh_libraries[corner.name], library_cell(corner)
+    assert leakage_by_state(fresh) == pytest.approx(leakage_by_state(committed), rel=1e-5)
+    for item in ("area", "cell_leakage_power"):
+        assert fresh.number(item) == pytest.approx(committed.number(item), rel=1e-5)
+    assert fresh.one("pin", "A").number("capacitance") == \
+        pytest.approx(committed.one("pin", "A").number("capacitance"), rel=1e-5)
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_fresh_leakage_follows_the_level_of_a(fresh_libraries, corner):
+    states = leakage_by_state(fresh_libraries[corner.name])
+    assert states["!A"] == 0
+    assert states["A"] > 50
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_fresh_capacitance_is_under_a_femtofarad_in_picofarads(fresh_libraries, corner):
+    assert 5e-4 < fresh_libraries[corner.name].one("pin", "A").number("capacitance") < 1e-3
 
 
 def test_row_kind_of_the_antenna_cell():
