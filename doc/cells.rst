@@ -71,6 +71,11 @@ Built cells
      - none
      - 2
      - 3.6288
+   * - efi_ant_1
+     - none
+     - D1 dantenna 0.75 by 0.815 um, anode on VSS, cathode on A
+     - 2
+     - 3.6288
 
 The areas are sign-off's figures CELL.area_um2 from its lvs check in
 ``signoff run signoff/efidle.toml``.
@@ -325,6 +330,93 @@ well are no edge there and the figure overstates a cell in a row. Every cell
 has such a well, the logic cells and the kit's cells too. No Liberty file of
 this library carries it, and the kit's Liberty gives its fill cells 0.
 
+Antenna cell
+============
+
+efi_ant_1 protects the gates on a long net. It holds one dantenna, the kit's
+n+ junction on the substrate, with VSS as its anode and A as its cathode, so
+that charge collected on A during processing discharges through the junction
+in either direction. The kit's sg13g2_antennanp adds a dpantenna to VDD and
+takes 3 sites. efi_ant_1 takes 2.
+
+The junction is drawn by the same primitive library as every other device,
+from the rule table. Its Activ keeps half of Act.b, 0.105 um, from each side
+of the cell, pSD.j from the tie implant and from the PMOS implant, and NW.d
+from the NWell. Its height is the least on the grid that gives at least the
+0.608 um² of the kit's dantenna, so it is 0.75 by 0.815 um (0.611 um²). A
+0.78 um junction would sit 0.09 um from the cell edge, 0.18 um from the
+next efi_ant_1 and 0.20 um from the Activ of sg13g2_xor2_1, below Act.b.
+Magic and the kit's LVS deck extract the junction only under the diode
+recognition layer Recog.diode (99/31), which is drawn past the Activ by the
+0.02 um that the kit's sg13g2_antennanp shows, measured by
+tech/measure_template.py into tech/template.toml. Four contacts join the
+junction to a Metal1 plate of 0.6 by 0.6 um, which is pin A.
+
+The LEF gives the cell the class CORE ANTENNACELL, as the kit gives
+sg13g2_antennanp, and pin A the junction's area as ANTENNADIFFAREA. The
+Liberty group carries the area, pin A's capacitance at 0 V, the leakage with
+A low and with A high, and dont_touch and dont_use, as the kit marks its
+antenna cell. The CDL view writes the junction in the kit's form, anode
+first, ``DD1 VSS A dantenna m=1 w=750n l=815n a=611.25f p=3.13u``.
+
+Bench
+-----
+
+benches/antenna.sp takes the current into A with A at VDD and at VSS from
+the operating point, and the capacitance of A at 0 V from an AC run at
+1 MHz, for efi_ant_1 and for the kit's sg13g2_antennanp. It runs with gmin at
+1e-15 S, because the default of 1e-12 S adds 1.2 pA across each of the
+dantenna's three diodes, 31 % of the reading at -40 C. The Liberty figures
+come from efidle.rowbench with the same settings. Sign-off runs the bench at
+tt and ss on the extracted netlists, and its limits are the ``[[spec]]`` rows
+in signoff/efidle.toml. The table gives the figures of ``signoff run
+signoff/efidle.toml`` in the .ci/run of commit f8d2dee.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 25 C
+     - ss, 125 C
+   * - efi_ant_1 capacitance of A at 0 V (fF)
+     - 0.749
+     - 0.807
+   * - sg13g2_antennanp capacitance of A at 0 V (fF)
+     - 1.900
+     - 2.001
+   * - efi_ant_1 current into A, A at VDD (pA)
+     - 84.98
+     - 677.1
+   * - sg13g2_antennanp current into A, A at VDD (pA)
+     - 84.98
+     - 677.1
+   * - efi_ant_1 standby power, A high (pW)
+     - 102.0
+     - 731.2
+   * - efi_ant_1 current into A, A at VSS (pA)
+     - below 1e-20
+     - below 1e-14
+
+The capacitance includes 0.12 fF of wiring. The junction alone is 0.630 fF by
+hand from the model's area and perimeter terms at its reference temperature,
+against 0.627 fF for the kit's 0.78 by 0.78 um junction.
+
+The reverse current does not depend on the junction's size. In the kit's
+model it is set by the breakdown term of the area diode, ibv times
+exp(-(bv - V)/(nbv Vt)), which ngspice does not scale by area, so a junction
+of half or twice the size draws the same 85 pA at tt. The standby power of
+the antenna cell with A high is this term times the supply, and it is the same
+for sg13g2_antennanp in the same bench. The kit's Liberty gives
+sg13g2_antennanp 4.32 pW in both states at tt, which equals three diodes
+times the default gmin of 1e-12 S times the square of 1.2 V, so it carries no
+junction current. A net that idles low costs nothing in the antenna cell.
+
+OpenSTA leaves a state whose leakage is zero out of the share of time that
+the state groups cover and charges cell_leakage_power, the mean of the two
+states, over that share. On a net of its default duty of 0.5 it therefore
+charges efi_ant_1 three quarters of the A-high figure, and on a net held low
+half of it.
+
 Pins
 ====
 
@@ -345,6 +437,9 @@ Pins
      - output
      - Metal1 column from the output diffusion to the poly contact that it
        drives
+   * - A of efi_ant_1
+     - input
+     - Metal1 plate of 0.6 by 0.6 um over the junction's four contacts
    * - VDD, VSS
      - power and ground
      - Metal1 rails 0.44 um wide across the full cell width, with a decap's
@@ -362,9 +457,6 @@ pending list, signoff/pending, until it is built.
    * - Cell
      - Function
      - Description
-   * - efi_ant_1
-     - none
-     - A dantenna diode on pin A, 2 sites.
    * - efi_spare_c
      - Y = !(A & B), YN = A & B
      - The NAND2 of least standby power and an efi_inv_1, with efidle tie cells

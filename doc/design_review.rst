@@ -616,9 +616,10 @@ each. C4 and C5 concern efi_spare_c, which is not built yet.
      - Sign-off's abutment check, whose array puts efi_ant_1 beside itself,
        beside every other efidle cell and beside sg13g2_xor2_1, named in
        library.abuts with the kit's default neighbours, and its lvs of
-       efi_ant_1. On a copy of the tree with the margin set to 0.09 um the
+       efi_ant_1. On a copy of the working tree of commit b23e33d with the
+       margin set to 0.09 um, a 0.78 by 0.78 um junction, sign-off's
        abutment check reported 5 Act.b violations, against efi_ant_1 and
-       sg13g2_xor2_1, and the drawn cell passed. The margin is held by
+       sg13g2_xor2_1, where the drawn cell passed. The margin is held by
        test_junction_keeps_half_act_b_from_each_side and
        test_a_different_act_b_moves_the_margin in
        tests/test_antenna_cell.py, and the measured overhang by the marker
@@ -634,8 +635,10 @@ each. C4 and C5 concern efi_spare_c, which is not built yet.
        drawn size is checked through the capacitance of A at 0 V, and the
        reverse current is stated beside its hand value and the kit's
        Liberty figure.
-     - tests/test_antenna_bench.py. The capacitance by hand from the model's
-       area and perimeter terms and the extracted wiring is 0.7505 fF
+     - tests/test_antenna_bench.py. The bench figures here are those of
+       sign-off's spec table in the .ci/run of commit f8d2dee, and the hand
+       values those that the tests compute. The capacitance by hand from the
+       model's area and perimeter terms and the extracted wiring is 0.7505 fF
        against the bench's 0.7494 fF at tt
        (test_capacitance_by_hand_is_the_bench_figure), the kit's 0.78 um
        junction gives 0.627 fF, and a junction of twice the area gives 1.95
