@@ -5,7 +5,7 @@ from pathlib import Path
 
 import gdstk
 
-from efidle import lef, placer, rowcells, router
+from efidle import lef, placer, rowbench, rowcells, router
 from efidle.netlist import NetlistError, read_ports
 from efidle.placer import RAILS, Cell, Mos
 from efidle.primitives import LayoutError
@@ -105,8 +105,9 @@ def _logic_cell(name, cell, ports, rules, template, layers):
 def _row_cell(name, cell, ports, rules, template, layers):
     if isinstance(cell, Antenna):
         # the kit's order, which the antenna bench and the Liberty measurement take
-        if list(ports) != ["A", "VDD", "VSS"]:
-            raise LayoutError(f"{name}: an antenna cell has the ports A VDD VSS in that order, not {' '.join(ports)}")
+        if tuple(ports) != rowbench.ANTENNA_PORTS:
+            raise LayoutError(f"{name}: an antenna cell has the ports {' '.join(rowbench.ANTENNA_PORTS)} in that "
+                              f"order, not {' '.join(ports)}")
     elif set(ports) != set(RAILS) or len(ports) != len(RAILS):
         raise LayoutError(f"{name}: a fill or decap cell has the ports VDD and VSS alone, not {' '.join(ports)}")
     drawn = rowcells.draw(cell, rules, template)

@@ -255,6 +255,16 @@ def _table(kind, template, grid, rows, indent):
 ROW_FLAGS = {"fill": "is_filler_cell", "decap": "is_decap_cell"}
 
 
+def _leakage_groups(cell):
+    lines = []
+    for when, value in cell["leakage"]:
+        lines += ["    leakage_power () {", f"      value : {_number(value)};"]
+        if when:
+            lines.append(f'      when : "{when}";')
+        lines.append("    }")
+    return lines
+
+
 def _antenna_cell(cell, leakage, max_transition):
     lines = [f"  cell ({cell['name']}) {{",
              f"    area : {_number(cell['area'])};",
@@ -262,8 +272,7 @@ def _antenna_cell(cell, leakage, max_transition):
              f"    cell_leakage_power : {_number(leakage)};",
              "    dont_touch : true;",
              "    dont_use : true;"]
-    for when, value in cell["leakage"]:
-        lines += ["    leakage_power () {", f"      value : {_number(value)};", f'      when : "{when}";', "    }"]
+    lines += _leakage_groups(cell)
     for pin, capacitance in cell["pins"].items():
         lines += [f"    pin ({pin}) {{",
                   '      direction : "input";',
@@ -345,11 +354,7 @@ def write(corner, grid, cells, delay_template, energy_template):
         lines += [f"  cell ({cell['name']}) {{",
                   f"    area : {_number(cell['area'])};",
                   f"    cell_leakage_power : {_number(sum(leakage) / len(leakage))};"]
-        for when, value in cell["leakage"]:
-            lines += ["    leakage_power () {", f"      value : {_number(value)};"]
-            if when:
-                lines.append(f'      when : "{when}";')
-            lines.append("    }")
+        lines += _leakage_groups(cell)
         for pin, edges in cell["pins"].items():
             rise, fall = edges["rise"], edges["fall"]
             mean_rise, mean_fall = sum(rise) / len(rise), sum(fall) / len(fall)

@@ -9,7 +9,7 @@ from efidle.corners import read_corners
 from efidle.liberty import LibertyError
 from efidle.tech import read_toml
 from test_row_benches import (BOLTZMANN, CELSIUS, CHARGE, PAIR, SUFFIXES, CheckError, agrees, evaluate, kit_diodes,
-                              reverse_current, subckt_lines)
+                              kit_copy, reverse_current, subckt_lines)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -304,14 +304,6 @@ def dantenna(path, w_um, l_um):
     if missing:
         raise CheckError(f"{path}: no .model {', '.join(missing)}")
     return [(instance, diode_values(cards[model], f"{path}: {model}"), area) for instance, model, area in found]
-
-
-def kit_copy(tmp_path, old, new):
-    text = kit_diodes().read_text()
-    assert old in text
-    path = tmp_path / "diodes.lib"
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 def test_dantenna_is_three_diodes_scaled_by_area_perimeter_and_corners():

@@ -17,7 +17,7 @@ from efidle.primitives import LayoutError
 from efidle.rowcells import Antenna
 from efidle.spice import SimulationError, kit_root
 from efidle.tech import load_layers, load_rules, load_template, nm
-from test_rowcells import rules_with
+from test_rowcells import gds_boxes, rules_with
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -72,23 +72,6 @@ def overlapping(first, second):
 def junction_contacts(layout):
     rows = tie_rows(layout.width)
     return [box for box in layout.drawing.on("Cont") if not any(row.contains(box) for row in rows)]
-
-
-def gds_boxes(path, name, layer):
-    """Rectangles in nm on one layer of a cell in a GDS file; any other polygon fails."""
-    library = gdstk.read_gds(str(path))
-    found = [cell for cell in library.cells if cell.name == name]
-    assert len(found) == 1, f"{path}: {len(found)} cells {name}"
-    boxes = []
-    for polygon in found[0].polygons:
-        if (polygon.layer, polygon.datatype) != layer:
-            continue
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        box = Rect(nm(x0), nm(y0), nm(x1), nm(y1))
-        assert len(polygon.points) == 4 and abs(polygon.area() * 1e6 - box.width * box.height) < 1, \
-            f"{path}: a polygon on {layer} is not a rectangle"
-        boxes.append(box)
-    return boxes
 
 
 def diode(path, name):

@@ -109,9 +109,10 @@ def least_gap(first, second):
 def gds_boxes(path, name, layer):
     """Rectangles in nm on one layer of a cell in a GDS file; any other polygon fails."""
     library = gdstk.read_gds(str(path))
-    cell = next(cell for cell in library.cells if cell.name == name)
+    found = [cell for cell in library.cells if cell.name == name]
+    assert len(found) == 1, f"{path}: {len(found)} cells {name}"
     boxes = []
-    for polygon in cell.polygons:
+    for polygon in found[0].polygons:
         if (polygon.layer, polygon.datatype) != layer:
             continue
         (x0, y0), (x1, y1) = polygon.bounding_box()
