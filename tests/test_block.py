@@ -122,9 +122,9 @@ def test_kit_filled_flow_within_budget():
     assert 0 < figures["kit_fill_wall_s"] <= FLOW_BUDGET_S
 
 
-@pytest.mark.xfail(strict=True, reason="at ss efi_ant_1 is charged 548 pW, the kit dantenna model's breakdown "
-                                       "current, where the kit's Liberty gives sg13g2_antennanp 3.6 pW of gmin "
-                                       "current, which outweighs what the other efidle spares save")
+@pytest.mark.xfail(strict=True, reason="block:spare_set:ss at ss efi_ant_1 is charged 548 pW, the kit dantenna "
+                                       "model's breakdown current, where the kit's Liberty gives sg13g2_antennanp "
+                                       "3.6 pW of gmin current, which outweighs what the other efidle spares save")
 def test_efidle_spares_leak_less_than_the_kit_set(fresh):
     for corner in ("tt", "ss"):
         assert fresh[("efidle", corner, standby.SPARES)].leakage_pw < fresh[("kit", corner, standby.SPARES)].leakage_pw
