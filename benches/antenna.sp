@@ -19,7 +19,8 @@ let ant_high_pa = -i(vhigh) * 1e12
 let ant_high_pw = (-i(vhigh) - i(vsupplyhigh)) * v(high) * 1e12
 let ant_low_pa = abs(i(vlow)) * 1e12
 let kit_high_pa = -i(vkithigh) * 1e12
-print ant_high_pa ant_high_pw ant_low_pa kit_high_pa
+let ant_reverse_ratio = ant_high_pa / kit_high_pa
+print ant_high_pa ant_high_pw ant_low_pa kit_high_pa ant_reverse_ratio
 ac lin 1 1meg 1meg
 let ant_cap_ff = imag(-i(vcap)) / (2 * pi * 1e6) * 1e15
 let kit_cap_ff = imag(-i(vkitcap)) / (2 * pi * 1e6) * 1e15

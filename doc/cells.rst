@@ -322,8 +322,10 @@ perimeter of each cell's NWell.
 
 At ss and 125 C the figure is mostly the perimeter junction: an operating
 point of efi_fill_1's well alone gave 24.2 pA in the edge diode of the 26.6 pA.
-At 25 C it is about 1 fA, and 86 % of that flows in the model's two diodes that
-are meant to carry capacitance only. They have no ibv of their own, so ngspice
+At 25 C it is about 1 fA, and 87.8 % of that flows in the model's two diodes
+that are meant to carry capacitance only, in the operating point that
+tests/test_row_benches.py::test_capacitance_diodes_carry_87_8_percent_of_the_nwell_current_at_25_c
+runs on efi_fill_1's drawn well. They have no ibv of their own, so ngspice
 fits their breakdown knee to its default and they conduct at any reverse bias.
 In a row the wells of neighbouring cells merge, so the sides of each cell's
 well are no edge there and the figure overstates a cell in a row. Every cell
@@ -366,8 +368,11 @@ benches/antenna.sp takes the current into A with A at VDD and at VSS from
 the operating point, and the capacitance of A at 0 V from an AC run at
 1 MHz, for efi_ant_1 and for the kit's sg13g2_antennanp. It runs with gmin at
 1e-15 S, because the default of 1e-12 S adds 1.2 pA across each of the
-dantenna's three diodes, 31 % of the reading at -40 C. The Liberty figures
-come from efidle.rowbench with the same settings. Sign-off runs the bench at
+dantenna's three diodes, 31 % of the reading at -40 C. With A and VSS both
+at 0 V, the current into A sees a path from A to VDD, while a path from A to
+VSS sits at zero bias as the junction does and shows in the reverse current
+instead. The Liberty figures come from efidle.rowbench with the same
+settings. Sign-off runs the bench at
 tt and ss on the extracted netlists, and its limits are the ``[[spec]]`` rows
 in signoff/efidle.toml. The table gives the figures of ``signoff run
 signoff/efidle.toml`` in the .ci/run of commit f8d2dee.
@@ -397,19 +402,31 @@ signoff/efidle.toml`` in the .ci/run of commit f8d2dee.
      - below 1e-20
      - below 1e-14
 
-The capacitance includes 0.12 fF of wiring. The junction alone is 0.630 fF by
-hand from the model's area and perimeter terms at its reference temperature,
-against 0.627 fF for the kit's 0.78 by 0.78 um junction.
+The capacitance includes 0.12 fF of wiring, so the limit of the kit's junction
+is held by the junction alone. The command bench antenna_junction runs
+efidle.junction, which takes the capacitance of A in an AC run of its own and
+subtracts the extracted capacitors from A to the rails, read from the netlist
+that sign-off hands it. The junction alone is 0.630 fF by hand from the
+model's area and perimeter terms at its reference temperature, against
+0.627 fF for the kit's 0.78 by 0.78 um junction. A junction of 0.75 by 0.65 um,
+80 % of the kit's area, would pass with its wiring and fails alone.
 
 The reverse current does not depend on the junction's size. In the kit's
 model it is set by the breakdown term of the area diode, ibv times
 exp(-(bv - V)/(nbv Vt)), which ngspice does not scale by area, so a junction
 of half or twice the size draws the same 85 pA at tt. The standby power of
 the antenna cell with A high is this term times the supply, and it is the same
-for sg13g2_antennanp in the same bench. The kit's Liberty gives
-sg13g2_antennanp 4.32 pW in both states at tt, which equals three diodes
-times the default gmin of 1e-12 S times the square of 1.2 V, so it carries no
-junction current. A net that idles low costs nothing in the antenna cell.
+for sg13g2_antennanp in the same bench, so the bench holds the current of
+efi_ant_1 to at most 1.01 times the kit cell's. Any other path from A to a
+rail adds to it. A minimum off NMOS from A to VSS, added to a copy of the
+extracted netlist by
+tests/test_antenna_bench.py::test_a_minimum_off_nmos_from_a_to_vss_fails_the_reverse_ratio,
+raises the ratio to 1.0365 at tt and 1.0338 at ss.
+The kit's Liberty gives sg13g2_antennanp 4.32 pW in both states at tt and
+3.56 pW at ss. These lie within 2 % of three diodes times the default gmin of
+1e-12 S times the square of the supply (exact at tt, 1.8 % above it at ss), so
+they carry almost no junction current. A net that idles low costs nothing in
+the antenna cell.
 
 OpenSTA leaves a state whose leakage is zero out of the share of time that
 the state groups cover and charges cell_leakage_power, the mean of the two

@@ -50,17 +50,26 @@ def read_ports(path, name):
     return ports
 
 
-def read_devices(path, name):
-    """The X instances of the .subckt NAME, up to its .ends."""
+def read_body(path, name):
+    """The lines of the .subckt NAME up to its .ends, continuations joined, comments and blank lines dropped."""
     lines = _lines(path)
     start, _ = _header(lines, path, name)
-    devices = []
+    body = []
     for line in lines[start + 1:]:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".ends":
-            return devices
+            return body
+        body.append(line)
+    raise NetlistError(f"{path}: .subckt {name} has no .ends")
+
+
+def read_devices(path, name):
+    """The X instances of the .subckt NAME, up to its .ends."""
+    devices = []
+    for line in read_body(path, name):
+        words = line.split()
         if not words[0].lower().startswith("x"):
             continue
         positional = [word for word in words[1:] if "=" not in word]
@@ -68,4 +77,4 @@ def read_devices(path, name):
         if len(positional) < 2 or any(not key or not value for key, value in pairs):
             raise NetlistError(f"{path}: unreadable instance line: {line.strip()}")
         devices.append(Device(words[0], tuple(positional[:-1]), positional[-1], dict(pairs)))
-    raise NetlistError(f"{path}: .subckt {name} has no .ends")
+    return devices

@@ -20,7 +20,7 @@ class Reading:
     leak_pa: float
 
 
-def _check_ports(netlist, name, expected):
+def check_ports(netlist, name, expected):
     try:
         ports = tuple(read_ports(netlist, name))
     except NetlistError as error:
@@ -31,7 +31,7 @@ def _check_ports(netlist, name, expected):
 
 def deck(corner, name, netlist):
     """An AC run at FREQUENCY_HZ and an operating point of one cell between the rails."""
-    _check_ports(netlist, name, RAILS)
+    check_ports(netlist, name, RAILS)
     omega = 2 * math.pi * FREQUENCY_HZ
     lines = [f"{name} between the rails, capacitance at {FREQUENCY_HZ:g} Hz and DC current"]
     lines += spice.header(corner, [netlist])
@@ -84,7 +84,7 @@ class AntennaReading:
 
 def antenna_deck(corner, name, netlist):
     """Operating points with A at VDD and at VSS, and an AC run of A at 0 V, one cell between the rails."""
-    _check_ports(netlist, name, ANTENNA_PORTS)
+    check_ports(netlist, name, ANTENNA_PORTS)
     omega = 2 * math.pi * FREQUENCY_HZ
     lines = [f"{name} with A high and low, and the capacitance of A at 0 V and {FREQUENCY_HZ:g} Hz"]
     lines += spice.header(corner, [netlist])

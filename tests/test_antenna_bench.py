@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from efidle import liberty, rowbench, spice
+from efidle import junction, liberty, rowbench, spice
 from efidle.corners import read_corners
 from efidle.liberty import LibertyError
 from efidle.tech import read_toml
@@ -18,7 +18,8 @@ SCHEMATIC = ROOT / "cells" / "efi_ant_1" / "efi_ant_1.spice"
 EXTRACTED = ROOT / "build" / "extracted"
 CONFIG = ROOT / "signoff" / "efidle.toml"
 CORNERS = {corner.name: corner for corner in read_corners(CONFIG)}
-FIGURES = ("ant_high_pa", "ant_high_pw", "ant_low_pa", "kit_high_pa", "ant_cap_ff", "kit_cap_ff", "ant_cap_ratio")
+FIGURES = ("ant_high_pa", "ant_high_pw", "ant_low_pa", "kit_high_pa", "ant_reverse_ratio", "ant_cap_ff", "kit_cap_ff",
+           "ant_cap_ratio")
 BENCH_CELLS = ("efi_ant_1", "sg13g2_antennanp")
 FREQUENCY_HZ = 1e6
 
@@ -33,8 +34,11 @@ def liberty_path(corner):
     return ROOT / "lib" / CORNERS[corner].liberty
 
 
-def kit_liberty():
-    return spice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+
+
+def kit_liberty(corner="tt"):
+    return spice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBERTY[corner]
 
 
 # spice numbers
@@ -138,25 +142,6 @@ def schematic_sides(path=SCHEMATIC):
     return tuple(spice_number(pairs[key], f"{path}: {key}") * 1e6 for key in ("w", "l"))
 
 
-def wiring_on(netlist, cell, net, rails=("VDD", "VSS")):
-    """F of the extracted capacitors between the net and a rail, the rails being AC ground in the bench."""
-    total, found = 0.0, 0
-    for line in subckt_lines(netlist, cell):
-        words = line.split()
-        if not words[0].upper().startswith("C") or net not in words[1:3]:
-            continue
-        if len(words) != 4:
-            raise CheckError(f"{netlist}: unreadable capacitor: {line}")
-        other = words[2] if words[1] == net else words[1]
-        if other not in rails:
-            raise CheckError(f"{netlist}: {words[0]} joins {net} to {other}, not to a rail")
-        total += spice_number(words[3], f"{netlist}: {words[0]}")
-        found += 1
-    if not found:
-        raise CheckError(f"{netlist}: no capacitor on {net}")
-    return total
-
-
 def schematic_copy(tmp_path, old, new):
     text = SCHEMATIC.read_text()
     assert old in text
@@ -190,8 +175,7 @@ def test_missing_schematic_is_refused(tmp_path):
 
 
 def test_wiring_on_a_is_the_two_extracted_capacitors_to_the_rails():
-    assert wiring_on(EXTRACTED / "efi_ant_1.spice", "efi_ant_1", "A") == pytest.approx(1.865e-17 + 1.0208e-16,
-                                                                                       rel=1e-9)
+    assert junction.wiring(EXTRACTED / "efi_ant_1.spice") == pytest.approx(1.865e-17 + 1.0208e-16, rel=1e-9)
 
 
 @pytest.mark.parametrize("lines, words", [
@@ -207,10 +191,10 @@ def test_wiring_that_cannot_be_read_as_a_to_a_rail_is_refused(tmp_path, lines, w
     path.write_text("\n".join([".subckt efi_ant_1 A VDD VSS", "X0 VSS A dantenna l=0.815u w=0.75u", *lines,
                                ".ends efi_ant_1"]) + "\n")
     if words is None:
-        assert wiring_on(path, "efi_ant_1", "A") == pytest.approx(1e-17, rel=1e-9)
+        assert junction.wiring(path) == pytest.approx(1e-17, rel=1e-9)
     else:
-        with pytest.raises(CheckError, match=words):
-            wiring_on(path, "efi_ant_1", "A")
+        with pytest.raises(junction.JunctionError, match=words):
+            junction.wiring(path)
 
 
 # the kit's dantenna
@@ -466,14 +450,18 @@ def test_hand_current_takes_a_bias_just_past_3_nvt():
 
 # capacitance of A
 
+def wiring_on_a():
+    return junction.wiring(EXTRACTED / "efi_ant_1.spice")
+
+
 def hand_cap_ff(celsius=None):
     """fF of A: the dantenna's junction, by hand at tnom or followed to the temperature given, and the wiring."""
     w, l = schematic_sides()
     if celsius is None:
-        junction = junction_by_hand(kit_diodes(), w, l)
+        farads = junction_by_hand(kit_diodes(), w, l)
     else:
-        junction = sum(junction_farads(values, area, celsius) for _, values, area in dantenna(kit_diodes(), w, l))
-    return (junction + wiring_on(EXTRACTED / "efi_ant_1.spice", "efi_ant_1", "A")) * 1e15
+        farads = sum(junction_farads(values, area, celsius) for _, values, area in dantenna(kit_diodes(), w, l))
+    return (farads + wiring_on_a()) * 1e15
 
 
 def test_capacitance_by_hand_is_the_bench_figure(bench_figures):
@@ -498,10 +486,149 @@ def test_temperature_shift_of_the_capacitance_is_ngspice_s_sense():
     assert 1.09 < junction_farads(values, area, 125.0) / nominal < 1.10
 
 
+def spec_row(name):
+    rows = [row for row in read_toml(CONFIG).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1:
+        raise CheckError(f"{CONFIG}: {len(rows)} spec rows named {name}")
+    return rows[0]
+
+
 def test_hand_capacitance_of_the_kit_s_0_78_um_junction_is_the_specified_0_627_ff():
-    rows = [row for row in read_toml(CONFIG).get("spec", []) if row.get("name") == "antenna_cap"]
-    assert len(rows) == 1 and rows[0]["min"] == 0.627
-    assert round(junction_by_hand(kit_diodes(), 0.78, 0.78) * 1e15, 3) == rows[0]["min"]
+    for name in ("antenna_junction", "antenna_cap"):
+        assert spec_row(name)["min"] == 0.627
+    assert round(junction_by_hand(kit_diodes(), 0.78, 0.78) * 1e15, 3) == spec_row("antenna_junction")["min"]
+
+
+# the junction alone, A's capacitance less its wiring
+
+def header_file(folder, corner):
+    """A corner header in the form that sign-off hands a command bench."""
+    path = Path(folder) / "header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([*spice.header(corner, []), f".lib cornerDIO.lib dio_{corner.process}",
+                                 f".param vdd={corner.vdd:g}"]) + "\n")
+    return path
+
+
+def measured_junction(folder, corner, netlist=EXTRACTED / "efi_ant_1.spice"):
+    return junction.measure(header_file(folder, corner), netlist, corner.vdd, Path(folder) / "junction")
+
+
+def netlist_copy(tmp_path, old, new, name="efi_ant_1"):
+    text = (EXTRACTED / f"{name}.spice").read_text()
+    assert old in text
+    folder = tmp_path / "extracted"
+    folder.mkdir(exist_ok=True)
+    path = folder / f"{name}.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.fixture(scope="module")
+def junction_figures(tmp_path_factory):
+    work = tmp_path_factory.mktemp("junction")
+    return {name: measured_junction(work / name, corner) for name, corner in CORNERS.items()}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_junction_command_takes_the_wiring_out_of_the_bench_capacitance(bench_figures, junction_figures, corner):
+    figures = junction_figures[corner]
+    assert agrees(figures["cap_ff"], bench_figures[corner]["ant_cap_ff"], 0.001)
+    assert figures["wiring_ff"] == pytest.approx(wiring_on_a() * 1e15, rel=1e-9)
+    assert figures["junction_ff"] == pytest.approx(figures["cap_ff"] - figures["wiring_ff"], rel=1e-9)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_junction_by_hand_is_the_command_figure(junction_figures, corner):
+    w, l = schematic_sides()
+    hand = sum(junction_farads(values, area, CORNERS[corner].temp)
+               for _, values, area in dantenna(kit_diodes(), w, l)) * 1e15
+    command = junction_figures[corner]["junction_ff"]
+    assert agrees(command, hand, 0.001), f"{hand:.5g} fF by hand, {command:.5g} fF from the command at {corner}"
+
+
+def test_drawn_junction_meets_the_row_at_both_corners(junction_figures):
+    for figures in junction_figures.values():
+        assert figures["junction_ff"] >= spec_row("antenna_junction")["min"]
+
+
+def test_a_junction_of_80_percent_of_the_kit_s_area_fails_the_junction_row_and_passes_the_whole():
+    # 0.75 by 0.65 um is 0.4875 um2, 80 % of the kit's 0.6084 um2; the wiring on A hides the loss in the whole
+    limit = spec_row("antenna_junction")["min"]
+    small = junction_by_hand(kit_diodes(), 0.75, 0.65) * 1e15
+    whole = small + wiring_on_a() * 1e15
+    assert round(0.75 * 0.65 / 0.6084, 2) == 0.80
+    assert small < 0.85 * limit
+    assert whole > spec_row("antenna_cap")["min"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_a_netlist_with_a_0_75_by_0_65_um_junction_fails_the_junction_row(tmp_path, corner):
+    netlist = netlist_copy(tmp_path, "l=0.815u w=0.75u", "l=0.65u w=0.75u")
+    figures = measured_junction(tmp_path / corner, CORNERS[corner], netlist)
+    assert figures["junction_ff"] < spec_row("antenna_junction")["min"]
+    assert figures["cap_ff"] > spec_row("antenna_cap")["min"]
+    assert figures["junction_ff"] == pytest.approx({"tt": 0.5069, "ss": 0.5529}[corner], abs=1e-4)
+
+
+def command_environment(tmp_path, **changes):
+    corner = CORNERS["tt"]
+    folder = tmp_path / "run"
+    environment = {"SIGNOFF_HEADER": str(header_file(folder, corner)),
+                   "SIGNOFF_NETLIST": str(EXTRACTED / "efi_ant_1.spice"), "SIGNOFF_DIR": str(folder),
+                   "SIGNOFF_VDD": f"{corner.vdd:g}"}
+    environment.update(changes)
+    return {key: value for key, value in environment.items() if value is not None}
+
+
+def test_junction_command_prints_its_three_figures(tmp_path, capsys):
+    assert junction.main(command_environment(tmp_path)) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in printed] == ["cap_ff", "wiring_ff", "junction_ff"]
+    assert (tmp_path / "run" / "header.spice").is_file()
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"SIGNOFF_NETLIST": None}, "SIGNOFF_NETLIST not set"),
+    ({"SIGNOFF_VDD": "1.2x"}, "SIGNOFF_VDD is not a number"),
+    ({"SIGNOFF_NETLIST": "/nonexistent/cells.spice"}, "missing"),
+    ({"SIGNOFF_HEADER": "/nonexistent/header.spice"}, "run/junction"),
+])
+def test_junction_command_fails_without_its_inputs(tmp_path, capsys, changes, words):
+    assert junction.main(command_environment(tmp_path, **changes)) == 1
+    captured = capsys.readouterr()
+    assert not captured.out and words in captured.err
+
+
+def test_junction_command_fails_on_a_netlist_that_ngspice_refuses(tmp_path, capsys):
+    netlist = netlist_copy(tmp_path, "X0 VSS A dantenna", "X0 VSS A dantennax")
+    assert junction.main(command_environment(tmp_path, SIGNOFF_NETLIST=str(netlist))) == 1
+    assert "run/junction" in capsys.readouterr().err
+
+
+def test_junction_command_refuses_another_port_order(tmp_path):
+    netlist = netlist_copy(tmp_path, ".subckt efi_ant_1 A VDD VSS", ".subckt efi_ant_1 VDD A VSS")
+    with pytest.raises(spice.SimulationError, match="not A VDD VSS"):
+        junction.deck(tmp_path / "header.spice", netlist, 1.2)
+
+
+# reverse current against the kit's
+
+def test_drawn_cell_draws_the_kit_s_reverse_current(bench_figures):
+    limit = spec_row("antenna_reverse_ratio")["max"]
+    for figures in bench_figures.values():
+        assert figures["ant_reverse_ratio"] == pytest.approx(figures["ant_high_pa"] / figures["kit_high_pa"], rel=1e-5)
+        assert figures["ant_reverse_ratio"] <= limit
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_a_minimum_off_nmos_from_a_to_vss_fails_the_reverse_ratio(tmp_path, corner):
+    netlist = netlist_copy(tmp_path, "X0 VSS A dantenna l=0.815u w=0.75u",
+                           "X0 VSS A dantenna l=0.815u w=0.75u\nXleak A VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u")
+    (tmp_path / "extracted" / "sg13g2_antennanp.spice").write_text((EXTRACTED / "sg13g2_antennanp.spice").read_text())
+    figures = run_bench(CORNERS[corner], tmp_path / corner, extracted=netlist.parent)
+    assert figures["ant_reverse_ratio"] > spec_row("antenna_reverse_ratio")["max"]
+    assert figures["ant_reverse_ratio"] == pytest.approx({"tt": 1.0365, "ss": 1.0338}[corner], abs=1e-4)
 
 
 # reverse current with A high
@@ -767,16 +894,28 @@ def test_garbled_liberty_capacitance_is_refused(tmp_path, changes, words):
 
 # the kit's antenna cell
 
-def test_kit_antennanp_liberty_leakage_is_only_the_gmin_current_of_three_diodes(bench_figures):
+# the kit's Liberty figure may lie this share from three diodes' default gmin current; at ss it is 1.8 % above
+KIT_GMIN_SHARE = 0.02
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_kit_antennanp_liberty_leakage_is_within_2_percent_of_the_gmin_current_of_three_diodes(bench_figures, corner):
     # with A high the dantenna's three diodes are reverse biased and with A low the dpantenna's, each by
     # VDD; the kit's figure is gmin across three diodes, where its own model gives 85 pA through the dantenna
-    tt = CORNERS["tt"]
-    states = leakage_states(kit_liberty(), "sg13g2_antennanp")
-    gmin_pw = 3 * DEFAULT_GMIN * tt.vdd ** 2 * 1e12
+    vdd = CORNERS[corner].vdd
+    states = leakage_states(kit_liberty(corner), "sg13g2_antennanp")
+    gmin_pw = 3 * DEFAULT_GMIN * vdd ** 2 * 1e12
     for when, pw in states.items():
-        assert agrees(pw, gmin_pw, 0.001), f"{when}: {pw:.6g} pW, 3 gmin VDD^2 {gmin_pw:.6g} pW"
-    assert bench_figures["tt"]["kit_high_pa"] * tt.vdd > 20 * states["A"]
-    assert bench_figures["tt"]["ant_high_pw"] > 20 * states["A"]
+        assert agrees(pw, gmin_pw, KIT_GMIN_SHARE), f"{when}: {pw:.6g} pW, 3 gmin VDD^2 {gmin_pw:.6g} pW"
+    assert bench_figures[corner]["kit_high_pa"] * vdd > 20 * states["A"]
+    assert bench_figures[corner]["ant_high_pw"] > 20 * states["A"]
+
+
+def test_kit_antennanp_liberty_leakage_lies_1_8_percent_above_the_gmin_current_at_ss():
+    tt, ss = (leakage_states(kit_liberty(corner), "sg13g2_antennanp")["A"] for corner in ("tt", "ss"))
+    assert agrees(tt, 3 * DEFAULT_GMIN * 1.2 ** 2 * 1e12, 0.001)
+    assert round(100 * (ss / (3 * DEFAULT_GMIN * 1.08 ** 2 * 1e12) - 1), 1) == 1.8
+    assert not agrees(ss, 3 * DEFAULT_GMIN * 1.08 ** 2 * 1e12, 0.01)
 
 
 # the gmin line

@@ -415,6 +415,18 @@ def test_capacitance_diodes_carry_most_of_the_nwell_current():
     assert junctions == pytest.approx(4.052e-18 * 0.96 * 2.42 + (4.052e-18 + 17.26e-18) * 2 * (0.96 + 2.42), rel=1e-4)
 
 
+def test_capacitance_diodes_carry_87_8_percent_of_the_nwell_current_at_25_c(tmp_path):
+    width, height = fill_1_sides()
+    names = ["doutcaparea", "doutcapcorner", "douter", "douteredge0"]
+    diodes, total = simulated_nwell(tmp_path / "nwell", width, height, 1.2, 25.0, names)
+    share = (diodes["doutcaparea"] + diodes["doutcapcorner"]) / total
+    assert round(100 * share, 1) == 87.8, f"{100 * share:.2f} % at 25 C"
+
+    # at tnom, 27 C, the share is 86.3 %, which the 25 C figure must not be taken for
+    hand = hand_nwell(kit_diodes(), width, height, 1.2, 27.0, 1e-18)
+    assert round(100 * (hand["doutcaparea"] + hand["doutcapcorner"]) / sum(hand.values()), 1) == 86.3
+
+
 def kit_copy(tmp_path, old, new):
     text = kit_diodes().read_text()
     assert old in text
