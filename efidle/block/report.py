@@ -1,9 +1,10 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
 from efidle import rowbench, rst
-from efidle.block import CORNERS, KIT_FILL_FOLDER, WORK, BlockError, fillers, flow, standby
+from efidle.block import CORNERS, KIT_FILL_FOLDER, LIBRARIES, WORK, BlockError, fillers, flow, plan, standby
 from efidle.tech import ROOT, read_text, write_text
 
 GENERATOR = "make block-doc (python -m efidle.block.report)"
@@ -96,6 +97,80 @@ def fill_words(table):
     return words
 
 
+def antenna_row(table, corner):
+    """The item name and row of the efidle set's antenna at a corner, the one inserted instance that no tie
+    holds."""
+    found = [(item, row) for (set_name, at, item), row in table.items()
+             if set_name == "efidle" and at == corner and item not in standby.SUMMARIES and not row.state]
+    if len(found) != 1:
+        raise BlockError(f"the efidle set at {corner} has {len(found)} rows without a tied state, where the "
+                         f"antenna's row is expected alone")
+    return found[0]
+
+
+def antenna_cells(table, libraries=LIBRARIES):
+    """{corner: {name: plan.Cell}} of the efidle antenna's master, read from that corner's Liberty file."""
+    return {corner: plan.read_cells(libraries[corner], [antenna_row(table, corner)[1].master])
+            for corner in CORNERS}
+
+
+def _charged(row, what):
+    if not math.isfinite(row.leakage_pw) or row.leakage_pw <= 0:
+        raise BlockError(f"{what} is charged {row.leakage_pw} pW, where a positive figure is expected")
+    return row.leakage_pw
+
+
+def antenna_share_words(table, cells):
+    """What OpenSTA charged the efidle antenna as a share of its Liberty leakage with its input high, by corner.
+
+    cells: {corner: {name: plan.Cell}}, read by the project's own Liberty reader."""
+    shares, master, pin = [], None, None
+    for corner in CORNERS:
+        item, row = antenna_row(table, corner)
+        if row.master not in cells[corner]:
+            raise BlockError(f"no Liberty cell {row.master} at {corner}")
+        cell = cells[corner][row.master]
+        if len(cell.inputs) != 1:
+            raise BlockError(f"{cell.name} at {corner} has {len(cell.inputs)} inputs, where an antenna cell has one")
+        high = standby.state_leakage(cell, "1")
+        if not math.isfinite(high) or high <= 0:
+            raise BlockError(f"{cell.name} at {corner} leaks {high} pW with {cell.inputs[0]} high by its Liberty "
+                             f"file, where a positive figure is expected")
+        shares.append((corner, f"{_charged(row, f'{item} at {corner}') / high:.2f}"))
+        master, pin = row.master, cell.inputs[0]
+    if len({share for _, share in shares}) == 1:
+        places = rst.joined(f"at {corner}" for corner, _ in shares)
+        return f"{master} is charged {shares[0][1]} of its leakage with {pin} high {places}"
+    first, *rest = shares
+    return (f"{master} is charged " + rst.joined([f"{first[1]} of its leakage with {pin} high at {first[0]}",
+                                                   *(f"{share} at {corner}" for corner, share in rest)]))
+
+
+def antenna_saving_words(table):
+    """Whether the efidle antenna's charge above the kit's outweighs what the rest of the efidle set saves
+    against the kit's set, at each corner."""
+    excesses, savings, over, under = [], [], [], []
+    for corner in CORNERS:
+        item, mine = antenna_row(table, corner)
+        mine_pw = _charged(mine, f"{item} of the efidle set at {corner}")
+        theirs_pw = _charged(table_row(table, "kit", corner, item), f"{item} of the kit set at {corner}")
+        excess = mine_pw - theirs_pw
+        saving = (total(table, "kit", corner, standby.SPARES) - theirs_pw) - \
+            (total(table, "efidle", corner, standby.SPARES) - mine_pw)
+        excesses.append(f"{_pw(abs(excess))} pW {'more' if excess >= 0 else 'less'} at {corner}")
+        verb = "saves" if saving >= 0 else "costs"
+        said = savings and savings[-1][0] == verb
+        savings.append((verb, f"{'' if said else verb + ' '}{_pw(abs(saving))} pW at {corner}"))
+        (over if excess > saving else under).append(f"at {corner}")
+    words = (f"Against the kit's set, the efidle antenna is charged {rst.joined(excesses)}, and the rest of the "
+             f"efidle set {rst.joined(phrase for _, phrase in savings)}.")
+    if not under:
+        return f"{words} The antenna's charge outweighs that saving {rst.joined(over)}."
+    if not over:
+        return f"{words} The antenna's charge does not outweigh that saving at any corner."
+    return f"{words} The antenna's charge outweighs that saving {rst.joined(over)} but not {rst.joined(under)}."
+
+
 def filler_value(table, fill_set, corner, item):
     return table_row(table, fill_set, corner, item, "fill set")
 
@@ -154,7 +229,8 @@ def comparison_words(table):
     return " ".join(words)
 
 
-def text(table, standby_note, figures, flow_note, filler_table, filler_note, generator=GENERATOR):
+def text(table, standby_note, figures, flow_note, filler_table, filler_note, generator=GENERATOR,
+         libraries=LIBRARIES):
     title = "Routed block counter8"
     out = [f".. generated by {generator} from the run: {standby_note}", "", "=" * len(title), title,
            "=" * len(title), ""]
@@ -266,15 +342,16 @@ def text(table, standby_note, figures, flow_note, filler_table, filler_note, gen
         tied state, read by the project's own Liberty reader, within {100 * standby.LIBERTY_SHARE:g} % at every
         corner. It fails when a placed master has no Liberty cell, because OpenSTA charges such a master
         nothing and warns of nothing.""")
-    out += rst.paragraph("""
+    out += rst.paragraph(f"""
         The antenna cell's input is the counter's input en, which nothing holds, so OpenSTA takes it at its
         default duty of 0.5. It leaves efi_ant_1's low state, whose leakage is zero, out of the share that
-        the states cover and charges the cell's mean over that share, so efi_ant_1 is charged three quarters of
-        its leakage with A high, and the block step holds it to that figure. That leakage is the reverse
-        current of the kit's dantenna model, which sg13g2_antennanp draws as well in the same bench
-        (doc/cells.rst). The kit's Liberty gives sg13g2_antennanp only the current of the simulator's default
-        gmin, so the antenna row sets efidle's cell far above the kit's, and at ss it outweighs every spare
-        that the efidle set saves.""")
+        the states cover and charges the cell's mean over that share, so
+        {antenna_share_words(table, antenna_cells(table, libraries))}, and the block step holds it to that
+        figure. That leakage is the reverse current of the kit's dantenna model, which sg13g2_antennanp draws as
+        well in the same bench (doc/cells.rst). The kit's Liberty gives sg13g2_antennanp within 2 % of the
+        current of the simulator's default gmin across three diodes, so the antenna row sets efidle's cell far
+        above the kit's.
+        {antenna_saving_words(table)}""")
 
     out += rst.heading("Fill and decap cells", "=")
     names = {fill_set: rst.joined(fillers.FILL_CELLS[fill_set]) for fill_set in fillers.FILL_SETS}
