@@ -34,6 +34,13 @@ def test_lengths_take_the_kit_form(written, kit):
     assert cdl.kit_form(cdl.length(written, "t.spice")) == kit
 
 
+@pytest.mark.parametrize("written, metres", [("0.13m", "1.3e-4"), ("0.13M", "1.3e-4"), ("0.13u", "1.3e-7"),
+                                             ("130n", "1.3e-7"), ("1.3e5p", "1.3e-7"), ("1.3e8f", "1.3e-7"),
+                                             ("1.3e-4", "1.3e-4")])
+def test_lengths_take_each_scale_factor(written, metres):
+    assert cdl.length(written, "t.spice") == Decimal(metres)
+
+
 def test_kit_sizes_read_back_in_their_own_form():
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set; this test reads the ihp-sg13g2 kit"

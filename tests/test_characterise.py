@@ -14,6 +14,7 @@ from efidle.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+EXTRACTED = ROOT / "build" / "extracted"
 TT = Corner("tt", "tt", 1.2, 25.0, "efidle_typ_1p20V_25C.lib")
 ARC_NAMES = [f"{kind}{number}" for number in (1, 2)
              for kind in ("delay", "slew", "charge", "supply", "level")]
@@ -214,6 +215,24 @@ def test_small_grid_gives_a_liberty_that_reads_back(tmp_path):
     assert rise[0][1] > rise[0][0] > 0
     assert [group.value("when") for group in cell.all("leakage_power")] == ["!A", "A"]
     assert cell.number("area") == pytest.approx(3 * 0.48 * 3.78)
+
+
+def test_written_delays_are_the_ngspice_delays_in_ns(tmp_path):
+    target, _, _ = run_small(tmp_path, EXTRACTED)
+    timing = liberty.read(target).one("cell", "efi_inv_1").one("pin", "Y").one("timing")
+    written = {kind: liberty.table(timing.one(kind))[2][1][1] for kind in ("cell_rise", "cell_fall")}
+
+    # the slowest point of the small grid, 2.5074 ns into 0.3 pF, on a deck of the test's own
+    ramp = 2.5074 / 0.6
+    deck = ["* efi_inv_1 alone", *spice.header(TT, [EXTRACTED / "efi_inv_1.spice"]),
+            "vVDD VDD 0 1.2", "vVSS VSS 0 0", "xdut A Y VDD VSS efi_inv_1",
+            f"vA A 0 pwl(0 0 1n 0 {1 + ramp:.6g}n 1.2 40n 1.2 {40 + ramp:.6g}n 0)", "cload Y 0 0.3p",
+            ".tran 0.01n 80n",
+            *spice.control(["meas tran cell_fall trig v(A) val=0.6 rise=1 targ v(Y) val=0.6 fall=1",
+                            "meas tran cell_rise trig v(A) val=0.6 fall=1 targ v(Y) val=0.6 rise=1"],
+                           ["cell_rise", "cell_fall"])]
+    measured = spice.run(tmp_path / "alone", deck, ["cell_rise", "cell_fall"])
+    assert written == {kind: pytest.approx(value * 1e9, rel=0.01) for kind, value in measured.items()}
 
 
 def test_deck_that_errors_leaves_no_liberty(tmp_path):

@@ -59,6 +59,33 @@ def test_continued_string_in_quotes_parses():
     assert cell.number("area") == 9.0
 
 
+# leakage units
+
+def test_microwatt_leakage_is_read_in_picowatt():
+    library = liberty.read(CASES / "liberty_microwatt.lib")
+    leakage = liberty.state_leakage(library.one("cell", "efi_inv_1"), liberty.leakage_scale(library), ("A",))
+    assert leakage == {"0": pytest.approx(25), "1": pytest.approx(40)}
+
+
+@pytest.mark.parametrize("unit, picowatt", [("1W", 1e12), ("1mW", 1e9), ("1uW", 1e6), ("1nW", 1e3),
+                                            ("1pW", 1), ("1fW", 1e-3), ("10nW", 1e4), ("0.1uW", 1e5)])
+def test_each_leakage_unit_is_scaled_to_picowatt(unit, picowatt):
+    text = (CASES / "liberty_microwatt.lib").read_text().replace('"1uW"', f'"{unit}"')
+    assert liberty.leakage_scale(liberty.parse(text, "unit")) == pytest.approx(picowatt, rel=1e-12)
+
+
+@pytest.mark.parametrize("line, words", [
+    ('leakage_power_unit : "1kW";', "leakage_power_unit '1kW' is not a unit of power"),
+    ('leakage_power_unit : "uW";', "leakage_power_unit 'uW' is not a unit of power"),
+    ('leakage_power_unit : "1pJ";', "leakage_power_unit '1pJ' is not a unit of power"),
+    ("", "no attribute leakage_power_unit"),
+])
+def test_garbled_or_missing_leakage_unit_is_refused(line, words):
+    text = (CASES / "liberty_microwatt.lib").read_text().replace('leakage_power_unit : "1uW";', line)
+    with pytest.raises(LibertyError, match=words):
+        liberty.leakage_scale(liberty.parse(text, "unit"))
+
+
 # groups and attributes
 
 def test_group_lookups():
