@@ -29,7 +29,9 @@ ngspice with the kit's compiled models, OpenROAD-flow-scripts under
 which judges DRC, abutment, LVS, extraction, LEF, originality, the Liberty and
 Verilog views against fresh simulations, the project's own benches, and the
 committed views. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in signoff/pending, which CI prints after every run. The
+failed is listed in signoff/pending, which CI prints after every run. A unit
+test that is expected to fail is an xfail whose reason begins with the key of
+its row in signoff/pending, and tests/test_pending.py refuses any other. The
 Python packages are installed into build/venv from requirements.txt.
 
 ## Use
@@ -78,12 +80,12 @@ fails or sign-off says FAIL or ERROR.
 | folder | holds |
 |---|---|
 | cells/NAME/ | the schematic NAME.spice, layout.py (device order and sizes) and the Verilog template NAME.v.in |
-| efidle/ | the Python package: netlist reader, primitives, placer, router, fill and decap drawing, LEF writer, layout driver, characteriser, standby-power measurement, the bench of a cell between the rails, leakage study with its report and datasheet writers, decap study, L sweep, Liberty reader and writer, the Verilog and CDL writers, and the block's spare plan, flow driver and standby report |
+| efidle/ | the Python package: netlist reader, primitives, placer, router, fill and decap drawing, LEF writer, layout driver, characteriser, standby-power measurement, the bench of a cell between the rails, the junction command of the antenna bench, leakage study with its report and datasheet writers, decap study, L sweep, Liberty reader and writer, the Verilog and CDL writers, and the block's spare plan, flow driver and standby report |
 | tech/ | the rule table and cell template, generated from the kit by the scripts beside them, and the layer table |
 | lef/, lib/, verilog/, cdl/ | committed LEF, Liberty, Verilog and CDL views |
 | block/ | the spare-insertion and standby scripts for OpenROAD, and counter8's RTL, SDC and config.mk |
 | signoff/ | the sign-off configuration and the pending list |
-| benches/ | the tie cells' DC and supply-ramp benches, the leakage tail bench, and the decap and fill benches, which sign-off runs on the extracted cells through its [[spec]] rows |
+| benches/ | the tie cells' DC and supply-ramp benches, the leakage tail bench, and the decap, fill and antenna benches, which sign-off runs on the extracted cells through its [[spec]] rows |
 | tests/ | unit tests, with inputs written here in tests/cases and the planted faults in tests/faults |
 | reports/ | the L sweep's table of every pair and the leakage study's tables and report, generated |
 | doc/ | cell descriptions, characterisation, the L sweep report, the leakage study, the datasheet and the design review |
