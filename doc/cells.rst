@@ -375,7 +375,9 @@ instead. The Liberty figures come from efidle.rowbench with the same
 settings. Sign-off runs the bench at
 tt and ss on the extracted netlists, and its limits are the ``[[spec]]`` rows
 in signoff/efidle.toml. The table gives the figures of ``signoff run
-signoff/efidle.toml`` in the .ci/run of commit f8d2dee.
+signoff/efidle.toml`` in the .ci/run of commit f8d2dee. The junction, wiring
+and reverse-current ratio rows come from the same command in the .ci/run of
+commit ab7e179.
 
 .. list-table::
    :header-rows: 1
@@ -386,6 +388,12 @@ signoff/efidle.toml`` in the .ci/run of commit f8d2dee.
    * - efi_ant_1 capacitance of A at 0 V (fF)
      - 0.749
      - 0.807
+   * - efi_ant_1 junction capacitance at 0 V, wiring taken out (fF)
+     - 0.629
+     - 0.686
+   * - efi_ant_1 extracted wiring from A to the rails (fF)
+     - 0.121
+     - 0.121
    * - sg13g2_antennanp capacitance of A at 0 V (fF)
      - 1.900
      - 2.001
@@ -395,6 +403,9 @@ signoff/efidle.toml`` in the .ci/run of commit f8d2dee.
    * - sg13g2_antennanp current into A, A at VDD (pA)
      - 84.98
      - 677.1
+   * - efi_ant_1 current into A, A at VDD, over the kit cell's
+     - 1.000
+     - 1.000
    * - efi_ant_1 standby power, A high (pW)
      - 102.0
      - 731.2
@@ -475,10 +486,30 @@ pending list, signoff/pending, until it is built.
      - Function
      - Description
    * - efi_spare_c
-     - Y = !(A & B), YN = A & B
-     - The NAND2 of least standby power and an efi_inv_1, with efidle tie cells
-       of the least-leakage polarity. The tie outputs are brought out as pins of
-       their own and A and B are left undriven inside the cell. The
-       spare-insertion netlist joins them in block routing, so that an ECO can
-       take the gate into use by a routing change alone. Standby power is
-       measured with them joined.
+     - Y = !(A & B), Y2 = !A2
+     - The NAND2 that the datasheet ranks first, an independent inverter at
+       its device sizes, one efi_tielo_1 (L_LO) and one efi_tiehi_1 (L_HI).
+       A, B and A2 are left undriven inside the cell, and the spare-insertion
+       netlist joins each to a tie pin in block routing, so that an ECO takes
+       a gate into use by a routing change alone.
+   * - efi_nand3_min
+     - Y = !(A & B & C)
+     - Every device 0.15/0.13 um, three NMOS in series through n1 and n2,
+       each drawn as contacted diffusion with a Metal1 pad.
+   * - efi_nor2_min
+     - Y = !(A | B)
+     - Every device 0.15/0.13 um, two PMOS in series through p1, drawn as
+       contacted diffusion with a Metal1 pad.
+   * - efi_eco_base
+     - none
+     - Two NMOS and two PMOS at 0.15/0.13 um with split gates, every NMOS
+       terminal on VSS and every PMOS terminal on VDD, so that no device is
+       biased.
+   * - efi_eco_inv, efi_eco_nand2, efi_eco_nor2, efi_eco_tiehi, efi_eco_tielo
+     - inverter, NAND2, NOR2, tie high, tie low
+     - Personalisations of efi_eco_base that change Metal1 alone.
+   * - efi_decaphv_8
+     - none
+     - A thick-oxide decap, hv PMOS and NMOS under one ThickGateOx shape kept
+       0.43 um from every cell edge, for blocks whose standby power matters
+       more than their decap.

@@ -510,7 +510,8 @@ withdrew the stack-gated spare at the same time (RS10).
        bench.
      - test_a_minimum_off_nmos_from_a_to_vss_fails_the_reverse_ratio adds a
        0.15/0.13 um off NMOS to a copy of the extracted netlist, which gives
-       1.0365 at tt and 1.0338 at ss. The drawn cell gives 1.000
+       1.0365 at tt and 1.0338 at ss. The drawn cell gives 1.000 in the
+       .ci/run of commit ab7e179
        (test_drawn_cell_draws_the_kit_s_reverse_current).
    * - RS3
      - antenna_cap held A's capacitance, 0.12 fF of it wiring, to the kit
@@ -524,7 +525,8 @@ withdrew the stack-gated spare at the same time (RS10).
        test_a_netlist_with_a_0_75_by_0_65_um_junction_fails_the_junction_row
        runs the command on such a netlist, 0.507 fF at tt and 0.553 fF at ss.
        test_junction_by_hand_is_the_command_figure holds the drawn junction
-       to its hand value within 0.1 %.
+       to its hand value within 0.1 %, and the .ci/run of commit ab7e179
+       gives it 0.629 fF at tt and 0.686 fF at ss.
    * - RS4
      - Two sentences of the block document, the antenna's share of its
        A-high leakage and its weight against the set's saving at ss, were
