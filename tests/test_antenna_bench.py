@@ -8,7 +8,7 @@ from efidle import junction, liberty, rowbench, spice
 from efidle.corners import read_corners
 from efidle.liberty import LibertyError
 from efidle.tech import read_toml
-from test_row_benches import (BOLTZMANN, CELSIUS, CHARGE, PAIR, SUFFIXES, CheckError, agrees, evaluate, kit_diodes,
+from test_row_benches import (BOLTZMANN, CELSIUS, CHARGE, PAIR, CheckError, agrees, evaluate, kit_diodes,
                               kit_copy, reverse_current, subckt_lines)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,15 +43,11 @@ def kit_liberty(corner="tt"):
 
 # spice numbers
 
-NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", re.I)
-
-
 def spice_number(text, where):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise CheckError(f"{where}: {text!r} is not a number")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return junction.spice_value(text, where)
+    except junction.JunctionError as error:
+        raise CheckError(str(error)) from None
 
 
 # bench runs

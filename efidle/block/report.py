@@ -150,6 +150,7 @@ def antenna_saving_words(table):
     """Whether the efidle antenna's charge above the kit's outweighs what the rest of the efidle set saves
     against the kit's set, at each corner."""
     excesses, savings, over, under = [], [], [], []
+    previous = None
     for corner in CORNERS:
         item, mine = antenna_row(table, corner)
         mine_pw = _charged(mine, f"{item} of the efidle set at {corner}")
@@ -158,12 +159,14 @@ def antenna_saving_words(table):
         saving = (total(table, "kit", corner, standby.SPARES) - theirs_pw) - \
             (total(table, "efidle", corner, standby.SPARES) - mine_pw)
         excesses.append(f"{_pw(abs(excess))} pW {'more' if excess >= 0 else 'less'} at {corner}")
+
+        # the verb is written again only where it changes
         verb = "saves" if saving >= 0 else "costs"
-        said = savings and savings[-1][0] == verb
-        savings.append((verb, f"{'' if said else verb + ' '}{_pw(abs(saving))} pW at {corner}"))
+        savings.append(f"{'' if verb == previous else verb + ' '}{_pw(abs(saving))} pW at {corner}")
+        previous = verb
         (over if excess > saving else under).append(f"at {corner}")
     words = (f"Against the kit's set, the efidle antenna is charged {rst.joined(excesses)}, and the rest of the "
-             f"efidle set {rst.joined(phrase for _, phrase in savings)}.")
+             f"efidle set {rst.joined(savings)}.")
     if not under:
         return f"{words} The antenna's charge outweighs that saving {rst.joined(over)}."
     if not over:
