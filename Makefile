@@ -8,7 +8,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: all lib venv layout extract characterise verilog cdl views lsweep study leakage-temps datasheet report-test \
+.PHONY: all lib venv layout extract characterise verilog cdl views lsweep spare-inverter study leakage-temps datasheet report-test \
 	decap-study block block-doc tech test unit signoff clean
 
 all: lib
@@ -25,7 +25,7 @@ venv:
 layout: venv
 	$(RUN) -m efidle.layout --out build $(CELLS)
 
-KIT_CELLS := sg13g2_nand2_1 sg13g2_nand2_2 sg13g2_decap_4 sg13g2_decap_8 sg13g2_antennanp
+KIT_CELLS := sg13g2_nand2_1 sg13g2_nand2_2 sg13g2_inv_1 sg13g2_tiehi sg13g2_tielo sg13g2_decap_4 sg13g2_decap_8 sg13g2_antennanp
 STUDY := $(RUN) -m efidle.study
 
 extract: layout
@@ -52,6 +52,10 @@ views: lib
 # the L sweep rewrites efi_nand2_lng's schematic and its report; it is neither part of make nor of CI
 lsweep: venv
 	$(RUN) -m efidle.lsweep
+
+# the measured pick of efi_spare_c's inverter, cells/efi_spare_c/inverter.toml and its report; not part of make or CI
+spare-inverter: venv
+	$(RUN) -m efidle.spareinverter
 
 # the leakage study at the sign-off corners, with the committed temperature runs joined for the report
 STUDY_CI := $(STUDY) --corner tt --corner ss --with reports/leakage_temps.csv --table build/study/leakage.csv \

@@ -52,13 +52,17 @@ Runs
 Each arc is simulated at every grid point in a transient of its own. The input
 rises, is held, and falls, with a capacitor to ground on the output as the
 load, so one run gives both output edges. Each half of the run lasts the input
-ramp plus 1 ns plus 100 ns for each pF of load. By the end of each half the
-output must be within 1 % of the supply from its rail, or the run fails.
+ramp plus 1 ns plus 300 ns for each pF of load. By the end of each half the
+output must be within 1 % of the supply from its rail, or the run fails. The
+load term is set by the inverter of efi_spare_c, two 0.15 um PMOS in series,
+whose output stopped 5 % short of the supply at ss with 100 ns for each pF.
 
 The side inputs of an arc are held in every state that lets the pin switch the
 output. At each grid point the state of greatest delay is written, with its own
 slew and energy. For a NAND2 input that state is the other input high, the only
-one in which the output follows the pin.
+one in which the output follows the pin. Inputs that the output does not depend
+on are held low, so the NAND2 of efi_spare_c is characterised with A2 low and
+its inverter with A and B low.
 
 Leakage is taken from one operating point for each input state, as described
 under Standby power.

@@ -52,13 +52,22 @@ class Logic:
     def states(self):
         return states(self.inputs)
 
+    def support(self, output):
+        """The inputs that the output depends on, in port order."""
+        return tuple(pin for pin in self.inputs
+                     if any(self.evaluate(state)[output] != self.evaluate({**state, pin: True})[output]
+                            for state in self.states() if not state[pin]))
+
     def arcs(self, output):
-        """(pin, sense, side states) for each input that the output depends on."""
+        """(pin, sense, side states) for each input that the output depends on. Inputs that the output does
+        not depend on are held low in every side state, so that a gate beside another in one cell is not
+        characterised once for each state of its neighbour."""
         found = []
+        support = self.support(output)
         for pin in self.inputs:
             sides, senses = [], set()
             for state in self.states():
-                if state[pin]:
+                if state[pin] or any(state[net] for net in self.inputs if net not in support):
                     continue
                 low = self.evaluate(state)[output]
                 high = self.evaluate({**state, pin: True})[output]

@@ -7,12 +7,12 @@ import gdstk
 
 from efidle import lef, placer, rowbench, rowcells, router
 from efidle.netlist import NetlistError, read_ports
-from efidle.placer import RAILS, Cell, Mos
+from efidle.placer import BREAK, RAILS, Cell, Mos
 from efidle.primitives import LayoutError
 from efidle.router import RouteError
 from efidle.tech import ROOT, TechError, load_layers, load_rules, load_template, write_atomic
 
-__all__ = ["Antenna", "Cell", "Decap", "Fill", "Mos", "build", "least_sites"]
+__all__ = ["BREAK", "Antenna", "Cell", "Decap", "Fill", "Mos", "build", "least_sites"]
 
 Antenna, Decap, Fill = rowcells.Antenna, rowcells.Decap, rowcells.Fill
 

@@ -83,3 +83,15 @@ def test_net_driven_twice_is_refused():
     path = CASES / "function_driven_twice.v.in"
     with pytest.raises(FunctionError, match=re.escape(str(path))):
         function.read(path, "efi_inv_1")
+
+
+def test_cluster_arcs_hold_the_other_gate_low():
+    logic = template("efi_spare_c")
+    assert logic.support("Y") == ("A", "B")
+    assert logic.support("Y2") == ("A2",)
+    assert logic.support("L_HI") == ()
+    assert logic.arcs("Y") == [("A", "negative_unate", [{"B": True, "A2": False}]),
+                               ("B", "negative_unate", [{"A": True, "A2": False}])]
+    assert logic.arcs("Y2") == [("A2", "negative_unate", [{"A": False, "B": False}])]
+    assert logic.expression("Y") == "!(A&B)"
+    assert logic.expression("L_LO") == "0"

@@ -155,3 +155,65 @@ def test_tie_routes_its_inner_net_and_output_each_in_one_piece(name, output):
         for box in routing.nets[net]:
             metal.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
         assert metal.merged().count() == 1, net
+
+
+# diffusion breaks
+
+SPARE = load_cell(ROOT / "cells" / "efi_spare_c")
+
+
+def test_columns_across_a_break_keep_the_break_pitch():
+    xs = diffusion_columns(placer.place(SPARE, RULES, TEMPLATE))
+    assert placer.break_pitch(RULES) == 510
+    assert [b - a for a, b in zip(xs, xs[1:])] == [570, 570, 510, 570, 570, 510, 570, 510, 570]
+
+
+def test_break_pitch_keeps_activ_apart():
+    placement = placer.place(SPARE, RULES, TEMPLATE)
+    ties = (TEMPLATE.ptap_activ_bottom, TEMPLATE.ntap_activ_bottom)
+    region = db.Region()
+    for box in placement.drawing.on("Activ"):
+        if box.y0 not in ties:
+            region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    assert region.merged().space_check(RULES["Act.b"]).is_empty()
+    assert not region.merged().space_check(RULES["Act.b"] + 1).is_empty()
+
+
+def test_break_in_one_row_alone_is_refused():
+    nmos = ["Y", Mos("NA", "A", w=0.15), "VSS", placer.BREAK, "Y2", Mos("NB", "B", w=0.15), "VSS"]
+    pmos = ["Y", Mos("PA", "A", w=0.15), "VDD", Mos("PB", "B", w=0.15), "Y2"]
+    with pytest.raises(LayoutError, match="breaks after the same gate columns"):
+        placer.place(dataclasses.replace(SPARE, sites=6, nmos=nmos, pmos=pmos), RULES, TEMPLATE)
+
+
+@pytest.mark.parametrize("row", [
+    ["Y", placer.BREAK, "VSS", Mos("NA", "A", w=0.15), "Y"],
+    ["Y", Mos("NA", "A", w=0.15), "VSS", placer.BREAK, "Y"],
+    ["Y", Mos("NA", "A", w=0.15), "VSS", placer.BREAK, "Y", placer.BREAK, "Y", Mos("NB", "B", w=0.15), "VSS"],
+])
+def test_break_without_a_device_on_each_side_is_refused(row):
+    with pytest.raises(LayoutError, match="break"):
+        placer.place(dataclasses.replace(SPARE, nmos=row), RULES, TEMPLATE)
+
+
+def test_one_pad_serves_a_run_of_columns_of_one_gate():
+    placement = placer.place(SPARE, RULES, TEMPLATE)
+    pads = [t for t in placement.terminals if t.kind == "gate" and t.net == "A2"]
+    assert len(pads) == 1
+    inner = [t.net for t in placement.terminals if t.kind != "gate" and t.column == pads[0].column]
+    assert sorted(inner) == ["n2", "p2"]
+
+
+def test_pad_between_gates_of_two_nets_is_refused():
+    nmos = ["Y", Mos("NA", "A", w=0.15), "n1", Mos("NB", "B", w=0.15), "VSS", Mos("NC", "C", w=0.15), "Z"]
+    pmos = ["VDD", Mos("PA", "A", w=0.15), "Y", Mos("PB", "B", w=0.15), "VDD", Mos("PC", "C", w=0.15), "Z"]
+    cell = dataclasses.replace(SPARE, sites=8, nmos=nmos, pmos=pmos, low=("n1",), probes=())
+    with pytest.raises(LayoutError, match="gate B of NB has no free column"):
+        placer.place(cell, RULES, TEMPLATE)
+
+
+def test_spare_cluster_takes_two_sites_fewer_than_its_parts():
+    parts = [load_cell(ROOT / "cells" / name).sites for name in ("efi_nand2_min", "efi_tielo_1", "efi_tiehi_1")]
+    inverter_alone = least_sites(SPARE.nmos[6:11], SPARE.pmos[6:11])
+    assert SPARE.sites == 12
+    assert sum(parts) + inverter_alone == 14

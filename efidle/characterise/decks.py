@@ -6,9 +6,11 @@ from efidle.corners import Corner
 # the input starts its first edge here, after the operating point has been held for a while
 START_NS = 0.1
 
-# time after an input ramp for the output to settle, a fixed part and a part that grows with the load
+# time after an input ramp for the output to settle, a fixed part and a part that grows with the load;
+# the load part is set by efi_spare_c's inverter, whose two series 0.15 um PMOS at ss stopped 5 % short
+# of the supply in 100 ns per pF
 SETTLE_NS = 1.0
-SETTLE_NS_PER_PF = 100.0
+SETTLE_NS_PER_PF = 300.0
 
 # largest time step, a hundredth of the input ramp and a rough output edge
 STEP_SHARE = 1 / 100
