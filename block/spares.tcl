@@ -23,7 +23,7 @@ proc spare_pins { master io_type } {
   return [lsort $pins]
 }
 
-# a record is a dict of line, kind, cell, name and its other words as terms
+# a record is a dict of line, kind, cell, name, group and its other words as terms
 proc spare_read_plan { path } {
   if { ![file isfile $path] || ![file readable $path] } {
     spare_error "$path: no spare plan"
@@ -41,27 +41,30 @@ proc spare_read_plan { path } {
       continue
     }
     lassign $words kind cell
-    set name spare_$cell
-    set named 0
+    set options [dict create as spare_$cell ties ""]
+    set given {}
     set terms {}
     foreach word [lrange $words 2 end] {
-      if { [string match as=* $word] } {
-        if { $named } {
-          spare_error "$path:$number: a second as= in '$line'"
+      if { [regexp {^(as|ties)=(.*)$} $word -> option value] } {
+        if { $option in $given } {
+          spare_error "$path:$number: a second $option= in '$line'"
         }
-        set name [string range $word 3 end]
-        set named 1
+        dict set options $option $value
+        lappend given $option
       } else {
         lappend terms $word
       }
     }
+    set name [dict get $options as]
+    set group [dict get $options ties]
     set count [llength $terms]
-    if { $kind ni {spare tie antenna} || $cell == "" || $name == "" \
-           || ($kind == "spare" && $count < 1) || ($kind == "tie" && $count != 2) \
+    if { $kind ni {spare tie antenna cluster} || $cell == "" || $name == "" \
+           || ("ties" in $given && ($kind != "spare" || $group == "")) \
+           || ($kind in {spare cluster} && $count < 1) || ($kind == "tie" && $count != 2) \
            || ($kind == "antenna" && $count != 1) } {
       spare_error "$path:$number: cannot read '$line'"
     }
-    lappend records [dict create line $number kind $kind cell $cell name $name terms $terms]
+    lappend records [dict create line $number kind $kind cell $cell name $name group $group terms $terms]
   }
   if { [llength $records] == 0 } {
     spare_error "$path: the plan names no cell"
@@ -69,10 +72,20 @@ proc spare_read_plan { path } {
   return $records
 }
 
-# every check comes before the first change, so that a refused plan leaves the block as it was
+proc spare_function { cell pin } {
+  return [[lindex [get_lib_pins */$cell/$pin] 0] function]
+}
+
+proc spare_suffix { level } {
+  return [expr { $level ? "hi" : "lo" }]
+}
+
+# every check comes before the first change, so that a refused plan leaves the block as it was; each tie
+# record's line and level is kept by name for the spares that take a group's ties
 proc spare_check { path records } {
   set block [ord::get_db_block]
   set ties {}
+  set tie_records {}
   foreach record $records {
     if { [dict get $record kind] != "tie" } {
       continue
@@ -87,14 +100,15 @@ proc spare_check { path records } {
     if { $level ni {0 1} } {
       spare_error "$where: tie level $level is neither 0 nor 1"
     }
-    set function [[lindex [get_lib_pins */$cell/$pin] 0] function]
+    set function [spare_function $cell $pin]
     if { $function != $level } {
       spare_error "$where: $cell drives $pin to '$function' in its Liberty, not $level"
     }
-    if { [dict exists $ties $level] } {
+    if { [dict exists $ties $level] && [dict get $ties $level] != [list $cell $pin] } {
       spare_error "$where: a second tie cell for level $level"
     }
     dict set ties $level [list $cell $pin]
+    dict set tie_records [dict get $record name] [list [dict get $record line] $level]
   }
 
   spare_check_supply $block $::spare_power POWER
@@ -105,15 +119,39 @@ proc spare_check { path records } {
 
   set names {}
   set nets {}
+  set group_nets {}
   foreach record $records {
     set where "$path:[dict get $record line]"
     set cell [dict get $record cell]
     set name [dict get $record name]
+    set group [dict get $record group]
     set mine [list $name]
     set my_nets {}
-    if { [dict get $record kind] == "spare" } {
-      lappend mine ${name}_tiehi ${name}_tielo
-      lappend my_nets ${name}_hi ${name}_lo
+    switch [dict get $record kind] {
+      spare {
+        if { $group == "" } {
+          lappend mine ${name}_tiehi ${name}_tielo
+          lappend my_nets ${name}_hi ${name}_lo
+        } else {
+          # a group's net is named once, by the first spare on it
+          foreach term [dict get $record terms] {
+            if { [regexp {^[^=]+=([01])$} $term -> level] } {
+              set net ${group}_[spare_suffix $level]
+              if { $net ni $group_nets && $net ni $my_nets } {
+                lappend my_nets $net
+              }
+            }
+          }
+          lappend group_nets {*}$my_nets
+        }
+      }
+      cluster {
+        foreach term [dict get $record terms] {
+          if { [regexp {^[^=]+=[01]:(\S+)$} $term -> tie] && "${name}_$tie" ni $my_nets } {
+            lappend my_nets ${name}_$tie
+          }
+        }
+      }
     }
     foreach instance $mine {
       if { $instance in $names || [$block findInst $instance] != "NULL" } {
@@ -142,8 +180,15 @@ proc spare_check { path records } {
           if { $pin in $held } {
             spare_error "$where: input $pin of $cell is held twice"
           }
-          if { ![dict exists $ties $level] } {
+          if { $group == "" && ![dict exists $ties $level] } {
             spare_error "$where: no tie cell for level $level"
+          }
+          if { $group != "" } {
+            set tie ${group}_tie[spare_suffix $level]
+            if { ![dict exists $tie_records $tie] || [lindex [dict get $tie_records $tie] 0] > [dict get $record line] \
+                   || [lindex [dict get $tie_records $tie] 1] != $level } {
+              spare_error "$where: no tie record $tie of level $level above it for $pin"
+            }
           }
           lappend held $pin
         }
@@ -152,6 +197,35 @@ proc spare_check { path records } {
         }
         if { [spare_pins $master OUTPUT] == {} } {
           spare_error "$where: $cell has no output to serve as a spare"
+        }
+      }
+      cluster {
+        set outputs [spare_pins $master OUTPUT]
+        set joined {}
+        foreach term [dict get $record terms] {
+          if { ![regexp {^([^=]+)=([01]):(\S+)$} $term -> pin level tie] } {
+            spare_error "$where: '$term' is not PIN=LEVEL:TIE with a level of 0 or 1"
+          }
+          if { $pin ni $inputs } {
+            spare_error "$where: $cell has no input $pin"
+          }
+          if { $pin in $joined } {
+            spare_error "$where: input $pin of $cell is joined twice"
+          }
+          if { $tie ni $outputs } {
+            spare_error "$where: $tie of $cell is no tie pin, because it is no output"
+          }
+          set function [spare_function $cell $tie]
+          if { $function ni {0 1} } {
+            spare_error "$where: $tie of $cell is no tie pin, because its Liberty function is '$function'"
+          }
+          if { $function != $level } {
+            spare_error "$where: $tie of $cell is the tie pin of level $function, the wrong level for $pin=$level"
+          }
+          lappend joined $pin
+        }
+        if { [lsort $joined] != $inputs } {
+          spare_error "$where: the record of $cell joins [lsort $joined], its inputs are $inputs"
         }
       }
       antenna {
@@ -224,6 +298,7 @@ proc insert_spares { path } {
   set block [ord::get_db_block]
   set ::spare_instances {}
   set ::spare_nets {}
+  set group_nets {}
 
   foreach record $records {
     set cell [dict get $record cell]
@@ -231,17 +306,40 @@ proc insert_spares { path } {
     set inst [spare_instance $block $cell $name]
     switch [dict get $record kind] {
       spare {
+        set group [dict get $record group]
         set nets {}
         foreach term [dict get $record terms] {
           regexp {^([^=]+)=([01])$} $term -> pin level
-          set suffix [expr { $level ? "hi" : "lo" }]
+          set suffix [spare_suffix $level]
+          lassign [dict get $ties $level] tie tie_pin
+          if { $group != "" } {
+            if { ![dict exists $group_nets ${group}_$suffix] } {
+              set net [spare_net $block ${group}_$suffix]
+              spare_connect [$block findInst ${group}_tie$suffix] $tie_pin $net
+              dict set group_nets ${group}_$suffix $net
+            }
+            spare_connect $inst $pin [dict get $group_nets ${group}_$suffix]
+            continue
+          }
           if { ![dict exists $nets $level] } {
-            lassign [dict get $ties $level] tie tie_pin
             set net [spare_net $block ${name}_$suffix]
             spare_connect [spare_instance $block $tie ${name}_tie$suffix] $tie_pin $net
             dict set nets $level $net
           }
           spare_connect $inst $pin [dict get $nets $level]
+        }
+      }
+      cluster {
+        # a tie pin that no input takes is left open as an ECO constant
+        set nets {}
+        foreach term [dict get $record terms] {
+          regexp {^([^=]+)=([01]):(\S+)$} $term -> pin level tie
+          if { ![dict exists $nets $tie] } {
+            set net [spare_net $block ${name}_$tie]
+            spare_connect $inst $tie $net
+            dict set nets $tie $net
+          }
+          spare_connect $inst $pin [dict get $nets $tie]
         }
       }
       antenna {

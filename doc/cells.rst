@@ -76,6 +76,12 @@ Built cells
      - D1 dantenna 0.75 by 0.815 um, anode on VSS, cathode on A
      - 2
      - 3.6288
+   * - efi_spare_c
+     - Y = !(A & B), Y2 = !A2, L_HI = 1, L_LO = 0
+     - efi_nand2_min's NAND2, an inverter of two 0.15/0.13 um devices in
+       series on each side, and the devices of efi_tielo_1 and efi_tiehi_1
+     - 12
+     - 21.773
 
 The areas are sign-off's figures CELL.area_um2 from its lvs check in
 ``signoff run signoff/efidle.toml``.
@@ -210,6 +216,206 @@ spec table of ``signoff run signoff/efidle.toml`` in the .ci/run of commit
 
 The settling time is the last time point at which the output is more than
 1 % of VDD from its rail.
+
+Spare cluster
+=============
+
+efi_spare_c is the spare cluster that a block is seeded with. It holds the
+NAND2 of efi_nand2_min, an independent inverter at the same device size, and
+the two devices of each tie cell, with one set of rails, wells and substrate
+and well ties. A, B and A2 drive gates alone. The tie outputs are pins of
+their own, and the block's spare plan joins each input to the tie pin of its
+level on the same instance in routing. An ECO then takes either gate into use
+by a routing change alone, and no ECO driver ever fights a tie's on device.
+Both ties are always drawn, so the state of each gate is the spare plan's
+choice and the cell's views do not depend on the corners that a study ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - A, B
+     - input
+     - inputs of the NAND2
+   * - A2
+     - input
+     - input of the inverter
+   * - Y
+     - output
+     - !(A & B)
+   * - Y2
+     - output
+     - !A2
+   * - L_HI
+     - output
+     - 1, from the tie-high devices
+   * - L_LO
+     - output
+     - 0, from the tie-low devices
+   * - VDD, VSS
+     - power and ground
+     - rails
+
+Layout
+------
+
+The NAND2, the inverter, the tie low and the tie high lie in that order in
+diffusion of their own. efidle.placer breaks the diffusion of both rows at the
+same places, with the contact columns on either side of a break 0.51 um apart,
+which keeps Act.b between their Activ. The NAND2 keeps efi_nand2_min's device
+order and its n1 pad. The inverter's NMOS order is Y2, N2A, n2, N2B, VSS and
+its PMOS order Y2, P2A, p2, P2B, VDD, so Y2 is one straight column and the
+inner nets n2 and p2 share a column. That column carries no wire, and one poly
+contact over it serves both A2 gates. The placer puts no poly contact over a
+column with a gate of another net on its other side, because the contact's
+poly would come within Gat.b of that gate, and this is why the NAND2 and the
+inverter do not share a diffusion. The ties keep the split gate columns of
+efi_tielo_1 and efi_tiehi_1, whose contacts take both columns beside them.
+
+The cell takes 12 sites. The separate cells take 14: efi_nand2_min 4, the
+inverter alone 4, efi_tielo_1 3 and efi_tiehi_1 3. The kit's cluster of
+sg13g2_nand2_1, sg13g2_inv_1, sg13g2_tielo and sg13g2_tiehi takes 15. The
+cell's width is the least that the placer finds for its rows, and
+test_spare_cluster_takes_two_sites_fewer_than_its_parts holds both counts.
+
+Inverter
+--------
+
+The inverter was chosen by ``make spare-inverter``, which measures two
+schematic inverters with every device at efi_nand2_min's size, one device on
+each side and two in series on each side. Standby power is the power from all
+sources in the inverter's least state. The figure of each design is the
+greatest of that power over the hottest corners run, ss and tt_125 at 125 C,
+and the design of the least figure is drawn. The delay is the 50 % delay of A2
+into four efi_inv_1 inputs at an input slew of 0.0966 ns. The figures below
+are those of the run on commit fa2dbaa, which cells/efi_spare_c/inverter.toml
+and reports/spare_inverter.md hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt (pW)
+     - ss (pW)
+     - tt_m40 (pW)
+     - tt_125 (pW)
+     - A2 rising at tt and ss (ps)
+     - A2 falling at tt and ss (ps)
+   * - one device on each side
+     - 3.69
+     - 25.10
+     - 0.78
+     - 279.95
+     - 105, 144
+     - 165, 257
+   * - two in series on each side, drawn
+     - 3.26
+     - 9.08
+     - 1.43
+     - 108.33
+     - 163, 239
+     - 298, 498
+
+The stacked inverter leaks 2.58 times less at the deciding corner, tt_125,
+and 2.76 times less at ss. It is 1.6 to 1.9 times slower, which a spare
+gate can afford. Only at -40 C does the single inverter draw less. The least
+state of the stacked inverter is A2 low at ss and A2 high at tt_125, so the
+spare plan, not the cell, sets it. test_schematic_inverter_is_the_picked_design
+holds the hand-written schematic to the pick, and the pick itself is tested
+on committed cases in tests/test_spare_inverter.py.
+
+Characterisation
+----------------
+
+The Liberty cell has the arcs of both gates and a leakage group for each of
+the eight input states. The NAND2 is characterised with A2 low and the
+inverter with A and B low. Sign-off's logic check asks every output of a cell
+with inputs to take two known levels, which the constant L_HI and L_LO never
+do, so those items stand in the pending list with a reason that starts with
+``tool:``. In their place tests/test_spare_cluster.py simulates the extracted
+cell in all eight input states at tt and ss and holds L_HI and L_LO within
+10 % of their rails.
+
+Standby power
+-------------
+
+The bench spare_cluster, a command that sign-off runs at tt and ss, measures
+the standby power of efi_spare_c in each of the eight states of A, B and A2.
+Each input is joined by a wire to the tie pin of its level on the same
+instance, as the block joins them, and the supply is the only source. The
+kit's cluster of sg13g2_nand2_1, sg13g2_inv_1, sg13g2_tielo and sg13g2_tiehi
+is measured in the same run, with its inputs joined to the kit's ties in the
+same states. The figures are those of the extracted netlists in ``signoff run
+signoff/efidle.toml`` on commit fa2dbaa's layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A B A2
+     - efi_spare_c at tt (pW)
+     - Kit at tt (pW)
+     - efi_spare_c at ss (pW)
+     - Kit at ss (pW)
+   * - 000
+     - 9.46
+     - 186.1
+     - 18.83
+     - 198.0
+   * - 001
+     - 9.61
+     - 227.1
+     - 30.38
+     - 541.1
+   * - 010
+     - 12.22
+     - 206.2
+     - 35.21
+     - 292.0
+   * - 011
+     - 12.37
+     - 247.2
+     - 46.77
+     - 635.0
+   * - 100
+     - 10.78
+     - 180.2
+     - 33.28
+     - 275.4
+   * - 101
+     - 10.93
+     - 221.3
+     - 44.84
+     - 618.5
+   * - 110
+     - 13.68
+     - 302.0
+     - 71.06
+     - 1106
+   * - 111
+     - 13.83
+     - 343.0
+     - 82.61
+     - 1449
+
+The cell draws at most 0.060 times the kit cluster's power at tt and 0.121
+times at ss, and the row spare_kit_ratio holds that greatest ratio to at most
+1. The second calculation sums the standby powers of the parts in the same
+states: efi_nand2_min, efi_tielo_1 and efi_tiehi_1 from their own extracted
+netlists, and the inverter, whose devices are taken out of the extracted
+cell, each on a supply of its own. The row spare_parts_dev holds the cell
+within 1 % of that sum, and the extracted cell lies 0.0004 % from it. The
+parts hold the same devices as the cell, so only drawn diffusion can part
+the two sums. Removing or doubling every junction of the NAND2 and the ties
+moves the cell's power by at most 0.98 % at ss, while one NAND2 PMOS at twice
+its width moves it by 107 %. On the schematic the kit's model gives a device
+without pre_layout=0 a longer gate overlap, so the schematic cell lies 16 %
+from the extracted parts at tt, and the row is met on the extracted netlist
+alone. test_one_state_matches_the_hand_sum_of_its_parts in
+tests/test_spare_bench.py sums state 110 at tt by hand from runs of the parts
+alone on source-held inputs, 7.384 + 3.512 + 2 × 2.356 = 15.607 pW on their
+schematics, and holds the bench on the same netlists to it within 1e-4.
 
 Fill and decap cells
 ====================
@@ -454,11 +660,11 @@ Pins
    * - Pin
      - Direction
      - Layer and shape
-   * - A, B
+   * - A, B, A2
      - input
-     - Metal1 pad of at least 0.26 by 0.36 um over a rail-strap column, which
-       holds a Via1
-   * - Y
+     - Metal1 pad of at least 0.26 by 0.36 um over a rail-strap column, or
+       over the inner column of efi_spare_c's inverter, which holds a Via1
+   * - Y, Y2
      - output
      - Metal1 column from the NMOS to the PMOS diffusion
    * - L_HI, L_LO
@@ -485,13 +691,6 @@ pending list, signoff/pending, until it is built.
    * - Cell
      - Function
      - Description
-   * - efi_spare_c
-     - Y = !(A & B), Y2 = !A2
-     - The NAND2 that the datasheet ranks first, an independent inverter at
-       its device sizes, one efi_tielo_1 (L_LO) and one efi_tiehi_1 (L_HI).
-       A, B and A2 are left undriven inside the cell, and the spare-insertion
-       netlist joins each to a tie pin in block routing, so that an ECO takes
-       a gate into use by a routing change alone.
    * - efi_nand3_min
      - Y = !(A & B & C)
      - Every device 0.15/0.13 um, three NMOS in series through n1 and n2,

@@ -9,9 +9,11 @@ characteriser, standby-power measurement, L sweep, tie start-up benches,
 leakage study with its report and datasheet, decap study, CDL view and the
 routed block counter8 with its spares are built. So are efi_inv_1,
 efi_nand2_eq, efi_nand2_min, efi_nand2_lng, efi_tiehi_1, efi_tielo_1,
-efi_fill_1, efi_fill_2, efi_decap_4, efi_decap_8 and efi_ant_1, which pass
-sign-off's drc, abutment, lvs, pex, lef, original, routed, logic, liberty,
-arcs, spec and rebuilt checks. The planted faults n1 cut, poly end-cap, pin
+efi_fill_1, efi_fill_2, efi_decap_4, efi_decap_8, efi_ant_1 and efi_spare_c,
+which pass sign-off's drc, abutment, lvs, pex, lef, original, routed, logic,
+liberty, arcs, spec and rebuilt checks. The logic items of efi_spare_c's tie
+pins L_HI and L_LO are the exception, open on the pending list because the
+check asks a constant output of a cell with inputs for two levels. The planted faults n1 cut, poly end-cap, pin
 off metal, tie contact and swapped selector go through its faults check. A
 finding whose covering part is not built yet stays on the pending list.
 
@@ -417,8 +419,8 @@ Review of the antenna cell
 
 Findings C2, C3 and C6 of the plan's review of the block corners, the antenna
 cell and the spare cluster concern efi_ant_1, and the plan was changed for
-each before the cell was drawn. C4 and C5 concern efi_spare_c, which is not
-built yet.
+each before the cell was drawn. C4 and C5 concern efi_spare_c and are given
+under Review of the spare cluster.
 
 .. list-table:: Findings of the review of the antenna cell
    :header-rows: 1
@@ -590,3 +592,52 @@ withdrew the stack-gated spare at the same time (RS10).
        hot-corner case.
      - The pending list drops cell:stack_gated_spare and holds efi_eco_base
        and each of its personalisations in its place.
+
+
+Review of the spare cluster
+===========================
+
+Findings C4 and C5 of the plan's review of the block corners, the antenna
+cell and the spare cluster concern efi_spare_c. The plan was changed for each
+before the cell was drawn.
+
+.. list-table:: Findings of the review of the spare cluster
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C4
+     - The inverter's least state is A2 low at ss and A2 high at tt_125, so
+       a cell that drew only the ties that its states need would change its
+       pins, LEF and Liberty with the corners that a study ran. A
+       single-device inverter leaks 2.3 to 2.8 times the NAND2 at both hot
+       corners.
+     - Medium
+     - Every efi_spare_c holds one tie of each level, so the state is a
+       routing choice of the spare plan. A stacked inverter is measured
+       beside the single one and drawn where it leaks less at the hottest
+       corner run.
+     - The bench spare_cluster at tt and ss in all eight states with both
+       ties, and the rebuilt check of the cell's views, in ``signoff run``
+       on commit fa2dbaa's layout. ``make spare-inverter`` on commit fa2dbaa
+       gives the stacked inverter 108.33 pW at tt_125 against 279.95 pW for
+       the single one, and test_schematic_inverter_is_the_picked_design holds
+       the drawn schematic to that pick.
+   * - C5
+     - The kit's spare set mapped each efidle spare onto one kit master, and
+       no kit master can stand for efi_spare_c. Leaving it out would drop
+       the kit's cluster from the kit's set while both sets' Liberty sums
+       still agreed.
+     - Medium
+     - The kit plan expands every efidle spare into kit cells of the same
+       function wired the same way, spares are counted by function in both
+       sets, and the block step fails where the counts differ.
+     - test_a_cluster_record_expands_into_four_kit_cells_at_its_levels,
+       test_sets_that_differ_by_function_are_refused_in_either_order and
+       test_the_real_mapping_counts_equal_with_the_cluster in
+       tests/test_block_plan.py, and test_fresh_run_holds_the_cluster_rows
+       in tests/test_block.py on the fresh ``make block``.

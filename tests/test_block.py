@@ -11,7 +11,8 @@ FLOW_BUDGET_S = 600
 
 
 def read_plan(path):
-    """Records of a written spare plan, read here apart from the writer."""
+    """Records of a written spare plan, read here apart from the writer; a spare that takes a group's ties keeps
+    its ties= word among its terms."""
     records = []
     for line in Path(path).read_text().splitlines():
         if not line or line.startswith("#"):
@@ -30,10 +31,12 @@ def liberty_sum(records, cells):
     for kind, cell, _, terms in records:
         if kind == "tie":
             found += cells[cell].leakage[""]
-        elif kind == "spare":
-            levels = dict(term.split("=") for term in terms)
+        elif kind in ("spare", "cluster"):
+            # a cluster's ties are inside it, and a group's ties are tie records of their own
+            levels = dict(term.split(":")[0].split("=") for term in terms if not term.startswith("ties="))
             found += cells[cell].leakage["".join(levels[pin] for pin in cells[cell].inputs)]
-            found += sum(cells[ties[level]].leakage[""] for level in set(levels.values()))
+            if kind == "spare" and not any(term.startswith("ties=") for term in terms):
+                found += sum(cells[ties[level]].leakage[""] for level in set(levels.values()))
         elif kind == "antenna":
             # each state at half the time, and the cell default over the time of states that leak nothing
             states = cells[cell].leakage
@@ -56,6 +59,33 @@ def test_spares_total_matches_liberty_sum(fresh, corner, set_name, plan_name):
     cells = spare_plan.read_libraries(paths, names)
     expected = liberty_sum(records, cells)
     assert fresh[(set_name, corner, standby.SPARES)].leakage_pw == pytest.approx(expected, rel=0.01)
+
+
+def test_liberty_sum_counts_a_cluster_and_a_group_without_ties_of_their_own():
+    cells = spare_plan.read_libraries([LIBRARIES["tt"], ROOT / "tests" / "cases" / "spare_cluster.lib"],
+                                      ["efi_inv_1", "efi_tiehi_1", "efi_tielo_1"])
+    cells["efi_spare_c"] = spare_plan.read_cells(ROOT / "tests" / "cases" / "spare_cluster.lib")["efi_spare_c"]
+    records = [("tie", "efi_tiehi_1", "spare_group_tiehi", ["L_HI", "1"]),
+               ("cluster", "efi_spare_c", "spare_efi_spare_c", ["A=1:L_HI", "B=0:L_LO", "A2=1:L_HI"]),
+               ("spare", "efi_inv_1", "spare_group_Y2", ["A=1", "ties=spare_group"])]
+    assert liberty_sum(records, cells) == pytest.approx(
+        cells["efi_tiehi_1"].leakage[""] + cells["efi_spare_c"].leakage["101"] + cells["efi_inv_1"].leakage["1"])
+
+
+def test_committed_library_plan_holds_the_cluster_in_both_sets():
+    plans = block_main.plans()
+    clusters = [record for record in plans["efidle"] if record.kind == "cluster"]
+    assert [(record.cell, record.name) for record in clusters] == [("efi_spare_c", "spare_efi_spare_c")]
+    assert [pin for pin, _ in clusters[0].levels] == [pin for pin, _ in clusters[0].joins] == ["A", "B", "A2"]
+    kit = [item.master for item in standby.inserted(plans["kit"]) if item.spare == "spare_efi_spare_c"]
+    assert sorted(kit) == ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_tiehi", "sg13g2_tielo"]
+
+
+def test_fresh_run_holds_the_cluster_rows(fresh):
+    for corner in ("tt", "ss"):
+        for set_name in ("efidle", "kit"):
+            row = fresh[(set_name, corner, standby.CLUSTER)]
+            assert row.spare == "spare_efi_spare_c" and len(row.state) == 3
 
 
 def test_liberty_sum_counts_the_state_and_one_tie_a_level():

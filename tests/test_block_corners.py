@@ -10,6 +10,7 @@ from efidle.block import CORNERS, LIBRARIES, SPARES_TCL, BlockError, flow, kit_l
 from efidle.block import __main__ as block_main
 from efidle.block import plan as spare_plan
 from efidle.block.plan import Record
+from test_spares import cluster_views
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -130,3 +131,61 @@ def test_a_failed_corner_run_stops_the_standby_step_with_its_corner(tmp_path):
                                          rf"{tmp_path}/standby_tt.out"):
         block_main.measure(tmp_path, {"efidle": EFIDLE, "kit": KIT}, tmp_path / "kit.plan", "kit",
                            odb=tmp_path / "none.odb", sdc=tmp_path / "none.sdc")
+
+
+# cluster
+
+CLUSTER = Record("cluster", "efi_spare_c", "spare_efi_spare_c", levels=(("A", "1"), ("B", "0"), ("A2", "1")),
+                 joins=(("A", "L_HI"), ("B", "L_LO"), ("A2", "L_HI")))
+
+
+@pytest.fixture(scope="module")
+def cluster_measured(tmp_path_factory):
+    assert shutil.which("openroad"), "openroad is not on PATH"
+    work = tmp_path_factory.mktemp("cluster")
+    views = cluster_views(work / "views")
+    typical = [kit_libraries()["tt"], views / "lib" / LIBRARIES["tt"].name]
+    cells = spare_plan.read_libraries(typical[1:])
+    records = {"efidle": [*EFIDLE, CLUSTER]}
+    records["kit"] = spare_plan.kit_plan(records["efidle"], cells,
+                                         spare_plan.read_cells(typical[0], spare_plan.kit_names(records["efidle"])))
+    plan_path, kit_path, odb, sdc = work / "spares.plan", work / "kit.plan", work / "top.odb", work / "top.sdc"
+    plan_path.write_text(spare_plan.text(records["efidle"], "cluster test"))
+    kit_path.write_text(spare_plan.text(records["kit"], "cluster test"))
+    sdc.write_text("create_clock -name clk -period 5 [get_ports clk]\n")
+    env = {name: value for name, value in os.environ.items() if not name.startswith(("SPARE_", "BUILD_"))}
+    env.update(BUILD_KIT=str(platform_folder()), BUILD_LIBRARY=str(views), BUILD_NETLIST=str(NETLIST),
+               BUILD_SPARES_TCL=str(SPARES_TCL), BUILD_ODB=str(odb), SPARE_PLAN=str(plan_path))
+    done = subprocess.run(["openroad", "-exit", "-no_init", str(BUILD)], cwd=work, env=env, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 0 and odb.is_file(), done.stdout + done.stderr
+
+    output, status = block_main.standby_runs(work, odb, sdc, kit_path, {"tt": typical}, "kit")["tt"]
+    text = output.read_text()
+    assert status == 0, text
+    found = standby.parse(text, str(output), "tt", "kit")
+    standby.check(found, ("tt",), records, {"tt": block_main.library_cells(typical)})
+    names = sorted({item.master for set_name in standby.SETS for item in standby.inserted(records[set_name])})
+    liberty_cells = {"tt": spare_plan.read_libraries(typical, names)}
+    return found, records, liberty_cells
+
+
+def test_the_cluster_is_charged_the_state_its_tie_pins_hold(cluster_measured):
+    found, records, cells = cluster_measured
+    expected = cells["tt"]["efi_spare_c"].leakage["101"]
+    assert found.instances[("efidle", "tt")]["spare_efi_spare_c"] == pytest.approx(expected, rel=0.001)
+    assert all(abs(found.instances[("efidle", "tt")]["spare_efi_spare_c"] - value) > 0.01 * value
+               for label, value in cells["tt"]["efi_spare_c"].leakage.items() if label != "101")
+    standby.check_liberty(found, ("tt",), records, cells)
+
+
+def test_the_kit_cluster_row_is_the_sum_of_its_four_instances(cluster_measured):
+    found, records, _ = cluster_measured
+    fills = {(set_name, "tt"): 0.0 for set_name in standby.SETS}
+    table = standby.rows(found, ("tt",), records, "spare_efi_nand2_min", fills)
+    rows = {line[0]: line[3:] for line in table if line[2] == standby.CLUSTER}
+    shown = found.instances[("kit", "tt")]
+    members = ["spare_efi_spare_c_tiehi", "spare_efi_spare_c_tielo", "spare_efi_spare_c_Y", "spare_efi_spare_c_Y2"]
+    assert rows["kit"] == ["spare_efi_spare_c", "sg13g2_tiehi+sg13g2_tielo+sg13g2_nand2_1+sg13g2_inv_1", "101",
+                           pytest.approx(sum(shown[name] for name in members))]
+    assert rows["efidle"][:3] == ["spare_efi_spare_c", "efi_spare_c", "101"]

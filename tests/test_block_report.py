@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from efidle.block import BlockError, report, standby
+from efidle.block import BlockError, fillers, flow, report, standby
 from efidle.block import plan as spare_plan
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -181,3 +181,125 @@ def test_main_refuses_a_table_without_the_antenna_row_and_writes_nothing(tmp_pat
     assert "the efidle set at ss has 0 rows without a tied state" in capsys.readouterr().err
     assert not (tmp_path / "block.rst").exists()
     assert not (tmp_path / "reports").exists()
+
+
+# cluster
+
+CASES = ROOT / "tests" / "cases"
+CLUSTER = "spare_efi_spare_c"
+KIT_CLUSTER = "sg13g2_tiehi+sg13g2_tielo+sg13g2_nand2_1+sg13g2_inv_1"
+WITHOUT_CLUSTER = {corner: CASES / "block_library.lib" for corner in ("tt", "ss")}
+WITH_CLUSTER = {corner: CASES / "spare_cluster.lib" for corner in ("tt", "ss")}
+
+
+def cluster_table(figures):
+    """A standby table holding a cluster of both sets.
+
+    figures: {corner: (efidle cluster, kit cluster)} in pW; the kit's figure is spread over its four instances."""
+    table = {}
+    for corner, (mine, theirs) in figures.items():
+        table[("efidle", corner, CLUSTER)] = standby.Row(CLUSTER, "efi_spare_c", "000", mine)
+        table[("efidle", corner, standby.CLUSTER)] = standby.Row(CLUSTER, "efi_spare_c", "000", mine)
+        for suffix, master in zip(("tiehi", "tielo", "Y", "Y2"), KIT_CLUSTER.split("+")):
+            table[("kit", corner, f"{CLUSTER}_{suffix}")] = standby.Row(CLUSTER, master, "", theirs / 4)
+        table[("kit", corner, standby.CLUSTER)] = standby.Row(CLUSTER, KIT_CLUSTER, "000", theirs)
+    return table
+
+
+def test_a_table_without_a_cluster_has_no_cluster_rows_where_the_library_holds_none():
+    assert report.cluster_rows(antenna_table({"tt": (1.0, 1.0, 1.0, 1.0)}), WITHOUT_CLUSTER) == {}
+
+
+def test_a_table_without_a_cluster_fails_where_the_library_holds_one():
+    with pytest.raises(BlockError, match="the standby table has no cluster row, where the library holds the "
+                                         "cluster efi_spare_c"):
+        report.cluster_rows(antenna_table({"tt": (1.0, 1.0, 1.0, 1.0)}), WITH_CLUSTER)
+
+
+def test_cluster_rows_pair_the_sets_at_each_corner():
+    found = report.cluster_rows(cluster_table({"tt": (10.0, 240.0), "ss": (30.0, 120.0)}), WITH_CLUSTER)
+    assert {corner: (mine.leakage_pw, theirs.leakage_pw) for corner, (mine, theirs) in found.items()} == {
+        "tt": (10.0, 240.0), "ss": (30.0, 120.0)}
+
+
+@pytest.mark.parametrize("key, error", [
+    (("kit", "ss", standby.CLUSTER), "no cluster row of the kit set at ss"),
+    (("efidle", "tt", standby.CLUSTER), "no cluster row of the efidle set at tt"),
+])
+def test_a_cluster_row_missing_from_one_set_is_refused(key, error):
+    table = cluster_table({"tt": (10.0, 240.0), "ss": (30.0, 120.0)})
+    del table[key]
+    with pytest.raises(BlockError, match=error):
+        report.cluster_rows(table, WITHOUT_CLUSTER)
+
+
+def test_cluster_rows_of_two_spares_are_refused():
+    table = cluster_table({"tt": (10.0, 240.0), "ss": (30.0, 120.0)})
+    table[("kit", "ss", standby.CLUSTER)] = standby.Row("spare_other", KIT_CLUSTER, "000", 120.0)
+    with pytest.raises(BlockError, match="the cluster rows at ss name spare_efi_spare_c in the efidle set and "
+                                         "spare_other in the kit's"):
+        report.cluster_rows(table, WITH_CLUSTER)
+
+
+@pytest.mark.parametrize("figures, words", [
+    ({"tt": (10.0, 240.0), "ss": (130.0, 120.0)},
+     "efi_spare_c is charged 230 pW less than the kit's cluster at tt and 10 pW more than the kit's cluster at ss."),
+    ({"tt": (130.0, 120.0), "ss": (10.0, 240.0)},
+     "efi_spare_c is charged 10 pW more than the kit's cluster at tt and 230 pW less than the kit's cluster at ss."),
+    ({"tt": (120.0, 120.0), "ss": (10.0, 240.0)},
+     "efi_spare_c is charged as much as the kit's cluster at tt and 230 pW less than the kit's cluster at ss."),
+])
+def test_cluster_words_give_each_corner_in_both_orders(figures, words):
+    table = cluster_table(figures)
+    assert report.cluster_words(report.cluster_rows(table, WITH_CLUSTER)) == words
+
+
+@pytest.mark.parametrize("figures, error", [
+    ({"tt": (float("nan"), 240.0), "ss": (30.0, 120.0)}, "the efidle cluster at tt is charged nan pW"),
+    ({"tt": (10.0, 240.0), "ss": (30.0, 0.0)}, "the kit's cluster at ss is charged 0.0 pW"),
+])
+def test_cluster_words_refuse_a_garbled_charge(figures, error):
+    with pytest.raises(BlockError, match=error):
+        report.cluster_words(report.cluster_rows(cluster_table(figures), WITH_CLUSTER))
+
+
+def test_the_cluster_section_sets_the_cell_beside_the_kit_cells():
+    lines = report.cluster_section(report.cluster_rows(cluster_table({"tt": (10.0, 240.0), "ss": (30.0, 120.0)}),
+                                                       WITH_CLUSTER))
+    assert lines[:2] == ["Spare cluster", "-------------"]
+    text = "\n".join(lines)
+    prose = " ".join(text.split(".. list-table::")[0].split())
+    assert "The kit's cluster is sg13g2_tiehi, sg13g2_tielo, sg13g2_nand2_1 and sg13g2_inv_1," in prose
+    assert "efi_spare_c is charged 230 pW less than the kit's cluster at tt and 90 pW less" in prose
+    for corner, mine, theirs, share in (("tt", "10", "240", "4"), ("ss", "30", "120", "25")):
+        assert (f"   * - {corner}\n     - efi_spare_c\n     - 000\n     - {mine}\n"
+                f"     - sg13g2_tiehi, sg13g2_tielo, sg13g2_nand2_1, sg13g2_inv_1\n     - 000\n     - {theirs}\n"
+                f"     - {share}\n") in text
+
+
+def test_the_routing_set_takes_the_kit_cluster_row_for_the_cluster():
+    table = cluster_table({"tt": (10.0, 240.0), "ss": (30.0, 120.0)})
+    assert report.spare_rows(table, "tt") == [
+        [f"``{CLUSTER}``", "efi_spare_c", "000", "10", "sg13g2_tiehi, sg13g2_tielo, sg13g2_nand2_1, sg13g2_inv_1",
+         "000", "240", "230"]]
+
+
+def test_the_routing_set_refuses_a_spare_without_a_kit_row():
+    table = cluster_table({"tt": (10.0, 240.0), "ss": (30.0, 120.0)})
+    del table[("kit", "tt", standby.CLUSTER)]
+    with pytest.raises(BlockError, match=f"no kit row for {CLUSTER} at tt"):
+        report.spare_rows(table, "tt")
+
+
+def test_the_document_holds_the_cluster_where_the_table_does():
+    table, standby_note = standby.read(ROOT / "reports" / "block_standby.csv")
+    figures, flow_note = flow.read(ROOT / "reports" / "block_flow.csv")
+    filler_table, filler_note = fillers.read(ROOT / "reports" / "block_fillers.csv")
+    table = {key: row for key, row in table.items() if key[2] != standby.CLUSTER}
+    table.update(cluster_table({"tt": (10.0, 240.0), "ss": (30.0, 120.0)}))
+    document = report.text(table, standby_note, figures, flow_note, filler_table, filler_note)
+    sections = document.split("\nSpare cluster\n-------------\n")
+    assert len(sections) == 2
+    assert "Recommended spare\n" in sections[0] and "Routing set\n" in sections[1]
+    assert "``cluster CELL PIN=LEVEL:TIE ...``" in document and "``ties=GROUP``" in document
+    assert f"   * - ``{CLUSTER}``\n     - efi_spare_c\n" in document

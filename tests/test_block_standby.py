@@ -4,6 +4,7 @@ import pytest
 
 from efidle.block import BlockError, standby
 from efidle.block.plan import Cell, Record
+from efidle.block.plan import read_cells as spare_plan_cells
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNERS = ("tt", "ss")
@@ -340,7 +341,8 @@ def test_summary_rows_are_the_sums_of_the_instance_rows():
         standby.CLOCK: ["", "", "", pytest.approx(466238.6)],
         standby.BLOCK: ["", "", "", pytest.approx(474891.6)],
     }
-    assert len(table) == 2 * 2 * (len(EFIDLE_TT) + len(standby.SUMMARIES))
+    # a plan without a cluster has no cluster row
+    assert len(table) == 2 * 2 * (len(EFIDLE_TT) + len(standby.SUMMARIES) - 1)
 
 
 def test_the_recommended_row_of_the_kit_set_is_its_counterpart_with_its_ties():
@@ -444,3 +446,97 @@ def test_without_a_cell_default_a_state_of_no_leakage_costs_nothing():
 
 def test_a_cell_without_states_is_charged_its_one_figure():
     assert standby.unheld_leakage(Cell("sg13g2_fill_1", (), (), "", {"": 0.5})) == 0.5
+
+
+# cluster
+
+CLUSTER = "spare_efi_spare_c"
+CLUSTER_LEVELS = (("A", "1"), ("B", "0"), ("A2", "1"))
+KIT_CLUSTER_PW = {"spare_efi_spare_c_tiehi": 58.0, "spare_efi_spare_c_tielo": 57.0, "spare_efi_spare_c_Y": 43.0,
+                  "spare_efi_spare_c_Y2": 82.0}
+
+
+def cluster_plans(clusters=1):
+    efidle = [*spare_plan("efi_tiehi_1", "efi_tielo_1", "efi_inv_1")[:2],
+              Record("spare", "efi_nand2_min", RECOMMENDED, levels=(("A", "0"), ("B", "0"))),
+              *(Record("cluster", "efi_spare_c", CLUSTER + "_2" * index, levels=CLUSTER_LEVELS,
+                       joins=(("A", "L_HI"), ("B", "L_LO"), ("A2", "L_HI"))) for index in range(clusters))]
+    kit = [*spare_plan("sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_1")[:2],
+           Record("spare", "sg13g2_nand2_1", RECOMMENDED, levels=(("A", "0"), ("B", "0"))),
+           Record("tie", "sg13g2_tiehi", f"{CLUSTER}_tiehi", pin="L_HI", level="1"),
+           Record("tie", "sg13g2_tielo", f"{CLUSTER}_tielo", pin="L_LO", level="0"),
+           Record("spare", "sg13g2_nand2_1", f"{CLUSTER}_Y", levels=(("A", "1"), ("B", "0")), group=CLUSTER),
+           Record("spare", "sg13g2_inv_1", f"{CLUSTER}_Y2", levels=(("A", "1"),), group=CLUSTER)]
+    return {"efidle": efidle, "kit": kit}
+
+
+def cluster_report(plans, cluster_pw=12.0, kit_pw=KIT_CLUSTER_PW):
+    """A report of both sets at both corners, every instance at 1 pW but the clusters'."""
+    found = standby.Report()
+    for set_name in standby.SETS:
+        for corner in CORNERS:
+            shown = {item.name: 1.0 for item in standby.inserted(plans[set_name])}
+            shown.update({name: value for name, value in kit_pw.items() if name in shown})
+            shown.update({name: cluster_pw for name in shown if name.startswith(CLUSTER) and set_name == "efidle"})
+            found.instances[(set_name, corner)] = shown
+            found.groups[(set_name, corner)] = {"Clock": 100.0}
+            found.totals[(set_name, corner)] = 1000.0
+    return found
+
+
+def test_a_kit_cluster_serves_its_cluster_without_ties_of_its_own():
+    items = standby.inserted(cluster_plans()["kit"])
+    assert [(item.name, item.master, item.state, item.spare) for item in items[-4:]] == [
+        (f"{CLUSTER}_tiehi", "sg13g2_tiehi", "1", CLUSTER), (f"{CLUSTER}_tielo", "sg13g2_tielo", "0", CLUSTER),
+        (f"{CLUSTER}_Y", "sg13g2_nand2_1", "10", CLUSTER), (f"{CLUSTER}_Y2", "sg13g2_inv_1", "1", CLUSTER)]
+    assert len(items) == 2 + 2 + 4
+
+
+def test_an_efidle_cluster_is_one_instance_in_its_state():
+    items = standby.inserted(cluster_plans()["efidle"])
+    assert [(item.name, item.master, item.state, item.spare) for item in items if item.spare == CLUSTER] == [
+        (CLUSTER, "efi_spare_c", "101", CLUSTER)]
+
+
+def test_cluster_rows_set_the_cell_beside_the_sum_of_the_kit_cluster():
+    plans = cluster_plans()
+    table = standby.rows(cluster_report(plans), CORNERS, plans, RECOMMENDED, fills())
+    found = {(line[0], line[1]): line[3:] for line in table if line[2] == standby.CLUSTER}
+    assert found[("efidle", "ss")] == [CLUSTER, "efi_spare_c", "101", 12.0]
+    assert found[("kit", "tt")] == [CLUSTER, "sg13g2_tiehi+sg13g2_tielo+sg13g2_nand2_1+sg13g2_inv_1", "101",
+                                    pytest.approx(sum(KIT_CLUSTER_PW.values()))]
+    assert len(found) == 4
+
+
+def test_a_plan_without_a_cluster_has_no_cluster_row():
+    table = standby.rows(parsed(), CORNERS, plans(), RECOMMENDED, fills())
+    assert not [line for line in table if line[2] == standby.CLUSTER]
+
+
+def test_two_clusters_are_refused():
+    plans = cluster_plans(clusters=2)
+    with pytest.raises(BlockError, match="the efidle spare plan holds 2 clusters"):
+        standby.rows(cluster_report(plans), CORNERS, plans, RECOMMENDED, fills())
+
+
+def test_a_kit_plan_without_the_cluster_is_refused():
+    plans = cluster_plans()
+    plans["kit"] = plans["kit"][:3]
+    with pytest.raises(BlockError, match=f"the kit spare plan has no instance of the cluster {CLUSTER}"):
+        standby.rows(cluster_report(plans), CORNERS, plans, RECOMMENDED, fills())
+
+
+@pytest.mark.parametrize("shown_state, passes", [("101", True), ("000", False), ("111", False)])
+def test_a_cluster_charged_outside_its_joined_state_is_refused(shown_state, passes):
+    # OpenSTA charges the cluster its joined state only where it carries the tie pins' constants to its inputs
+    plans = cluster_plans()
+    cluster = spare_plan_cells(CASES / "spare_cluster.lib")["efi_spare_c"]
+    cells = {item.master: Cell(item.master, (), (), "", {"": 1.0})
+             for set_name in standby.SETS for item in standby.inserted(plans[set_name])}
+    cells = {corner: {**cells, "efi_spare_c": cluster} for corner in CORNERS}
+    found = cluster_report(plans, cluster.leakage[shown_state], {})
+    if passes:
+        standby.check_liberty(found, CORNERS, plans, cells)
+    else:
+        with pytest.raises(BlockError, match=rf"OpenSTA charges {CLUSTER} \(efi_spare_c\) .* in state 101"):
+            standby.check_liberty(found, CORNERS, plans, cells)

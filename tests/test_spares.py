@@ -221,8 +221,8 @@ REFUSALS = [
                  id="level_without_tie"),
     pytest.param(TIES + "spare efi_inv_1 A=2\n", {}, r"'A=2' is not PIN=0 or PIN=1", id="spare_level_2"),
     pytest.param("tie efi_tiehi_1 L_HI 2\n", {}, r"tie level 2 is neither 0 nor 1", id="tie_level_2"),
-    pytest.param(TIES + "tie efi_tiehi_1 L_HI 1 as=second\n", {}, r"a second tie cell for level 1",
-                 id="second_tie_of_a_level"),
+    pytest.param(TIES + "tie sg13g2_tiehi L_HI 1 as=second\n", {}, r"a second tie cell for level 1",
+                 id="second_tie_cell_of_a_level"),
     pytest.param("tie efi_inv_1 Y 1\n", {}, r"efi_inv_1 is no tie cell with the single output Y",
                  id="logic_cell_as_tie"),
     pytest.param(TIES + "tie efi_tiehi_1 L_HI\n", {}, r":3: cannot read 'tie efi_tiehi_1 L_HI'",
@@ -279,3 +279,188 @@ def test_plan_path_of_a_folder_is_refused(tmp_path):
     assert run.returncode == 1, run.output
     assert run.refusal == f"spares: {tmp_path}: no spare plan"
     assert not run.odb_written
+
+
+# a second tie record of the same cell is one more ECO constant
+def test_a_second_tie_of_the_same_cell_is_inserted(tmp_path):
+    plan_path = tmp_path / "ties.plan"
+    plan_path.write_text(TIES + "tie efi_tiehi_1 L_HI 1 as=spare_second_tiehi\n")
+    run = accepted(run_harness(tmp_path, plan_path))
+    assert run.inserted_instances()["spare_second_tiehi"].master == "efi_tiehi_1"
+    assert run.inserted_instances()["spare_second_tiehi"].pins["L_HI"] == "-"
+
+
+# cluster
+
+CLUSTER_LEF = CASES / "efi_spare_c.lef"
+CLUSTER_LIBERTY = CASES / "spare_cluster.lib"
+TYPICAL = "efidle_typ_1p20V_25C.lib"
+CLUSTER = "cluster efi_spare_c A=1:L_HI B=0:L_LO A2=1:L_HI\n"
+CLUSTER_LOW = "cluster efi_spare_c A=0:L_LO B=0:L_LO A2=0:L_LO as=spare_cluster_low\n"
+KIT_CLUSTER = ("tie sg13g2_tiehi L_HI 1 as=spare_group_tiehi\n"
+               "tie sg13g2_tielo L_LO 0 as=spare_group_tielo\n"
+               "spare sg13g2_nand2_1 A=1 B=1 as=spare_group_Y ties=spare_group\n"
+               "spare sg13g2_inv_1 A=0 as=spare_group_Y2 ties=spare_group\n")
+
+
+def cell_group(text, name):
+    """A Liberty text split around one cell group: the text before it, the group, and the text after it."""
+    lines = text.splitlines(keepends=True)
+    heads = [index for index, line in enumerate(lines) if line.strip() == f"cell ({name}) {{"]
+    assert len(heads) == 1, f"{len(heads)} cell groups {name}"
+    depth = 0
+    for end in range(heads[0], len(lines)):
+        depth += lines[end].count("{") - lines[end].count("}")
+        if depth == 0:
+            break
+    return "".join(lines[:heads[0]]), "".join(lines[heads[0]:end + 1]), "".join(lines[end + 1:])
+
+
+def cluster_views(folder):
+    """A library folder of efidle's committed LEF and typical Liberty, with the case's efi_spare_c in place of any
+    committed one, for case_libraries."""
+    (folder / "lef").mkdir(parents=True)
+    (folder / "lib").mkdir()
+    for lef in sorted((ROOT / "lef").glob("efi_*.lef")):
+        shutil.copyfile(lef, folder / "lef" / lef.name)
+    shutil.copyfile(CLUSTER_LEF, folder / "lef" / CLUSTER_LEF.name)
+    text = (ROOT / "lib" / TYPICAL).read_text()
+    if "cell (efi_spare_c) {" in text:
+        before, _, after = cell_group(text, "efi_spare_c")
+        text = before + after
+    _, group, _ = cell_group(CLUSTER_LIBERTY.read_text(), "efi_spare_c")
+    closing = text.rstrip().rfind("}")
+    (folder / "lib" / TYPICAL).write_text(text[:closing] + group + "}\n")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    return cluster_views(tmp_path_factory.mktemp("views"))
+
+
+def run_cluster(folder, views, text, **settings):
+    plan_path = folder / "cluster.plan"
+    plan_path.write_text(text)
+    return run_harness(folder, plan_path, SPARES_LIBRARY=str(views), **settings)
+
+
+@pytest.fixture(scope="module")
+def cluster(tmp_path_factory, views):
+    return accepted(run_cluster(tmp_path_factory.mktemp("cluster"), views, TIES + CLUSTER + CLUSTER_LOW))
+
+
+@pytest.fixture(scope="module")
+def kit_cluster(tmp_path_factory, views):
+    return accepted(run_cluster(tmp_path_factory.mktemp("kit_cluster"), views, KIT_CLUSTER))
+
+
+def test_the_case_views_hold_the_cluster_alone(views):
+    text = (views / "lib" / TYPICAL).read_text()
+    assert text.count("cell (efi_spare_c) {") == 1
+    assert text.count("cell (efi_nand2_min) {") == 1
+
+
+def test_cluster_inputs_are_joined_to_its_own_tie_pins(cluster):
+    instance = cluster.stages["inserted"].instances["spare_efi_spare_c"]
+    nets = cluster.stages["inserted"].nets
+    assert instance.master == "efi_spare_c"
+    assert {pin: instance.pins[pin] for pin in ("A", "B", "A2", "L_HI", "L_LO")} == {
+        "A": "spare_efi_spare_c_L_HI", "B": "spare_efi_spare_c_L_LO", "A2": "spare_efi_spare_c_L_HI",
+        "L_HI": "spare_efi_spare_c_L_HI", "L_LO": "spare_efi_spare_c_L_LO"}
+    assert nets["spare_efi_spare_c_L_HI"].pins == {("spare_efi_spare_c", "L_HI"), ("spare_efi_spare_c", "A"),
+                                                   ("spare_efi_spare_c", "A2")}
+    assert nets["spare_efi_spare_c_L_LO"].pins == {("spare_efi_spare_c", "L_LO"), ("spare_efi_spare_c", "B")}
+
+
+def test_cluster_outputs_and_an_unused_tie_pin_are_open(cluster):
+    instances = cluster.stages["inserted"].instances
+    assert instances["spare_efi_spare_c"].pins["Y"] == "-" and instances["spare_efi_spare_c"].pins["Y2"] == "-"
+    low = instances["spare_cluster_low"]
+    assert low.pins["L_HI"] == "-"
+    assert {low.pins[pin] for pin in ("A", "B", "A2", "L_LO")} == {"spare_cluster_low_L_LO"}
+    assert "spare_cluster_low_L_HI" not in cluster.stages["inserted"].nets
+
+
+def test_cluster_takes_no_tie_of_its_own(cluster):
+    masters = Counter(instance.master for instance in cluster.inserted_instances().values())
+    assert masters == {"efi_spare_c": 2, "efi_tiehi_1": 1, "efi_tielo_1": 1}
+
+
+def test_cluster_is_dont_touch_with_its_rails_and_kept(cluster):
+    inserted = cluster.inserted_instances()
+    assert set(cluster.inserted_nets()) == {"spare_efi_spare_c_L_HI", "spare_efi_spare_c_L_LO",
+                                            "spare_cluster_low_L_LO"}
+    assert all(instance.dont_touch for instance in inserted.values())
+    assert all(net.dont_touch for net in cluster.inserted_nets().values())
+    for instance in inserted.values():
+        assert {pin: instance.pins[pin] for pin in SUPPLIES} == SUPPLIES
+    assert cluster.stages["kept"] == cluster.stages["inserted"]
+
+
+def test_group_spares_share_the_ties_of_their_group(kit_cluster):
+    instances = kit_cluster.stages["inserted"].instances
+    nets = kit_cluster.stages["inserted"].nets
+    assert instances["spare_group_tiehi"].pins["L_HI"] == "spare_group_hi"
+    assert instances["spare_group_tielo"].pins["L_LO"] == "spare_group_lo"
+    assert nets["spare_group_hi"].pins == {("spare_group_tiehi", "L_HI"), ("spare_group_Y", "A"),
+                                           ("spare_group_Y", "B")}
+    assert nets["spare_group_lo"].pins == {("spare_group_tielo", "L_LO"), ("spare_group_Y2", "A")}
+    masters = Counter(instance.master for instance in kit_cluster.inserted_instances().values())
+    assert masters == {"sg13g2_tiehi": 1, "sg13g2_tielo": 1, "sg13g2_nand2_1": 1, "sg13g2_inv_1": 1}
+
+
+def test_group_spares_are_dont_touch_and_kept(kit_cluster):
+    assert set(kit_cluster.inserted_nets()) == {"spare_group_hi", "spare_group_lo"}
+    assert all(instance.dont_touch for instance in kit_cluster.inserted_instances().values())
+    assert all(net.dont_touch for net in kit_cluster.inserted_nets().values())
+    assert kit_cluster.stages["kept"] == kit_cluster.stages["inserted"]
+
+
+CLUSTER_REFUSALS = [
+    pytest.param(TIES + "cluster efi_spare_c A=1:L_HI B=0:L_LO Z=1:L_HI\n", r"efi_spare_c has no input Z",
+                 id="no_such_input"),
+    pytest.param(TIES + "cluster efi_spare_c A=1:L_LO B=0:L_LO A2=1:L_HI\n",
+                 r"L_LO of efi_spare_c is the tie pin of level 0, the wrong level for A=1",
+                 id="tie_pin_of_wrong_level"),
+    pytest.param(TIES + "cluster efi_spare_c A=1:L_HI B=0:L_LO A2=1:L_HI A=0:L_LO\n",
+                 r"input A of efi_spare_c is joined twice", id="input_joined_twice"),
+    pytest.param(TIES + "cluster efi_spare_c A=1:L_HI B=0:L_LO\n", r"joins A B, its inputs are A A2 B",
+                 id="input_unjoined"),
+    pytest.param(TIES + "cluster efi_spare_c A=1:Y B=0:L_LO A2=1:L_HI\n",
+                 r"Y of efi_spare_c is no tie pin, because its Liberty function is", id="logic_output_as_tie_pin"),
+    pytest.param(TIES + "cluster efi_spare_c A=1:A2 B=0:L_LO A2=1:L_HI\n",
+                 r"A2 of efi_spare_c is no tie pin, because it is no output", id="input_as_tie_pin"),
+    pytest.param(TIES + "cluster efi_spare_c A=1:L_NONE B=0:L_LO A2=1:L_HI\n",
+                 r"L_NONE of efi_spare_c is no tie pin", id="no_such_tie_pin"),
+    pytest.param(TIES + "cluster efi_spare_c A=1 B=0:L_LO A2=1:L_HI\n", r"'A=1' is not PIN=LEVEL:TIE",
+                 id="join_without_tie_pin"),
+    pytest.param(TIES + "cluster efi_spare_c A=2:L_HI B=0:L_LO A2=1:L_HI\n", r"'A=2:L_HI' is not PIN=LEVEL:TIE",
+                 id="join_level_2"),
+    pytest.param(TIES + "cluster efi_spare_c\n", r":3: cannot read", id="cluster_without_joins"),
+    pytest.param(TIES + "cluster efi_nokit_1 A=1:L_HI\n", r"no LEF master efi_nokit_1", id="unknown_cluster"),
+    pytest.param(TIES + CLUSTER + "spare efi_inv_1 A=0 as=spare_efi_spare_c\n",
+                 r"instance spare_efi_spare_c is named twice", id="cluster_name_used_twice"),
+    pytest.param("spare sg13g2_nand2_1 A=1 B=1 ties=spare_group\n",
+                 r"no tie record spare_group_tiehi of level 1 above it for A", id="group_without_ties"),
+    pytest.param("spare sg13g2_nand2_1 A=1 B=1 ties=spare_group\ntie sg13g2_tiehi L_HI 1 as=spare_group_tiehi\n",
+                 r"no tie record spare_group_tiehi of level 1 above it for A", id="group_tie_below"),
+    pytest.param("tie sg13g2_tielo L_LO 0 as=spare_group_tiehi\nspare sg13g2_inv_1 A=1 ties=spare_group\n",
+                 r"no tie record spare_group_tiehi of level 1 above it for A", id="group_tie_of_wrong_level"),
+    pytest.param(KIT_CLUSTER + "spare sg13g2_inv_1 A=0 as=spare_other ties=spare_group ties=spare_group\n",
+                 r"a second ties=", id="group_given_twice"),
+    pytest.param("tie sg13g2_tiehi L_HI 1 ties=spare_group\n", r":1: cannot read", id="group_on_a_tie"),
+    pytest.param("tie sg13g2_tiehi L_HI 1\nspare sg13g2_inv_1 A=1 ties=\n", r":2: cannot read",
+                 id="group_without_name"),
+    pytest.param(KIT_CLUSTER + "spare sg13g2_inv_1 A=0 as=spare_group\n", r"instance spare_group_tiehi is named twice",
+                 id="group_tie_named_by_a_spare"),
+]
+
+
+@pytest.mark.parametrize("plan, message", CLUSTER_REFUSALS)
+def test_refused_cluster_plan_changes_nothing(tmp_path, views, plan, message):
+    run = run_cluster(tmp_path, views, plan)
+    assert run.returncode == 1, run.output
+    assert run.refusal.startswith("spares: ") and re.search(message, run.refusal), run.output
+    assert not run.odb_written
+    assert run.stages["refused"] == run.stages["linked"]

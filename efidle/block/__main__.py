@@ -18,11 +18,9 @@ def plans():
     states = plan.study_states()
     cells = plan.read_cells(LIBRARIES["tt"])
     hot = plan.read_cells(LIBRARIES[HOT_CORNER])
-    mine = plan.plan(cells, states, hot)
-    names = sorted({plan.KIT_COUNTERPARTS[record.cell] for record in mine if record.cell in plan.KIT_COUNTERPARTS})
-    kit = plan.read_cells(kit_libraries()["tt"], names)
-    kit_hot = plan.read_cells(kit_libraries()[HOT_CORNER], names)
-    return {"efidle": mine, "kit": plan.kit_plan(mine, kit, states, kit_hot)}
+    mine = plan.plan(cells, states, hot, plan.recommended_spare())
+    kit = plan.read_cells(kit_libraries()["tt"], plan.kit_names(mine))
+    return {"efidle": mine, "kit": plan.kit_plan(mine, cells, kit)}
 
 
 def recommended(records):
@@ -212,7 +210,7 @@ def main(argv=None):
         print(f"efidle.block: {error}", file=sys.stderr)
         return 1
     for set_name, corner, item, *_, value in table:
-        if item in (standby.RECOMMENDED, standby.SPARES, standby.BLOCK):
+        if item in (standby.RECOMMENDED, standby.CLUSTER, standby.SPARES, standby.BLOCK):
             print(f"efidle.block: {set_name} {item} at {corner}: {value:.4g} pW")
     found = {(fill_set, corner, item): value for fill_set, corner, item, value in filler_rows}
     for fill_set in fillers.FILL_SETS:

@@ -29,22 +29,73 @@ def _pw(value):
     return f"{value:.0f}" if abs(value) >= 100 else f"{value:.3g}"
 
 
+def masters(row):
+    """The master of a table row, or the kit cells of a cluster's row as a list."""
+    return ", ".join(row.master.split("+"))
+
+
 def spare_rows(table, corner):
-    """One row for each spare: its efidle cell and state, the kit's, and each with its ties, in pW."""
+    """One row for each spare: its efidle cell and state, the kit's, and each with its ties, in pW. The kit's
+    counterpart of a cluster is its cluster row, the kit cells that the cluster's record expanded into."""
     rows = []
     efidle = {item: row for (set_name, at, item), row in table.items()
               if set_name == "efidle" and at == corner and item not in standby.SUMMARIES}
     kit = {item: row for (set_name, at, item), row in table.items()
            if set_name == "kit" and at == corner and item not in standby.SUMMARIES}
+    cluster = table.get(("kit", corner, standby.CLUSTER))
     spares = [item for item, row in efidle.items() if row.spare == item]
     for spare in spares:
-        if spare not in kit:
+        counterpart = kit.get(spare)
+        if counterpart is None and cluster is not None and cluster.spare == spare:
+            counterpart = cluster
+        if counterpart is None:
             raise BlockError(f"no kit row for {spare} at {corner}")
         mine = sum(row.leakage_pw for row in efidle.values() if row.spare == spare)
         theirs = sum(row.leakage_pw for row in kit.values() if row.spare == spare)
         rows.append([f"``{spare}``", efidle[spare].master, efidle[spare].state or "-", _pw(mine),
-                     kit[spare].master, kit[spare].state or "-", _pw(theirs), _pw(theirs - mine)])
+                     masters(counterpart), counterpart.state or "-", _pw(theirs), _pw(theirs - mine)])
     return rows
+
+
+def cluster_cells(libraries=LIBRARIES):
+    """The cluster cells of the library's typical Liberty, of which the spare plan holds one each."""
+    return sorted(name for name, cell in plan.read_cells(libraries[CORNERS[0]]).items() if cell.kind == "cluster")
+
+
+def cluster_rows(table, libraries=LIBRARIES):
+    """{corner: (efidle row, kit row)} of the spare cluster, or {} where the run's plan held none.
+
+    A table without cluster rows fails where the library holds a cluster cell, because the plan of that library
+    holds it and the table comes from an older run."""
+    if not any(item == standby.CLUSTER for _, _, item in table):
+        held = cluster_cells(libraries)
+        if held:
+            raise BlockError(f"the standby table has no {standby.CLUSTER} row, where the library holds the cluster "
+                             f"{rst.joined(held)}; the table comes from a block run without it")
+        return {}
+    found = {}
+    for corner in CORNERS:
+        mine, theirs = (table_row(table, set_name, corner, standby.CLUSTER) for set_name in ("efidle", "kit"))
+        if mine.spare != theirs.spare:
+            raise BlockError(f"the cluster rows at {corner} name {mine.spare} in the efidle set and {theirs.spare} in "
+                             f"the kit's")
+        found[corner] = (mine, theirs)
+    return found
+
+
+def cluster_words(rows):
+    """The cluster's charge against the kit's cluster at each corner."""
+    parts, master = [], None
+    for corner, (mine, theirs) in rows.items():
+        mine_pw = _charged(mine, f"the efidle cluster at {corner}")
+        theirs_pw = _charged(theirs, f"the kit's cluster at {corner}")
+        master = mine.master
+        if mine_pw == theirs_pw:
+            parts.append(f"as much as the kit's cluster at {corner}")
+        else:
+            parts.append(f"{_pw(abs(theirs_pw - mine_pw))} pW {'less' if mine_pw < theirs_pw else 'more'} than the "
+                         f"kit's cluster at {corner}")
+    return f"{master} is charged {rst.joined(parts)}."
 
 
 def table_row(table, set_name, corner, item, kind="set"):
@@ -232,9 +283,33 @@ def comparison_words(table):
     return " ".join(words)
 
 
+def cluster_section(clusters):
+    """The spare cluster beside the kit's cluster built from its record, at each corner."""
+    out = rst.heading("Spare cluster", "-")
+    mine, theirs = next(iter(clusters.values()))
+    kit = theirs.master.split("+")
+    out += rst.paragraph(f"""
+        {mine.master} holds a NAND2 of the recommended spare's devices, an inverter and one tie of each level.
+        Its record holds the NAND2's inputs in the datasheet's recommended state of the recommended spare and
+        the inverter's input at its level of least leakage in the slow Liberty with those held. The ties are
+        inside the cell, so its figure is that of the cell alone. The kit's cluster is {rst.joined(kit)}, whose
+        NAND2 and inverter are held at the same levels by the two kit ties. Both ties are placed whether or not
+        an input takes them, because the cluster always holds both, and the kit's figure is the sum of its
+        instances. {cluster_words(clusters)}""")
+    rows = []
+    for corner, (mine, theirs) in clusters.items():
+        rows.append([corner, mine.master, mine.state, _pw(mine.leakage_pw), masters(theirs), theirs.state,
+                     _pw(theirs.leakage_pw), f"{100 * mine.leakage_pw / theirs.leakage_pw:.0f}"])
+    out += rst.table("Spare cluster beside the kit's cluster in pW",
+                     ["Corner", "efidle cell", "State", "efidle", "Kit cells", "State", "Kit", "efidle of kit (%)"],
+                     rows)
+    return out
+
+
 def text(table, standby_note, figures, flow_note, filler_table, filler_note, generator=GENERATOR,
          libraries=LIBRARIES):
     title = "Routed block counter8"
+    clusters = cluster_rows(table, libraries)
     out = [f".. generated by {generator} from the run: {standby_note}", "", "=" * len(title), title,
            "=" * len(title), ""]
 
@@ -274,11 +349,21 @@ def text(table, standby_note, figures, flow_note, filler_table, filler_note, gen
         joined to VDD and VSS by the script, because the power grid's global_connect skips dont_touch instances.
         A plan that names a master the libraries do not hold, an input the cell lacks, or an input twice or not
         at all is refused before the database is changed.""")
+    out += rst.paragraph("""
+        A cluster cell, which has logic outputs and tie outputs, gets one instance whose inputs are joined in block
+        routing to its own tie pins, by a net named after the instance and the tie pin, so that an ECO takes a gate
+        into use by a routing change alone. A tie pin that no input takes is left open as an ECO constant. A
+        cluster record that names an input the cell lacks, a pin that is no tie pin or a tie pin of the other
+        level, or an input twice or not at all is refused before the database is changed.""")
     out += rst.table("Records of a spare plan", ["Record", "Inserts"], [
         ["``tie CELL PIN LEVEL``", "the tie cell of that level, and one spare of it with its output open"],
         ["``spare CELL PIN=LEVEL ...``", "one spare, each input on a new tie of its level"],
         ["``antenna CELL PIN``", "one antenna cell, its input on the net SPARE_ANTENNA_NET"],
+        ["``cluster CELL PIN=LEVEL:TIE ...``", "one cluster, each input on the net of its own tie pin TIE, whose "
+                                               "Liberty function is that level"],
         ["``as=NAME``", "the instance name in place of spare_CELL"],
+        ["``ties=GROUP``", "on a spare record, its inputs on the outputs of the tie records GROUP_tiehi and "
+                           "GROUP_tielo above it, in place of ties of its own"],
     ])
 
     out += rst.heading("Flow", "=")
@@ -303,8 +388,10 @@ def text(table, standby_note, figures, flow_note, filler_table, filler_note, gen
         OpenSTA propagates the tie cells' constants, so each spare is charged the leakage of its tied state.
         The kit's spare set is measured in the same process, after the efidle spares are taken out of the
         database in memory and the same set is inserted from sg13g2_inv_1, sg13g2_nand2_1, sg13g2_tiehi and
-        sg13g2_tielo under the same names, each in the state that the datasheet or the kit's slow Liberty finds
-        least. The figures come from the run: {standby_note}.""")
+        sg13g2_tielo under the same names. Each kit cell has the function of the efidle cell it stands for and
+        is wired the same way, each input held at the level of the efidle input in the same place. The block
+        step counts the outputs of both sets by truth table, a tie by its constant, and fails where the counts
+        differ. The figures come from the run: {standby_note}.""")
 
     out += rst.heading("Recommended spare", "-")
     rows, chosen = [], None
@@ -321,6 +408,9 @@ def text(table, standby_note, figures, flow_note, filler_table, filler_note, gen
     out += rst.table("Recommended spare with its ties in pW",
                      ["Corner", "efidle cell", "State", "efidle", "Kit cell", "State", "Kit", "efidle of kit (%)"],
                      rows)
+
+    if clusters:
+        out += cluster_section(clusters)
 
     out += rst.heading("Routing set", "-")
     out += rst.paragraph("""

@@ -5,6 +5,7 @@ import re
 from dataclasses import dataclass, field
 
 from efidle.block import BlockError
+from efidle.block.plan import LEVELS, tie_name
 from efidle.tech import read_text
 
 SETS = ("efidle", "kit")
@@ -14,7 +15,8 @@ SPARES = "spares"
 CLOCK = "clock"
 FILL = "fill"
 RECOMMENDED = "recommended"
-SUMMARIES = (RECOMMENDED, SPARES, FILL, CLOCK, BLOCK)
+CLUSTER = "cluster"
+SUMMARIES = (RECOMMENDED, CLUSTER, SPARES, FILL, CLOCK, BLOCK)
 GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
 MARKER = re.compile(r"standby: (report|instances|masters|fillers) (\w+) (\w+)$")
 MASTER = re.compile(r"standby: master (\S+) ([0-9]+)$")
@@ -233,12 +235,15 @@ class Inserted:
 
 
 def inserted(records):
-    """Every instance of a spare plan: each cell, and for a spare one tie for each level that it holds."""
+    """Every instance of a spare plan: each cell, and for a spare one tie for each level that it holds unless it
+    takes the ties of a group. A group's spares and its tie records serve the spare named after the group."""
     ties = {record.level: record.cell for record in records if record.kind == "tie"}
+    owners = {tie_name(record.group, level): record.group for record in records if record.group for level in LEVELS}
     found = []
     for record in records:
-        found.append(Inserted(record.name, record.cell, record.state or record.level, record.name))
-        if record.kind == "spare":
+        found.append(Inserted(record.name, record.cell, record.state or record.level,
+                              record.group or owners.get(record.name, record.name)))
+        if record.kind == "spare" and not record.group:
             for level in sorted(set(record.state), reverse=True):
                 if level not in ties:
                     raise BlockError(f"the spare plan has no tie cell for level {level}")
@@ -264,17 +269,34 @@ def fill_leakage(masters, pinned, cells):
     return total
 
 
+def cluster_row(records, set_name, name):
+    """The masters and the state of a cluster's row in one set: the cluster alone, or the kit cells that its record
+    expanded into with the levels of their inputs."""
+    members = [record for record in records if name in (record.name, record.group)]
+    items = [item for item in inserted(records) if item.spare == name]
+    if not members:
+        raise BlockError(f"the {set_name} spare plan has no instance of the cluster {name}")
+    state = "".join(record.state for record in members if record.kind in ("spare", "cluster"))
+    return "+".join(item.master for item in items), state
+
+
 def rows(found, corners, records, recommended, fills):
     """Table rows for each set and corner: each inserted instance, the recommended spare with its ties, the
-    spares' total, the Liberty leakage of the fill and decap cells, the block's Clock group and its total.
+    cluster where the efidle plan holds one, the spares' total, the Liberty leakage of the fill and decap cells,
+    the block's Clock group and its total.
 
     recommended: the instance name of the spare that the datasheet recommends; fills: {(set, corner): pW}."""
+    clusters = [record.name for record in records["efidle"] if record.kind == "cluster"]
+    if len(clusters) > 1:
+        raise BlockError(f"the efidle spare plan holds {len(clusters)} clusters, {', '.join(clusters)}, where the "
+                         f"standby table has a row for one")
     table = []
     for set_name in SETS:
         items = inserted(records[set_name])
         chosen = [item for item in items if item.name == recommended]
         if not chosen:
             raise BlockError(f"the {set_name} spare plan has no spare {recommended}")
+        grouped = {name: cluster_row(records[set_name], set_name, name) for name in clusters}
         for corner in corners:
             key = (set_name, corner)
             shown = found.instances[key]
@@ -282,6 +304,9 @@ def rows(found, corners, records, recommended, fills):
                       for item in items]
             table.append([set_name, corner, RECOMMENDED, recommended, chosen[0].master, chosen[0].state,
                           sum(shown[item.name] for item in items if item.spare == recommended)])
+            for name, (masters, state) in grouped.items():
+                table.append([set_name, corner, CLUSTER, name, masters, state,
+                              sum(shown[item.name] for item in items if item.spare == name)])
             table.append([set_name, corner, SPARES, "", "", "", sum(shown[item.name] for item in items)])
             table.append([set_name, corner, FILL, "", "", "", fills[key]])
             table.append([set_name, corner, CLOCK, "", "", "", found.groups[key]["Clock"]])

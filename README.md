@@ -58,16 +58,17 @@ fails or sign-off says FAIL or ERROR.
 | target | result |
 |---|---|
 | `make layout` | GDS and LEF of every cell under build/ |
-| `make extract` | build/extracted/NAME.spice from `signoff extract`, for every cell and for the kit's sg13g2_nand2_1, sg13g2_nand2_2, sg13g2_decap_4, sg13g2_decap_8 and sg13g2_antennanp |
+| `make extract` | build/extracted/NAME.spice from `signoff extract`, for every cell and for the kit's sg13g2_nand2_1, sg13g2_nand2_2, sg13g2_inv_1, sg13g2_tiehi, sg13g2_tielo, sg13g2_decap_4, sg13g2_decap_8 and sg13g2_antennanp |
 | `make characterise` | both Liberty files under build/lib, with each run's deck and log under build/characterise |
 | `make verilog` | build/verilog/NAME.v from the typical Liberty |
 | `make cdl` | build/cdl/efidle.cdl from the schematics, in the kit's CDL form for its KLayout LVS deck |
 | `make views` | copies the built LEF, Liberty, Verilog and CDL into lef/, lib/, verilog/ and cdl/, which sign-off holds equal to a rebuild |
 | `make lsweep` | the L sweep, which rewrites the schematic cells/efi_nand2_lng/efi_nand2_lng.spice, reports/lsweep.csv, doc/lsweep.rst and doc/lsweep.svg; it is not part of `make` or CI and takes about three minutes on 8 cores |
+| `make spare-inverter` | measures efi_spare_c's inverter with one device and with two in series on each side, into cells/efi_spare_c/inverter.toml and reports/spare_inverter.md; not part of `make` or CI |
 | `make study` | the leakage study at tt and ss, build/study/leakage.csv and the leakage report build/study/leakage.md |
 | `make leakage-temps` | the study at tt and -40 C and 125 C into reports/leakage_temps.csv; not part of `make` or CI |
 | `make datasheet` | the study at tt and ss into reports/leakage.csv, with reports/leakage.md, doc/datasheet.rst and its plots; not part of `make` or CI |
-| `make block` | counter8 with a spare of every efidle cell through OpenROAD-flow-scripts, once filled with efidle's fill and decap cells into build/block and once with the kit's into build/block/kit_fill, with each flow's wall time; the spares' standby power against the kit's in build/block/standby.csv and the block's standby power and decap capacitance with each fill set in build/block/fillers.csv |
+| `make block` | counter8 with a spare of every efidle cell through OpenROAD-flow-scripts, efi_spare_c with its inputs joined to its own tie pins, once filled with efidle's fill and decap cells into build/block and once with the kit's into build/block/kit_fill, with each flow's wall time; the spares' standby power against the kit's in build/block/standby.csv and the block's standby power and decap capacitance with each fill set in build/block/fillers.csv |
 | `make block-doc` | copies the last block run's tables into reports/ and writes doc/block.rst from them; not part of `make` or CI |
 | `make decap-study` | the decap study, which draws and extracts each candidate decap geometry and measures it beside the kit's decaps into reports/decap_study.csv and doc/decap_study.rst; not part of `make` or CI |
 | `make report-test` | the test of the leakage report writer, which the planted fault swapped_selector must fail |
@@ -91,11 +92,12 @@ fails or sign-off says FAIL or ERROR.
 | doc/ | cell descriptions, characterisation, the L sweep report, the leakage study, the datasheet and the design review |
 
 Committed views, tech/rules.toml, tech/template.toml, the L sweep's files,
-the schematic of efi_nand2_lng among them, the leakage study's tables,
+the schematic of efi_nand2_lng among them, the inverter pick of efi_spare_c,
+the leakage study's tables,
 report and datasheet, the decap study's table and doc/decap_study.rst, and the
 block's tables and doc/block.rst are generated files. After a change that
 moves them, run `make tech`, `make views`, `make lsweep`, `make leakage-temps`,
-`make datasheet`, `make decap-study` or `make block` and `make block-doc`, and
+`make datasheet`, `make spare-inverter`, `make decap-study` or `make block` and `make block-doc`, and
 commit the result. Unit tests hold reports/leakage.csv
 to the fresh run of `make study` and reports/block_standby.csv to the fresh
 run of `make block`. The layout of efi_nand2_lng reads its lengths from that schematic.
