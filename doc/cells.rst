@@ -290,7 +290,7 @@ sources in the inverter's least state. The figure of each design is the
 greatest of that power over the hottest corners run, ss and tt_125 at 125 C,
 and the design of the least figure is drawn. The delay is the 50 % delay of A2
 into four efi_inv_1 inputs at an input slew of 0.0966 ns. The figures below
-are those of the run on commit fa2dbaa, which cells/efi_spare_c/inverter.toml
+are those of the run on commit 892708b, which cells/efi_spare_c/inverter.toml
 and reports/spare_inverter.md hold.
 
 .. list-table::

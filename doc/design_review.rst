@@ -623,7 +623,7 @@ before the cell was drawn.
        corner run.
      - The bench spare_cluster at tt and ss in all eight states with both
        ties, and the rebuilt check of the cell's views, in ``signoff run``
-       on commit fa2dbaa's layout. ``make spare-inverter`` on commit fa2dbaa
+       on commit fa2dbaa's layout. ``make spare-inverter`` on commit 892708b
        gives the stacked inverter 108.33 pW at tt_125 against 279.95 pW for
        the single one, and test_schematic_inverter_is_the_picked_design holds
        the drawn schematic to that pick.
