@@ -12,8 +12,6 @@ from efidle.spice import SimulationError
 CELL = "efi_ant_1"
 NET = "A"
 FIGURES = ("cap_ff", "wiring_ff", "junction_ff")
-ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-
 SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", re.I)
 
@@ -79,18 +77,9 @@ def measure(header, netlist, vdd, folder, cell=CELL):
 
 def main(environment=None):
     environment = os.environ if environment is None else environment
-    missing = [name for name in ENVIRONMENT if not environment.get(name)]
     try:
-        if missing:
-            raise JunctionError(f"{' '.join(missing)} not set; sign-off runs this as a command bench")
-        try:
-            vdd = float(environment["SIGNOFF_VDD"])
-        except ValueError:
-            raise JunctionError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']}") from None
-
-        # spice.run empties its folder first, and sign-off's own files sit in SIGNOFF_DIR
-        folder = Path(environment["SIGNOFF_DIR"]) / "junction"
-        figures = measure(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], vdd, folder)
+        bench = spice.bench_environment(environment, "junction")
+        figures = measure(bench.header, bench.netlist, bench.vdd, bench.folder)
     except (JunctionError, SimulationError) as error:
         print(f"efidle.junction: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,6 @@ CELL = "efi_spare_c"
 INPUTS = ("A", "B", "A2")
 RAILS = ("VDD", "VSS")
 EXTRACTED = ROOT / "build" / "extracted"
-ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 
 # the stacked inverter of efi_spare_c, by its gate and output
 GATE, OUTPUT = "A2", "Y2"
@@ -284,18 +283,9 @@ def printed(figures):
 
 def main(environment=None, extracted=EXTRACTED):
     environment = os.environ if environment is None else environment
-    missing = [name for name in ENVIRONMENT if not environment.get(name)]
     try:
-        if missing:
-            raise ClusterError(f"{' '.join(missing)} not set; sign-off runs this as a command bench")
-        try:
-            vdd = float(environment["SIGNOFF_VDD"])
-        except ValueError:
-            raise ClusterError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']}") from None
-
-        # spice.run empties its folder first, and sign-off's own files sit in SIGNOFF_DIR
-        folder = Path(environment["SIGNOFF_DIR"]) / "cluster"
-        figures = measure(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], vdd, folder, extracted)
+        bench = spice.bench_environment(environment, "cluster")
+        figures = measure(bench.header, bench.netlist, bench.vdd, bench.folder, extracted)
         lines = printed(figures)
     except (ClusterError, SimulationError) as error:
         print(f"efidle.sparecluster: {error}", file=sys.stderr)

@@ -175,3 +175,30 @@ def run_all(jobs, pool_size):
         for future, key in futures.items():
             results[key] = future.result()
     return results
+
+
+# what sign-off gives a command bench
+BENCH_ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+
+
+@dataclass(frozen=True)
+class Bench:
+    header: str
+    netlist: str
+    folder: Path
+    vdd: float
+
+
+def bench_environment(environment, name):
+    """A command bench's header, netlist, supply and a folder of its own inside sign-off's run folder."""
+    missing = [key for key in BENCH_ENVIRONMENT if not environment.get(key)]
+    if missing:
+        raise SimulationError(f"{' '.join(missing)} not set; sign-off runs this as a command bench")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']}") from None
+
+    # spice.run empties its folder first, and sign-off's own files sit in SIGNOFF_DIR
+    return Bench(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                 Path(environment["SIGNOFF_DIR"]) / name, vdd)
