@@ -1,10 +1,9 @@
-import itertools
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from efidle import selection, spice
+from efidle import function, leakage, selection, spice
 from efidle.netlist import NetlistError, read_body, read_ports
 from efidle.spice import SimulationError
 from efidle.tech import ROOT
@@ -49,15 +48,6 @@ class Figures:
     parts: dict
     kit: dict
     part_powers: dict
-
-
-def states():
-    """Every state of A, B and A2 as {input: level}, 000 first."""
-    return [dict(zip(INPUTS, levels)) for levels in itertools.product((False, True), repeat=len(INPUTS))]
-
-
-def label(state):
-    return "".join(str(int(state[net])) for net in INPUTS)
 
 
 def tie_net(level, prefix):
@@ -195,8 +185,8 @@ def deck(header, netlist, vdd, extracted=EXTRACTED):
         measures.append(f"let {source} = i(v{source})")
         names.append(source)
 
-    for state in states():
-        tag = label(state)
+    for state in function.states(INPUTS):
+        tag = leakage.label(state)
         lines.append(f"* state {tag}")
         place(f"cluster_{tag}", {"cell": CELL}, f"cluster_{tag}", state)
         place(f"kit_{tag}", KIT, f"kit_{tag}", state)
@@ -216,8 +206,8 @@ def powers(values, vdd):
         return watts
 
     cluster, parts, kit, part_powers = {}, {}, {}, {}
-    for state in states():
-        tag = label(state)
+    for state in function.states(INPUTS):
+        tag = leakage.label(state)
         cluster[tag] = power(f"cluster_{tag}")
         kit[tag] = power(f"kit_{tag}")
         part_powers[tag] = {group: power(f"parts_{tag}_{group}") for group in PARTS}

@@ -8,7 +8,7 @@ from datetime import datetime, timezone
 from decimal import Decimal
 from pathlib import Path
 
-from efidle import leakage, spice, study
+from efidle import leakage, selection, spice, study
 from efidle.block import BlockError
 from efidle.block.plan import recommended_spare
 from efidle.corners import CornerError, positive, read_corners, workers
@@ -188,7 +188,7 @@ class Figures:
         figures = self.power.get(design, {}).get(corner)
         if figures is None or any(state not in figures for state in STATES):
             raise SpareInverterError(f"{self.path}: {design} has no standby power in both states at {corner}")
-        state = min(STATES, key=lambda label: (figures[label], STATES.index(label)))
+        state = selection.least(STATES, key=lambda label: figures[label])
         return state, figures[state]
 
 

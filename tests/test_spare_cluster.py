@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from efidle import function, spice
+from efidle import function, leakage, spice
 from efidle.characterise.decks import Device
 from efidle.corners import read_corners
 from efidle.netlist import read_ports
@@ -36,7 +36,7 @@ def tie_readings(corner, netlist, folder):
     device = Device(CELL, tuple(read_ports(netlist, CELL)), str(netlist), logic)
     readings = {}
     for state in logic.states():
-        label = "".join(str(int(level)) for level in state.values())
+        label = leakage.label(state)
         lines = [f"* {CELL} tie outputs, state {label}"]
         lines += spice.header(corner, [netlist])
         lines += spice.supplies(corner, device, state)
