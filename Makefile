@@ -9,7 +9,7 @@ export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 .PHONY: all lib venv layout extract characterise verilog cdl views lsweep spare-inverter study leakage-temps datasheet report-test \
-	decap-study block block-doc tech test unit signoff clean
+	decap-study block block-doc compare tech test unit signoff clean
 
 all: lib
 
@@ -88,6 +88,10 @@ block: layout
 # the committed block tables and doc/block.rst, from the last make block; not part of make or CI
 block-doc: venv
 	$(RUN) -m efidle.block.report
+
+# the comparison with the kit's cells, written from the committed tables alone; not part of make or CI
+compare: venv
+	$(RUN) -m efidle.compare
 
 tech: venv
 	$(RUN) tech/take_rules.py

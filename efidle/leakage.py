@@ -101,11 +101,13 @@ def _chosen(reading):
     return reading
 
 
-def circuit(name, netlist, cells=ROOT / "cells"):
-    """A library cell measured on the given netlist, with its inputs from its function template."""
+def circuit(name, netlist, cells=ROOT / "cells", like=None):
+    """A library cell measured on the given netlist, with its inputs from its function template, or from that of
+    the efidle cell that it is like where it has none of its own."""
+    source = like or name
     try:
         ports = tuple(read_ports(netlist, name))
-        logic = function.read(Path(cells) / name / f"{name}.v.in", name)
+        logic = function.read(Path(cells) / source / f"{source}.v.in", source)
     except (NetlistError, function.FunctionError) as error:
         raise LeakageError(str(error)) from None
     missing = [net for net in (*RAILS, *logic.inputs) if net not in ports]

@@ -26,7 +26,7 @@ def test_table_reads_back_what_it_writes(tmp_path):
     ("efi_nand2_eq,tt,00,p_pW", "data line 3: 4 fields"),
     ("efi_nand2_eq,tt,00,p_pW,35.2,1", "data line 3: 6 fields"),
     ("efi_nand2_eq,tt,00,power_pW,35.2", "unknown figure power_pW"),
-    ("efi_nand2_eq,tt,02,p_pW,35.2", "p_pW needs a state of 00, 01, 10, 11"),
+    ("efi_nand2_eq,tt,02,p_pW,35.2", "p_pW needs a state of input levels such as 01, not .02."),
     ("efi_nand2_eq,tt,-,p_pW,35.2", "p_pW needs a state"),
     ("efi_nand2_eq,tt,00,cin_a_fF,3.2", "cin_a_fF is a figure of the cell"),
     ("efi_nand2_eq,tt,00,p_pW,3.5.2", "'3.5.2' is not a number"),

@@ -1,7 +1,8 @@
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from efidle import leakage, lef, selection, spice
+from efidle import function, leakage, lef, rowbench, selection, spice
 from efidle.corners import Corner, read_corners
 from efidle.leakage import Circuit, LeakageError
 from efidle.lsweep import HALF_NS, LOAD_COUNT, SETTLED, STEP_NS
@@ -18,6 +19,17 @@ INVERTER = "efi_inv_1"
 TIES = {"1": "efi_tiehi_1", "0": "efi_tielo_1"}
 INPUTS = ("A", "B")
 RAILS = ("VDD", "VSS")
+
+# cells measured beside the spares for the comparison report, by state and by arc; a kit cell takes the
+# function of the efidle cell that it is like
+COMPARED = ("efi_inv_1", "sg13g2_inv_1", "efi_spare_c")
+KIT_TIES = {"1": "sg13g2_tiehi", "0": "sg13g2_tielo"}
+LIKE = {"sg13g2_inv_1": "efi_inv_1", "sg13g2_tiehi": "efi_tiehi_1", "sg13g2_tielo": "efi_tielo_1"}
+ANTENNAS = ("efi_ant_1", "sg13g2_antennanp")
+
+# the NWell of each fill cell, in the fill bench's own lines
+FILL_BENCH = ROOT / "benches" / "fill.sp"
+WELL_LINE = re.compile(r"(xwell(\d+)) well\2 0 ddnwpsub w=[0-9.]+u l=[0-9.]+u")
 
 # the specification's limit on the operating point against its transient tail
 OP_TRAN_LIMIT_PCT = 10.0
@@ -208,9 +220,42 @@ class DriveJob(spice.Job):
                                           f"of edge {number}, not within {SETTLED:.0%} of {level:g} V")
 
 
-def drive_deck(corner, circuit, load, limit, lumped_pf=None):
-    """One transient with a copy of the cell for each input: that input switches with the others high, through
-    its own ammeter, into LOAD_COUNT efi_inv_1 inputs, or into a capacitor where lumped_pf is given."""
+@dataclass(frozen=True)
+class Arc:
+    """An input that switches one output, with the level of every other input while it does."""
+
+    pin: str
+    output: str
+    sides: tuple
+    inverting: bool = True
+
+    @property
+    def copy(self):
+        return self.pin.lower()
+
+
+def single_output_arcs(circuit):
+    """Each input into Y with the others high, as a NAND2 or an inverter is driven."""
+    return tuple(Arc(pin, "Y", tuple((net, True) for net in circuit.inputs if net != pin)) for pin in circuit.inputs)
+
+
+def logic_arcs(logic):
+    """Each input into the output that depends on it, with the first side state in counting order that makes the
+    output follow it."""
+    arcs = []
+    for output in logic.outputs:
+        for pin, sense, sides in logic.arcs(output):
+            arcs.append(Arc(pin, output, tuple(sides[0].items()), sense == "negative_unate"))
+    pins = [arc.pin for arc in arcs]
+    if len(set(pins)) != len(pins):
+        raise StudyError(f"{logic.name}: an input drives more than one output, which the study does not measure")
+    return tuple(arcs)
+
+
+def drive_deck(corner, circuit, load, limit, lumped_pf=None, arcs=None):
+    """One transient with a copy of the cell for each arc: its input switches with the others at their side
+    levels, through its own ammeter, into LOAD_COUNT efi_inv_1 inputs on its output, or into a capacitor where
+    lumped_pf is given. Without arcs, each input drives Y with the others high."""
     vdd = corner.vdd
     ramp = SLEW_NS / 0.6
     t1, t2 = 0.1, 0.1 + HALF_NS
@@ -223,10 +268,12 @@ def drive_deck(corner, circuit, load, limit, lumped_pf=None):
     lines += spice.header(corner, netlists)
     lines += [f"vVDD VDD 0 {vdd:g}", "vVSS VSS 0 0",
               f"vin in 0 pwl(0 0 {t1:g}n 0 {t1 + ramp:.6g}n {vdd:g} {t2:g}n {vdd:g} {t2 + ramp:.6g}n 0)"]
-    copies = [pin.lower() for pin in circuit.inputs]
-    for pin, copy in zip(circuit.inputs, copies):
-        nets = {net: "VDD" for net in circuit.inputs}
-        nets.update({pin: f"in_{copy}", "Y": f"y{copy}", "VDD": "VDD", "VSS": "VSS"})
+    arcs = single_output_arcs(circuit) if arcs is None else arcs
+    copies = [arc.copy for arc in arcs]
+    for arc, copy in zip(arcs, copies):
+        nets = {port: f"open_{copy}_{port.lower()}" for port in circuit.ports}
+        nets.update({net: "VDD" if level else "VSS" for net, level in arc.sides})
+        nets.update({arc.pin: f"in_{copy}", arc.output: f"y{copy}", "VDD": "VDD", "VSS": "VSS"})
         lines.append(f"vmeter_{copy} in in_{copy} 0")
         lines.append(f"x{copy} {' '.join(nets[port] for port in circuit.ports)} {circuit.name}")
         if lumped_pf is None:
@@ -259,18 +306,27 @@ class Run:
     """The jobs of one study and the figures that come of them."""
 
     def __init__(self, corners, work, extracted=EXTRACTED, lefs=LEFS, limit=spice.POINT_LIMIT,
-                 spares=SPARES, cells=ROOT / "cells"):
+                 spares=SPARES, cells=ROOT / "cells", compared_cells=COMPARED):
         self.corners, self.work, self.limit = corners, Path(work), limit
         self.extracted, self.lefs = Path(extracted), Path(lefs)
         self.spares = [spare(name, self.extracted / f"{name}.spice") for name in spares]
-        inverter_netlist = self.extracted / f"{INVERTER}.spice"
+        self.compared = [compared(name, self.extracted / f"{name}.spice", cells) for name in compared_cells]
+        self.inverter = next((circuit for circuit, _ in self.compared if circuit.name == INVERTER), None)
+        if self.inverter is None:
+            raise StudyError(f"the study needs {INVERTER}, the load of every delay, among its compared cells")
         try:
-            self.inverter = leakage.circuit(INVERTER, inverter_netlist, cells)
-            self.ties = [leakage.circuit(name, self.extracted / f"{name}.spice", cells) for name in TIES.values()]
+            self.ties = [leakage.circuit(name, self.extracted / f"{name}.spice", cells, LIKE.get(name))
+                         for name in (*TIES.values(), *KIT_TIES.values())]
         except LeakageError as error:
             raise StudyError(str(error)) from None
+        self.antennas = list(ANTENNAS)
+        for name in self.antennas:
+            if not (self.extracted / f"{name}.spice").is_file():
+                raise StudyError(f"{self.extracted / f'{name}.spice'}: missing; run make and signoff extract")
+        self.wells = fill_wells()
         self.areas = {}
-        for name in (*(item.name for item in self.spares), INVERTER, *TIES.values()):
+        for name in (*(item.name for item in self.spares), *(circuit.name for circuit, _ in self.compared),
+                     *TIES.values(), *KIT_TIES.values(), *self.antennas):
             path = kit_lef() if name.startswith("sg13g2_") else self.lefs / f"{name}.lef"
             try:
                 width, height = lef.size(path, name)
@@ -291,16 +347,32 @@ class Run:
                     jobs[("op", corner.name, item.name, label)] = spice.Job(
                         self._folder(corner, item.name, f"op_{label}"), tuple(lines), tuple(names), self.limit)
                     jobs.update(self.tail_jobs(corner, item, label, TAIL_STOPS_US[0]))
-            for circuit in (*(item.circuit for item in self.spares), self.inverter):
+            drives = [(item.circuit, None) for item in self.spares] + self.compared
+            for circuit, arcs in drives:
                 kind, lines, names, copies = drive_deck(corner, circuit, self.extracted / f"{INVERTER}.spice",
-                                                        self.limit)
+                                                        self.limit, arcs=arcs)
                 jobs[("drive", corner.name, circuit.name, WHOLE)] = kind(
                     self._folder(corner, circuit.name, "drive"), tuple(lines), tuple(names), self.limit,
                     corner.vdd, copies)
+            for circuit, _ in self.compared:
+                for state in function.states(circuit.inputs):
+                    label = leakage.label(state)
+                    lines, names = leakage.deck(corner, circuit, state, self.limit)
+                    jobs[("state", corner.name, circuit.name, label)] = spice.Job(
+                        self._folder(corner, circuit.name, f"op_{label}"), tuple(lines), tuple(names), self.limit)
             for circuit in self.ties:
                 lines, names = leakage.deck(corner, circuit, {}, self.limit)
                 jobs[("tie", corner.name, circuit.name, WHOLE)] = spice.Job(
                     self._folder(corner, circuit.name, "op"), tuple(lines), tuple(names), self.limit)
+            for name in self.antennas:
+                try:
+                    jobs[("antenna", corner.name, name, WHOLE)] = rowbench.antenna_job(
+                        corner, name, self.extracted / f"{name}.spice", self.work)
+                except SimulationError as error:
+                    raise StudyError(str(error)) from None
+            lines, names = well_deck(corner, self.wells)
+            jobs[("well", corner.name, WELL_CELLS, WHOLE)] = spice.Job(
+                self._folder(corner, WELL_CELLS, "op"), tuple(lines), tuple(names), self.limit)
         return jobs
 
     def tail_jobs(self, corner, item, label, stop_us):
@@ -340,15 +412,39 @@ class Run:
         for corner in self.corners:
             inverter = results[("drive", corner.name, INVERTER, WHOLE)]
             reference = input_capacitance(inverter, "a", corner.vdd)
-            figures.put(INVERTER, corner.name, WHOLE, "area", self.areas[INVERTER])
-            figures.put(INVERTER, corner.name, WHOLE, "cin_a", reference * 1e15)
+            for circuit, arcs in self.compared:
+                self._compared_figures(figures, corner, circuit, arcs, results)
             for circuit in self.ties:
                 reading = leakage.reading(corner, {}, results[("tie", corner.name, circuit.name, WHOLE)])
                 figures.put(circuit.name, corner.name, WHOLE, "area", self.areas[circuit.name])
                 figures.put(circuit.name, corner.name, WHOLE, "standby", reading.power * 1e12)
             for item in self.spares:
                 self._spare_figures(figures, corner, item, results, tails, reference)
+            for name in self.antennas:
+                reading = rowbench.antenna_reading(results[("antenna", corner.name, name, WHOLE)])
+                figures.put(name, corner.name, WHOLE, "area", self.areas[name])
+                figures.put(name, corner.name, WHOLE, "i_reverse", reading.high_pa)
+                figures.put(name, corner.name, WHOLE, "cap", reading.cap_ff)
+            values = results[("well", corner.name, WELL_CELLS, WHOLE)]
+            for cell in self.wells.cells:
+                figures.put(cell, corner.name, WHOLE, "nwell", values[f"nwell_{cell}"] * 1e12)
         return figures
+
+    def _compared_figures(self, figures, corner, circuit, arcs, results):
+        name = circuit.name
+        figures.put(name, corner.name, WHOLE, "area", self.areas[name])
+        for state in function.states(circuit.inputs):
+            label = leakage.label(state)
+            reading = leakage.reading(corner, state, results[("state", corner.name, name, label)])
+            figures.put(name, corner.name, label, "p", reading.power * 1e12)
+        drive = results[("drive", corner.name, name, WHOLE)]
+        for arc in arcs:
+            figures.put(name, corner.name, WHOLE, f"cin_{arc.copy}",
+                        input_capacitance(drive, arc.copy, corner.vdd) * 1e15)
+            # the input rises first, so an inverting arc's first delay is the output's fall
+            first, second = ("fall", "rise") if arc.inverting else ("rise", "fall")
+            figures.put(name, corner.name, WHOLE, f"delay_{arc.copy}_{first}", drive[f"delay_{arc.copy}1"] * 1e12)
+            figures.put(name, corner.name, WHOLE, f"delay_{arc.copy}_{second}", drive[f"delay_{arc.copy}2"] * 1e12)
 
     def _spare_figures(self, figures, corner, item, results, tails, reference):
         name = item.name
@@ -379,6 +475,76 @@ class Run:
             figures.put(name, corner.name, WHOLE, f"delay_{copy}_rise", drive[f"delay_{copy}2"] * 1e12)
 
 
+def compared(name, netlist, cells):
+    """A cell measured beside the spares, with the arc of each input."""
+    if not Path(netlist).is_file():
+        raise StudyError(f"{netlist}: missing; run make and signoff extract")
+    source = LIKE.get(name, name)
+    try:
+        circuit = leakage.circuit(name, netlist, cells, LIKE.get(name))
+        logic = function.read(Path(cells) / source / f"{source}.v.in", source)
+        arcs = logic_arcs(logic)
+    except (LeakageError, function.FunctionError) as error:
+        raise StudyError(str(error)) from None
+    loose = [pin for pin in circuit.inputs if pin not in {arc.pin for arc in arcs}]
+    if loose:
+        raise StudyError(f"{netlist}: {name} has no arc from {', '.join(loose)}")
+    return circuit, arcs
+
+
+WELL_CELLS = "fill_wells"
+
+
+@dataclass(frozen=True)
+class Wells:
+    """The fill bench's gmin option and the xwell line of each fill cell."""
+
+    option: str
+    lines: dict
+
+    @property
+    def cells(self):
+        return list(self.lines)
+
+
+def fill_wells(path=FILL_BENCH):
+    """The NWell of each fill cell as the fill bench draws it, xwellN standing for efi_fill_N."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise StudyError(f"{path}: missing") from None
+    lines = {}
+    for line in text.splitlines():
+        if not line.startswith("xwell"):
+            continue
+        match = WELL_LINE.fullmatch(line.strip())
+        if not match:
+            raise StudyError(f"{path}: unreadable NWell line: {line.strip()}")
+        cell = f"efi_fill_{match.group(2)}"
+        if cell in lines:
+            raise StudyError(f"{path}: {cell} has two NWell lines")
+        lines[cell] = line.strip()
+    if not lines:
+        raise StudyError(f"{path}: the fill bench holds no NWell line")
+    options = [line.strip() for line in text.splitlines() if line.startswith(".option gmin=")]
+    if len(options) != 1:
+        raise StudyError(f"{path}: {len(options)} gmin options, not one")
+    return Wells(options[0], lines)
+
+
+def well_deck(corner, wells):
+    """The reverse current of each fill cell's NWell at the corner's supply, as the fill bench takes it."""
+    lines = ["* the NWell of each fill cell against the substrate", f".lib cornerDIO.lib dio_{corner.process}",
+             f".temp {corner.temp:g}", wells.option]
+    measures, names = [], []
+    for cell, line in wells.lines.items():
+        number = WELL_LINE.fullmatch(line).group(2)
+        lines += [f"vwell{number} well{number} 0 {corner.vdd:g}", line]
+        measures.append(f"let nwell_{cell} = -i(vwell{number})")
+        names.append(f"nwell_{cell}")
+    return lines + spice.control(measures, names, analysis="op"), names
+
+
 def op_tran_pct(op, tail_value):
     if tail_value <= 0:
         raise StudyError(f"a tail of {tail_value * 1e12:.4g} pW cannot be compared")
@@ -392,14 +558,18 @@ def _run(jobs, pool_size):
         raise StudyError(str(error)) from None
 
 
+def counting_order(labels):
+    return sorted(labels, key=lambda label: (len(label), label))
+
+
 def least_state(powers):
-    """The state of least figure in STATES order; the first wins a tie."""
-    return _chosen(selection.least([state for state in STATES if state in powers], powers.get))
+    """The state of least figure in counting order; the first wins a tie."""
+    return _chosen(selection.least(counting_order(powers), powers.get))
 
 
 def worst_state(powers):
-    """The state of greatest figure in STATES order; the first wins a tie."""
-    return _chosen(selection.greatest([state for state in STATES if state in powers], powers.get))
+    """The state of greatest figure in counting order; the first wins a tie."""
+    return _chosen(selection.greatest(counting_order(powers), powers.get))
 
 
 def _chosen(state):

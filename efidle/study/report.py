@@ -34,18 +34,18 @@ class Recommendation:
 
 
 def spares(figures):
-    """Cells with state figures, in table order."""
+    """The NAND2s of the study, the cells with a pull-down current by state, in table order."""
     return [cell for cell in figures.cells()
-            if any(key[0] == cell and key[2] != WHOLE for key in figures.values)]
+            if any(key[0] == cell and key[2] != WHOLE and key[3] == "i_pd" for key in figures.values)]
 
 
-def tie_cells(label):
-    """The efidle tie cells that hold a state: one of each level present, as a tie drives two inputs."""
-    return [TIES[level] for level in sorted(set(label), reverse=True)]
+def tie_cells(label, ties=TIES):
+    """The tie cells that hold a state: one of each level present, as a tie drives two inputs."""
+    return [ties[level] for level in sorted(set(label), reverse=True)]
 
 
-def tie_power(figures, corner, label):
-    return sum(figures.get(name, corner, WHOLE, "standby") for name in tie_cells(label))
+def tie_power(figures, corner, label, ties=TIES):
+    return sum(figures.get(name, corner, WHOLE, "standby") for name in tie_cells(label, ties))
 
 
 def row(figures, cell, corner):

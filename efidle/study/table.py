@@ -36,8 +36,17 @@ CELL_FIGURES = {
     "delay_a_fall": "ps",
     "delay_b_rise": "ps",
     "delay_b_fall": "ps",
+    "cin_a2": "fF",
+    "delay_a2_rise": "ps",
+    "delay_a2_fall": "ps",
     "standby": "pW",
+    "nwell": "pA",
+    "i_reverse": "pA",
+    "cap": "fF",
 }
+
+# a state names the level of each input in port order, as 10 for A high and B low
+LABEL = re.compile(r"[01]+")
 
 NUMBER = re.compile(r"-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?")
 
@@ -84,6 +93,25 @@ class Figures:
     def states(self, cell, corner, figure="p"):
         """A state's figure for each of the four states, in order."""
         return {state: self.get(cell, corner, state, figure) for state in STATES}
+
+    def labels(self, cell, corner, figure="p"):
+        """The states in which a cell has the figure, in counting order; a cell's states are all of one length
+        and all there."""
+        found = sorted({key[2] for key in self.values if key[:2] == (cell, corner) and key[3] == figure},
+                       key=lambda label: (len(label), label))
+        if not found:
+            raise StudyError(f"{self.path}: no {figure} of {cell} at {corner} in any state")
+        size = len(found[0])
+        expected = [format(number, f"0{size}b") for number in range(2 ** size)]
+        if found != expected:
+            missing = sorted(set(expected) - set(found)) or sorted(set(found) - set(expected))
+            raise StudyError(f"{self.path}: {figure} of {cell} at {corner} is not given in every state of one "
+                             f"length; {', '.join(missing)} is out of step")
+        return found
+
+    def by_label(self, cell, corner, figure="p"):
+        """The figure in each of the cell's states, in counting order."""
+        return {label: self.get(cell, corner, label, figure) for label in self.labels(cell, corner, figure)}
 
     def cells(self):
         return _unique(key[0] for key in self.values)
@@ -143,8 +171,8 @@ def parse(content, path):
         if name not in FIGURES:
             raise StudyError(f"{where}: unknown figure {name}")
         figure, of_state = FIGURES[name]
-        if of_state and state not in STATES:
-            raise StudyError(f"{where}: {name} needs a state of {', '.join(STATES)}, not {state!r}")
+        if of_state and not LABEL.fullmatch(state):
+            raise StudyError(f"{where}: {name} needs a state of input levels such as {STATES[1]}, not {state!r}")
         if not of_state and state != WHOLE:
             raise StudyError(f"{where}: {name} is a figure of the cell, with state {WHOLE}")
         if not NUMBER.fullmatch(value):
