@@ -29,7 +29,7 @@ ANTENNAS = ("efi_ant_1", "sg13g2_antennanp")
 
 # the NWell of each fill cell, in the fill bench's own lines
 FILL_BENCH = ROOT / "benches" / "fill.sp"
-WELL_LINE = re.compile(r"(xwell(\d+)) well\2 0 ddnwpsub w=[0-9.]+u l=[0-9.]+u")
+WELL_LINE = re.compile(r"(xwell(\d+)) well\2 0 ddnwpsub w=[0-9]+(?:\.[0-9]+)?u l=[0-9]+(?:\.[0-9]+)?u")
 
 # the specification's limit on the operating point against its transient tail
 OP_TRAN_LIMIT_PCT = 10.0

@@ -3,7 +3,6 @@ from decimal import Decimal
 
 from efidle import rst
 from efidle.study import TIES
-from efidle.study import report
 from efidle.study.table import WHOLE, StudyError
 
 SHOWN_PCT = 0.01
@@ -114,7 +113,16 @@ def decades(values, what):
     return low, max(math.ceil(math.log10(max(values))), low + 1)
 
 
+def tie_cells(label, ties=TIES):
+    """The tie cells that hold a state: one of each level present, as a tie drives two inputs."""
+    return [ties[level] for level in sorted(set(label), reverse=True)]
+
+
+def tie_power(figures, corner, label, ties=TIES):
+    return sum(figures.get(name, corner, WHOLE, "standby") for name in tie_cells(label, ties))
+
+
 def tied(figures, cell, corner, ties=TIES):
     """{state: pW} of a cell's standby power with the tie cells that hold each state, one of each level."""
     powers = figures.by_label(cell, corner, "p")
-    return {label: power + report.tie_power(figures, corner, label, ties) for label, power in powers.items()}
+    return {label: power + tie_power(figures, corner, label, ties) for label, power in powers.items()}

@@ -154,7 +154,7 @@ def _alt(study, rival):
 
 
 def _tie_share(study, found):
-    return report.tie_power(study.figures, found.corner, found.tied_least) / found.tied[found.tied_least] * 100
+    return builders.tie_power(study.figures, found.corner, found.tied_least) / found.tied[found.tied_least] * 100
 
 
 def _tie_state(study, rows):

@@ -2,7 +2,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from efidle import selection
-from efidle.study import RIVALS, TIES, least_state, stack_order, worst_state
+from efidle.study import RIVALS, least_state, stack_order, worst_state
+from efidle.study.builders import tie_cells, tie_power
+from efidle.study.builders import tied as tied_powers
 from efidle.study.table import STATES, WHOLE, StudyError
 from efidle.tech import write_atomic
 
@@ -39,19 +41,10 @@ def spares(figures):
             if any(key[0] == cell and key[2] != WHOLE and key[3] == "i_pd" for key in figures.values)]
 
 
-def tie_cells(label, ties=TIES):
-    """The tie cells that hold a state: one of each level present, as a tie drives two inputs."""
-    return [ties[level] for level in sorted(set(label), reverse=True)]
-
-
-def tie_power(figures, corner, label, ties=TIES):
-    return sum(figures.get(name, corner, WHOLE, "standby") for name in tie_cells(label, ties))
-
-
 def row(figures, cell, corner):
     powers = figures.states(cell, corner, "p")
     pull_downs = figures.states(cell, corner, "i_pd")
-    tied = {label: powers[label] + tie_power(figures, corner, label) for label in STATES}
+    tied = tied_powers(figures, cell, corner)
     return Row(cell, corner, powers, worst_state(powers), least_state(powers), pull_downs,
                stack_order(pull_downs), tied, least_state(tied))
 
