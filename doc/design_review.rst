@@ -641,3 +641,55 @@ before the cell was drawn.
        test_the_real_mapping_counts_equal_with_the_cluster in
        tests/test_block_plan.py, and test_fresh_run_holds_the_cluster_rows
        in tests/test_block.py on the fresh ``make block``.
+
+
+Review of the comparison report
+===============================
+
+Findings D3 and D4 of the plan's review of the comparison report, the later
+spares and the ECO target concern the comparison with the kit. The plan was
+changed for each before the report was written.
+
+.. list-table:: Findings of the review of the comparison report
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D3
+     - The delay into four efi_inv_1 inputs at a slew of 0.0718 ns,
+       interpolated from the Liberty tables as OpenSTA does, lies 5.4 to
+       7.6 % under ngspice for efi_inv_1 and efi_nand2_eq at tt, so a 5 %
+       second calculation against it fails, and the report would compute a
+       delay beside the study's own.
+     - Medium
+     - The report takes every delay from the study's ngspice run on the
+       extracted netlist. The study now measures efi_inv_1, sg13g2_inv_1 and
+       efi_spare_c as it measures the NAND2s, and the report and the
+       datasheet build their tables through one module,
+       efidle/study/builders.py.
+     - test_committed_report_and_plot_are_those_of_the_committed_tables in
+       tests/test_compare.py regenerates doc/comparison.rst from the
+       committed tables. The study's delays of efi_spare_c and efi_inv_1
+       are held to the chord of the typical Liberty in
+       tests/test_study_compared.py, as those of efi_nand2_eq are in
+       tests/test_study.py.
+   * - D4
+     - No Liberty file carries the NWell junction, which at ss 125 C costs
+       about 4.4 pW a site, more than the tied efi_nand2_min's whole
+       9.41 pW for a 4-site cell, so a comparison without wells misstates
+       the saving at the hot corners.
+     - Medium
+     - The study measures the fill bench's NWell of efi_fill_1 and
+       efi_fill_2 at every corner run, and the report charges every compared
+       cell and decap its sites times the difference, beside each standby
+       figure and ratio without wells.
+     - The well columns of doc/comparison.rst from ``make compare``.
+       test_with_well_columns_add_the_sites_of_well_to_the_tied_power_at_ss
+       and test_a_corner_without_nwell_shows_not_run_in_the_with_well_columns
+       in tests/test_compare.py, and the NWell figure against the hand
+       calculation from the drawn well and the kit's model card in
+       tests/test_study_compared.py.

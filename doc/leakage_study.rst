@@ -140,6 +140,42 @@ inverter is measured in the same way, and the ratio of a NAND2 input to its
 capacitance is printed beside 4/3, the ratio of The CMOS NAND gate for a NAND2
 sized to drive like the inverter. The ratio is compared, never gated.
 
+Compared cells
+==============
+
+The comparison with the kit, doc/comparison.rst, draws every figure from the
+study's tables, so the study measures more cells than it ranks. They are
+measured at every corner run on their extracted netlists, as the spares are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Figures
+   * - efi_inv_1, sg13g2_inv_1, efi_spare_c
+     - p in every input state, and the delay and input capacitance of each
+       input
+   * - efi_tiehi_1, efi_tielo_1, sg13g2_tiehi, sg13g2_tielo
+     - standby, the power of the cell between the rails with its output open
+   * - efi_ant_1, sg13g2_antennanp
+     - i_reverse, the current into A with A at the supply, and cap, the
+       capacitance of A at 0 V and 1 MHz
+   * - efi_fill_1, efi_fill_2
+     - nwell, the reverse current of the cell's drawn NWell at the supply
+
+A state of efi_spare_c is written A, B then A2. Each input of efi_spare_c
+drives the output that depends on it, with the other inputs at the first
+levels in counting order that let it switch that output, so A and B drive Y
+with the other NAND2 input high and A2 low, and A2 drives Y2 with A and B low.
+The other outputs are left open. The kit's sg13g2_inv_1, sg13g2_tiehi and
+sg13g2_tielo take the functions of efi_inv_1, efi_tiehi_1 and efi_tielo_1,
+whose ports they share.
+
+The antenna figures come from the antenna bench's deck, which sign-off runs at
+tt and ss, and the NWell figures from the fill bench's own diode and gmin
+lines, read from benches/fill.sp. The tail runs, the stack order and the tie
+state belong to the NAND2 spares alone.
+
 Tie state
 =========
 
@@ -179,6 +215,9 @@ Files
      - The leakage report, generated and committed.
    * - doc/datasheet.rst, doc/datasheet_*.svg
      - The datasheet and its plots, generated and committed.
+   * - doc/comparison.rst, doc/comparison.svg
+     - The comparison with the kit and its plot, written by ``make compare``
+       from the committed tables, generated and committed.
 
 A table is a CSV file of cell, corner, state, figure and value, with "-" as the
 state of a figure of the whole cell. Its first line names the command, the
@@ -285,3 +324,58 @@ loads and is compared with the table's chord between them. In the run above
 the chord lies 4.6 to 7.6 % over the study's delays. The tolerance of 12 %
 holds that and refuses a delay half or twice as large, and a swapped rise and
 fall are left to the comparison at the grid point.
+
+The compared cells add the second calculations below, in
+tests/test_study_compared.py. The study's figures are those of
+reports/leakage.csv from ``make datasheet`` on commit 0786376, and the second
+calculations were run on the same build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second calculation
+     - Tolerance
+     - Study
+     - Second
+   * - Reverse current of the NWell of efi_fill_1 and efi_fill_2, and their
+       difference, at tt, 1.2 V and 27 C (fA)
+     - The kit's ddnwpsub by hand from its model card at the fill bench's
+       sides and gmin
+     - 1 %
+     - 1.13772, 1.16289, 0.02517
+     - 1.13772, 1.16289, 0.02517
+   * - Delay of efi_inv_1 from A and of efi_spare_c from A2 to the rise and
+       the fall of their outputs into four efi_inv_1 inputs at tt (ps)
+     - The chord of the typical Liberty, as for efi_nand2_eq, with the ratio
+       of rise to fall held within 5 % of the chord's
+     - 12 % and 25 %
+     - 73.53, 78.89, 279.45, 160.07
+     - 74.87, 82.62, 333.40, 188.47
+   * - Standby power of efi_spare_c in states 000 and 111 at tt and at ss (pW)
+     - The leakage_power of each state in the typical and slow Liberty
+     - 1 %
+     - 9.455, 13.83, 18.83, 82.61
+     - 9.455, 13.83, 18.83, 82.61
+   * - Standby power of sg13g2_inv_1 with A low and high, and of
+       sg13g2_tiehi and sg13g2_tielo, at tt (pW)
+     - The kit's typical Liberty
+     - 20 %
+     - 37.48, 78.51, 53.20, 54.28
+     - 43.54, 82.47, 58.07, 57.85
+   * - Reverse current of efi_ant_1 at tt times the supply (pW)
+     - The leakage_power of efi_ant_1 with A high in the typical Liberty
+     - 1 %
+     - 101.97
+     - 101.97
+
+The well figure is taken at 27 C because the hand calculation holds only at
+the model's reference temperature. The NWell is held by the fill bench's own
+lines, so a change to that bench moves the study's figures with it. Four
+efi_inv_1 inputs load the slow edge of efi_spare_c's stacked inverter like
+about 7.5 fF, less than the 9.6 fF of four Liberty pin capacitances, so the
+chord lies 18 to 19 % over the study's A2 delays and the tolerance there is
+25 %. Each tolerance refuses a figure half or twice as large, and a swapped
+rise and fall is refused by the ratio of the edges. The kit's Liberty lies up
+to 16 % over the study's extracted figures, as it does for the NAND2s in the
+datasheet.

@@ -17,7 +17,8 @@ the lengths of efi_nand2_lng in doc/lsweep.rst, the leakage study of the spare
 NAND2 cells in doc/leakage_study.rst and its results in doc/datasheet.rst, the
 decap study that chose the decaps' geometry in doc/decap_study.rst, the routed
 block counter8 with the spares' standby power and the block filled with
-efidle's and with the kit's fillers in doc/block.rst, and
+efidle's and with the kit's fillers in doc/block.rst, every spare set beside the
+kit cell of the same function at every corner run in doc/comparison.rst, and
 the findings of the design review with the test that covers each in
 doc/design_review.rst.
 
@@ -71,6 +72,7 @@ fails or sign-off says FAIL or ERROR.
 | `make block` | counter8 with a spare of every efidle cell through OpenROAD-flow-scripts, efi_spare_c with its inputs joined to its own tie pins, once filled with efidle's fill and decap cells into build/block and once with the kit's into build/block/kit_fill, with each flow's wall time; the spares' standby power against the kit's in build/block/standby.csv and the block's standby power and decap capacitance with each fill set in build/block/fillers.csv |
 | `make block-doc` | copies the last block run's tables into reports/ and writes doc/block.rst from them; not part of `make` or CI |
 | `make decap-study` | the decap study, which draws and extracts each candidate decap geometry and measures it beside the kit's decaps into reports/decap_study.csv and doc/decap_study.rst; not part of `make` or CI |
+| `make compare` | writes doc/comparison.rst and doc/comparison.svg, every efidle spare, decap and antenna cell against the kit's at every corner run, from the committed study, decap and block tables alone; not part of `make` or CI |
 | `make report-test` | the test of the leakage report writer, which the planted fault swapped_selector must fail |
 | `make tech` | regenerates tech/rules.toml and tech/template.toml from the kit |
 | `make unit` | the unit tests alone |
@@ -94,10 +96,11 @@ fails or sign-off says FAIL or ERROR.
 Committed views, tech/rules.toml, tech/template.toml, the L sweep's files,
 the schematic of efi_nand2_lng among them, the inverter pick of efi_spare_c,
 the leakage study's tables,
-report and datasheet, the decap study's table and doc/decap_study.rst, and the
-block's tables and doc/block.rst are generated files. After a change that
-moves them, run `make tech`, `make views`, `make lsweep`, `make leakage-temps`,
-`make datasheet`, `make spare-inverter`, `make decap-study` or `make block` and `make block-doc`, and
+report and datasheet, the decap study's table and doc/decap_study.rst, the
+block's tables and doc/block.rst, and the comparison with the kit are generated
+files. After a change that moves them, run `make tech`, `make views`,
+`make lsweep`, `make leakage-temps`, `make datasheet`, `make spare-inverter`,
+`make decap-study` or `make block` and `make block-doc`, then `make compare`, and
 commit the result. Unit tests hold reports/leakage.csv
 to the fresh run of `make study` and reports/block_standby.csv to the fresh
 run of `make block`. The layout of efi_nand2_lng reads its lengths from that schematic.
