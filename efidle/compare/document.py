@@ -105,8 +105,8 @@ def _design(tables):
         "No Liberty file of the kit or of efidle carries the NWell junction, which leaks from VDD into the "
         "substrate. Each compared cell is therefore also charged its well: one site's share of the NWell, times "
         "its sites. One site's share is the reverse current of the fill bench's NWell of efi_fill_2 less that "
-        "of efi_fill_1, which is what one more site adds to a row, times the corner's supply. A well merged "
-        "with the flipped row above adds less.")
+        "of efi_fill_1, which is what one more site adds to a row, times the corner's supply. The charge takes "
+        "no account of a well merged with that of the flipped row above.")
     return out
 
 
@@ -218,7 +218,8 @@ def _delay(tables):
         f"50 % of the output that it drives, with the input ramped in {SLEW_NS * 1e3:.1f} ps from 20 to 80 % of "
         f"the supply, the other inputs at the levels that let it switch the output, and four efi_inv_1 inputs on "
         f"the output. Rise and fall name the edge of the output. The Liberty tables are not interpolated here, "
-        f"because between their grid points they lie 5 to 8 % under ngspice.")
+        f"because between their grid points they lie 5 to 8 % under ngspice, as finding D3 of the design review "
+        f"records.")
     for corner in [corner for corner in tables.corners if delay_run(tables, corner)]:
         body = []
         for mine, theirs in logic_pairs():
