@@ -48,9 +48,9 @@ def strays(found, expected, share):
 
 def test_spare_c_arcs_hold_the_other_nand2_input_high_and_the_inverter_input_low():
     assert study.logic_arcs(spare_c_logic()) == (
-        study.Arc("A", "Y", (("B", True), ("A2", False)), inverting=True),
-        study.Arc("B", "Y", (("A", True), ("A2", False)), inverting=True),
-        study.Arc("A2", "Y2", (("A", False), ("B", False)), inverting=True),
+        study.Arc("A", "Y", (("B", True), ("A2", False))),
+        study.Arc("B", "Y", (("A", True), ("A2", False))),
+        study.Arc("A2", "Y2", (("A", False), ("B", False))),
     )
 
 
@@ -68,6 +68,12 @@ def test_inverter_arcs_from_its_function_are_the_single_output_arcs():
 def test_an_input_that_drives_two_outputs_is_refused():
     logic = function.read(CASES / "efi_split.v.in", "efi_split")
     with pytest.raises(StudyError, match="efi_split: an input drives more than one output"):
+        study.logic_arcs(logic)
+
+
+def test_an_arc_that_does_not_invert_is_refused():
+    logic = function.read(CASES / "efi_follow.v.in", "efi_follow")
+    with pytest.raises(StudyError, match="efi_follow: A to Y does not invert"):
         study.logic_arcs(logic)
 
 

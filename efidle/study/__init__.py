@@ -227,7 +227,6 @@ class Arc:
     pin: str
     output: str
     sides: tuple
-    inverting: bool = True
 
     @property
     def copy(self):
@@ -245,7 +244,10 @@ def logic_arcs(logic):
     arcs = []
     for output in logic.outputs:
         for pin, sense, sides in logic.arcs(output):
-            arcs.append(Arc(pin, output, tuple(sides[0].items()), sense == "negative_unate"))
+            # the drive run takes the output low after the input's rise
+            if sense != "negative_unate":
+                raise StudyError(f"{logic.name}: {pin} to {output} does not invert, which the study does not measure")
+            arcs.append(Arc(pin, output, tuple(sides[0].items())))
     pins = [arc.pin for arc in arcs]
     if len(set(pins)) != len(pins):
         raise StudyError(f"{logic.name}: an input drives more than one output, which the study does not measure")
@@ -441,10 +443,9 @@ class Run:
         for arc in arcs:
             figures.put(name, corner.name, WHOLE, f"cin_{arc.copy}",
                         input_capacitance(drive, arc.copy, corner.vdd) * 1e15)
-            # the input rises first, so an inverting arc's first delay is the output's fall
-            first, second = ("fall", "rise") if arc.inverting else ("rise", "fall")
-            figures.put(name, corner.name, WHOLE, f"delay_{arc.copy}_{first}", drive[f"delay_{arc.copy}1"] * 1e12)
-            figures.put(name, corner.name, WHOLE, f"delay_{arc.copy}_{second}", drive[f"delay_{arc.copy}2"] * 1e12)
+            # the input rises first, so the first delay is the output's fall
+            figures.put(name, corner.name, WHOLE, f"delay_{arc.copy}_fall", drive[f"delay_{arc.copy}1"] * 1e12)
+            figures.put(name, corner.name, WHOLE, f"delay_{arc.copy}_rise", drive[f"delay_{arc.copy}2"] * 1e12)
 
     def _spare_figures(self, figures, corner, item, results, tails, reference):
         name = item.name
