@@ -83,7 +83,7 @@ fails or sign-off says FAIL or ERROR.
 | folder | holds |
 |---|---|
 | cells/NAME/ | the schematic NAME.spice, layout.py (device order and sizes) and the Verilog template NAME.v.in |
-| efidle/ | the Python package: netlist reader, primitives, placer, router, fill and decap drawing, LEF writer, layout driver, characteriser, standby-power measurement, the bench of a cell between the rails, the junction command of the antenna bench, leakage study with its report and datasheet writers, decap study, L sweep, Liberty reader and writer, the Verilog and CDL writers, and the block's spare plan, flow driver and standby report |
+| efidle/ | the Python package: netlist reader, primitives, placer, router, fill and decap drawing, LEF writer, layout driver, characteriser, standby-power measurement, the bench of a cell between the rails, the junction command of the antenna bench, leakage study with its report and datasheet writers and their shared table builders, the comparison with the kit, decap study, L sweep, Liberty reader and writer, the Verilog and CDL writers, and the block's spare plan, flow driver and standby report |
 | tech/ | the rule table and cell template, generated from the kit by the scripts beside them, and the layer table |
 | lef/, lib/, verilog/, cdl/ | committed LEF, Liberty, Verilog and CDL views |
 | block/ | the spare-insertion and standby scripts for OpenROAD, and counter8's RTL, SDC and config.mk |
@@ -91,7 +91,7 @@ fails or sign-off says FAIL or ERROR.
 | benches/ | the tie cells' DC and supply-ramp benches, the leakage tail bench, and the decap, fill and antenna benches, which sign-off runs on the extracted cells through its [[spec]] rows |
 | tests/ | unit tests, with inputs written here in tests/cases and the planted faults in tests/faults |
 | reports/ | the L sweep's table of every pair and the leakage study's tables and report, generated |
-| doc/ | cell descriptions, characterisation, the L sweep report, the leakage study, the datasheet and the design review |
+| doc/ | cell descriptions, characterisation, the L sweep report, the leakage study, the datasheet, the comparison with the kit and the design review |
 
 Committed views, tech/rules.toml, tech/template.toml, the L sweep's files,
 the schematic of efi_nand2_lng among them, the inverter pick of efi_spare_c,
