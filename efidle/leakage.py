@@ -106,9 +106,17 @@ def circuit(name, netlist, cells=ROOT / "cells", like=None):
     the efidle cell that it is like where it has none of its own."""
     source = like or name
     try:
-        ports = tuple(read_ports(netlist, name))
         logic = function.read(Path(cells) / source / f"{source}.v.in", source)
-    except (NetlistError, function.FunctionError) as error:
+    except function.FunctionError as error:
+        raise LeakageError(str(error)) from None
+    return circuit_of(name, netlist, logic)
+
+
+def circuit_of(name, netlist, logic):
+    """A cell measured on the given netlist with the inputs of the given function, its ports checked against it."""
+    try:
+        ports = tuple(read_ports(netlist, name))
+    except NetlistError as error:
         raise LeakageError(str(error)) from None
     missing = [net for net in (*RAILS, *logic.inputs) if net not in ports]
     if missing:

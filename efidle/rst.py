@@ -24,3 +24,11 @@ def joined(words):
     """Words as a list in prose: a, b and c."""
     words = list(words)
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def document(lines):
+    """The lines of a document as its text, without trailing blank lines and ending in one newline."""
+    lines = list(lines)
+    while lines and lines[-1] == "":
+        lines.pop()
+    return "\n".join(lines) + "\n"

@@ -191,8 +191,14 @@ class Tables:
         return f"{corner} ({builders.celsius(self.temperatures[corner])})"
 
 
-def _held(figures, corner, match):
-    return any(key[1] == corner and match(key[3]) for key in figures.values)
+def _held(tables, corner, match):
+    """Whether the study table of the corner gives any figure that match takes."""
+    figures = tables.by_corner.get(corner)
+    return figures is not None and any(key[1] == corner and match(key[3]) for key in figures.values)
+
+
+def _input_capacitance(figure):
+    return figure.startswith("cin_") and not figure.startswith("cin_ratio_")
 
 
 def _get(tables, cell, corner, state, figure):
@@ -210,26 +216,23 @@ def _labels(tables, cell, corner):
 
 
 def standby_run(tables, corner):
-    return corner in tables.by_corner and _held(tables.by_corner[corner], corner, lambda figure: figure == "p")
+    return _held(tables, corner, lambda figure: figure == "p")
 
 
 def well_run(tables, corner):
-    return corner in tables.by_corner and _held(tables.by_corner[corner], corner, lambda figure: figure == "nwell")
+    return _held(tables, corner, lambda figure: figure == "nwell")
 
 
 def delay_run(tables, corner):
-    return corner in tables.by_corner and _held(tables.by_corner[corner], corner,
-                                                lambda figure: figure.startswith("delay_"))
+    return _held(tables, corner, lambda figure: figure.startswith("delay_"))
 
 
 def capacitance_run(tables, corner):
-    return corner in tables.by_corner and _held(tables.by_corner[corner], corner,
-                                                lambda figure: figure.startswith("cin_") and "ratio" not in figure)
+    return _held(tables, corner, _input_capacitance)
 
 
 def antenna_run(tables, corner):
-    return corner in tables.by_corner and _held(tables.by_corner[corner], corner,
-                                                lambda figure: figure in ("i_reverse", "cap"))
+    return _held(tables, corner, lambda figure: figure in ("i_reverse", "cap"))
 
 
 def decap_run(tables, corner):
@@ -304,7 +307,7 @@ def pins(tables, cell, corner):
         return list(CLUSTER_PINS)
     figures = tables.by_corner[corner]
     found = [key[3][len("cin_"):] for key in figures.values
-             if key[:3] == (cell, corner, WHOLE) and key[3].startswith("cin_") and "ratio" not in key[3]]
+             if key[:3] == (cell, corner, WHOLE) and _input_capacitance(key[3])]
     return sorted(found, key=lambda pin: (len(pin), pin))
 
 

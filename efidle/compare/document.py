@@ -77,9 +77,7 @@ def text(tables):
     out += _decaps(tables)
     out += _antenna(tables)
     out += _block(tables)
-    while out[-1] == "":
-        out.pop()
-    return "\n".join(out) + "\n"
+    return rst.document(out)
 
 
 def _design(tables):

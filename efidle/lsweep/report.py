@@ -211,9 +211,7 @@ def report_text(sweep, run, plot_name):
     out += [f".. image:: {plot_name}",
             f"   :alt: Heat map of the least-state standby power at {corner} of the NAND2 over Ln and Lp, "
             f"the chosen pair Ln {_um(chosen.ln)} um, Lp {_um(chosen.lp)} um outlined", ""]
-    while out[-1] == "":
-        out.pop()
-    return "\n".join(out) + "\n"
+    return rst.document(out)
 
 
 def _trend(sweep):

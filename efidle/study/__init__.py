@@ -482,8 +482,8 @@ def compared(name, netlist, cells):
         raise StudyError(f"{netlist}: missing; run make and signoff extract")
     source = LIKE.get(name, name)
     try:
-        circuit = leakage.circuit(name, netlist, cells, LIKE.get(name))
         logic = function.read(Path(cells) / source / f"{source}.v.in", source)
+        circuit = leakage.circuit_of(name, netlist, logic)
         arcs = logic_arcs(logic)
     except (LeakageError, function.FunctionError) as error:
         raise StudyError(str(error)) from None

@@ -73,9 +73,7 @@ def text(figures, temperatures, notes, kit, image_folder=""):
     out += _stack(study, rows)
     out += _tail(study)
     out += _kit(study, kit)
-    while out[-1] == "":
-        out.pop()
-    return "\n".join(out) + "\n"
+    return rst.document(out)
 
 
 def _design(study):
